@@ -1,0 +1,30 @@
+# BLANS: the whole amplifier at typical, the tests, and sign-off
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VVP := build/rtl/sequencer_cosim.vvp
+
+.PHONY: all rtl test signoff tables select
+
+all: rtl
+	signoff sim signoff/blans.toml whole extract --corner tt
+
+rtl: $(VVP)
+
+$(VVP): rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+# every configuration, whole; the open items are printed after the verdicts
+signoff: rtl
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+tables:
+	$(PYTHON) tables/make_tables.py
+
+select:
+	$(PYTHON) cells/bank_select.py

@@ -1,0 +1,117 @@
+"""BLANS extract: the reference grid on the core, six tester readings on the whole circuit, the extractor, and the errors."""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import noise_grid  # noqa: E402
+from extractor import ExtractionError, fit, tables  # noqa: E402
+
+STATES = range(6)
+BOLTZMANN = 1.380649e-23
+
+READINGS_DECK = """* BLANS tester readings: NF at TESTOUT in each source state
+.include {header}
+.include {netlist}
+.include {root}/cells/blans.sp
+.include {root}/benches/fixture.inc
+.include {root}/benches/logic_inputs.inc
+.param test=1 state=0
+Vsource source 0 dc 0 ac 1
+Rsource source package 50 temp=16.85
+Rtester testout 0 50 noisy=0
+.control
+let source_noise = 4*{boltzmann}*290*50
+{loop}
+.endc
+.end
+"""
+
+STATE_RUN = """alterparam state={state}
+reset
+noise v(testout) vsource lin 1 2.44e9 2.44e9
+let nf_test_{state} = 10*log10(inoise_spectrum^2/source_noise)
+print nf_test_{state}
+noise v(rfout) vsource lin 1 2.44e9 2.44e9
+let nf_out_{state} = 10*log10(inoise_spectrum^2/source_noise)
+print nf_out_{state}
+"""
+
+
+def run_ngspice(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log):
+        raise SystemExit(f"extract: ngspice failed in {folder}, see run.log")
+    return log
+
+
+def printed(log, name):
+    values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if len(values) != 1:
+        raise SystemExit(f"extract: expected one value of {name}, found {len(values)}")
+    value = float(values[0])
+    if not math.isfinite(value):
+        raise SystemExit(f"extract: {name} is not finite")
+    return value
+
+
+def tester_readings(header, netlist, folder):
+    """NF at TESTOUT (what the tester reads) and at RFOUT, for each state, in one ngspice session."""
+    loop = "".join(STATE_RUN.format(state=state) for state in STATES)
+    log = run_ngspice(READINGS_DECK.format(header=header, netlist=netlist, root=ROOT, boltzmann=BOLTZMANN, loop=loop), folder)
+    return ({state: printed(log, f"nf_test_{state}") for state in STATES},
+            {state: printed(log, f"nf_out_{state}") for state in STATES})
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    try:
+        reference = noise_grid.noise_parameters(header, netlist, folder / "grid")
+    except noise_grid.GridError as error:
+        raise SystemExit(f"extract: the reference grid failed: {error}")
+    reference_gamma = cmath.rect(reference["gamma_opt_mag"], math.radians(reference["gamma_opt_deg"]))
+    at_testout, at_rfout = tester_readings(header, netlist, folder / "states")
+
+    table = tables.read_tables(ROOT / "tables/typical.csv")
+    bounds = tables.read_bounds(ROOT / "tables/bounds.toml")
+    try:
+        result = fit.extract(at_testout, temp_k, table, bounds)
+    except ExtractionError as error:
+        raise SystemExit(f"extract: the extractor refused the readings: {error}")
+
+    # The buffer's term at the core plane, with the typical table's gain, against what .noise gives.
+    for state in STATES:
+        gain = table[state].ga
+        buffer_term = (10 ** (at_testout[state] / 10) - 10 ** (at_rfout[state] / 10)) * gain
+        print(f"nf_db_state{state} = {at_testout[state]:.5f}")
+        print(f"buffer_term_state{state} = {buffer_term:.5f}")
+        print(f"buffer_table_state{state} = {table[state].df_buffer:.5f}")
+
+    print(f"reference_fmin_db = {reference['fmin_db']:.5f}")
+    print(f"reference_gamma_opt_mag = {reference['gamma_opt_mag']:.5f}")
+    print(f"reference_gamma_opt_deg = {reference['gamma_opt_deg']:.3f}")
+    print(f"extracted_fmin_db = {result.fmin_db:.5f}")
+    print(f"extracted_gamma_opt_mag = {abs(result.gamma_opt):.5f}")
+    print(f"extracted_gamma_opt_deg = {math.degrees(cmath.phase(result.gamma_opt)):.3f}")
+    print(f"fit_residual_db = {result.residual_db:.5f}")
+    print(f"fmin_error_db = {abs(result.fmin_db - reference['fmin_db']):.5f}")
+    print(f"gamma_opt_error = {abs(result.gamma_opt - reference_gamma):.5f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,64 @@
+BLANS whole: the whole circuit with its sequencer, gain at 2.44 GHz in normal mode and the test-mode through state, and the state codes
+.include ../cells/blans.sp
+.include ../rtl/sequencer_cosim.sp
+.include fixture.inc
+
+* tester inputs through 50 ohm with 200 ps edges
+Vrstn rstn_source 0 pwl(0 0 50n 0 50.2n {vdd})
+Rrstn rstn_source rstn 50
+Vtest test_source 0 pwl(0 0 1.5u 0 1.5002u {vdd} 4.3u {vdd} 4.3002u 0)
+Rtest test_source test_en 50
+Vstrobe strobe_source 0 pulse(0 {vdd} 3u 200p 200p 50n 200n 6)
+Rstrobe strobe_source strobe 50
+Xsequencer test_en strobe rstn arm1 arm2 arm3 arm4 arm5 state0 state1 state2 vdd 0 sequencer_cosim
+Cstate0 state0 0 50f
+Cstate1 state1 0 50f
+Cstate2 state2 0 50f
+
+* 2.44 GHz tone of 1 mV available, gated to the two gain windows
+Vgate gate 0 pwl(0 0 1u 0 1.002u 1 1.05u 1 1.052u 0 2.5u 0 2.502u 1 2.55u 1 2.552u 0)
+Btone tone 0 v = 2m*v(gate)*sin(2*3.141592653589793*2.44e9*time)
+Rsource tone package 50
+Rtester testout 0 50 noisy=0
+
+.csparam supply_volts={vdd}
+.options method=gear
+.control
+tran 10p 4.6u 0 1n
+
+* 73 periods of 2.44 GHz in each window
+let window = 73/2.44e9
+let start1 = 1.015e-6
+let stop1 = start1 + window
+let start2 = 2.515e-6
+let stop2 = start2 + window
+meas tran out1_rms rms v(rfout) from=$&start1 to=$&stop1
+meas tran out1_avg avg v(rfout) from=$&start1 to=$&stop1
+meas tran in1_rms rms v(tone) from=$&start1 to=$&stop1
+meas tran out2_rms rms v(rfout) from=$&start2 to=$&stop2
+meas tran out2_avg avg v(rfout) from=$&start2 to=$&stop2
+meas tran in2_rms rms v(tone) from=$&start2 to=$&stop2
+let gain_db = db(2*sqrt(out1_rms^2 - out1_avg^2)/in1_rms)
+print gain_db
+let gain_db = db(2*sqrt(out2_rms^2 - out2_avg^2)/in2_rms)
+print gain_db
+
+* STATE after reset, in test mode before the first edge, after each of six edges, and in normal mode again
+compose check_times values 1.4e-6 2.9e-6 3.15e-6 3.35e-6 3.55e-6 3.75e-6 3.95e-6 4.15e-6 4.5e-6
+compose expected values 0 0 1 2 3 4 5 0 0
+let state_errors = 0
+let index = 0
+while index < length(check_times)
+  let when = check_times[index]
+  meas tran bit0 find v(state0) at=$&when
+  meas tran bit1 find v(state1) at=$&when
+  meas tran bit2 find v(state2) at=$&when
+  let code = (bit0 > supply_volts/2) + 2*(bit1 > supply_volts/2) + 4*(bit2 > supply_volts/2)
+  if code <> expected[index]
+    let state_errors = state_errors + 1
+  end
+  let index = index + 1
+end
+print state_errors
+.endc
+.end

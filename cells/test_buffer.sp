@@ -1,0 +1,62 @@
+* Test buffer: source follower from RFOUT into the tester's 50 ohm
+.subckt test_buffer in out vsink vdd vss
+
+* Follower, 17 RF cells of 15 um
+* 255 um at 12 mA keeps its noise at the core plane near 0.003 in F, with 240 fF on RFOUT in normal mode.
+* Each RF cell carries 40 ohm of gate resistance in the kit's model, so seventeen bring it to 2.4 ohm.
+XMfollower1 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower2 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower3 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower4 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower5 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower6 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower7 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower8 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower9 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower10 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower11 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower12 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower13 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower14 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower15 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower16 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+XMfollower17 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+
+* Output DC block, 5 pF (13 ohm against the tester's 50 ohm)
+Xout source out cap_cmim w=57.5u l=57.5u
+
+* Sink, 33 ohm of rppd switched to vss
+* A resistor is quieter here than a saturated NMOS. vref sits only about 0.1 V above threshold, so a sink
+* gated by it would run at a high gm/Id, and the follower's low source voltage leaves no room for overdrive.
+Xsink source sink vss rppd w=20u l=2u                  $ 12 mA at tt, 0.6 mA/um of width
+* Switch, 20 cells of 10 um, 3.5 ohm in series with the rppd
+XMsink1 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink2 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink3 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink4 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink5 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink6 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink7 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink8 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink9 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink10 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink11 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink12 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink13 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink14 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink15 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink16 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink17 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink18 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink19 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsink20 sink sink_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* Switch gate: vsink turns on a copy of the reference, whose mirrored current lifts the gate near vdd.
+XMcopy mirror vsink vss vss sg13_lv_nmos w=16u l=0.13u ng=5 rfmode=1 as=3.52p ad=3.52p ps=21.4u pd=21.4u $ equal to the reference, 0.1 mA
+XMmirror_in mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMmirror_out enable mirror vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ twice the copy, so the 20 kohm load pushes it into triode
+Xpull enable vss vss rppd w=1u l=77u                   $ 20 kohm, needs 60 uA to reach vdd
+* Gate filter, 5 kohm and 2 pF, keeps the mirror's noise off the switch (150 times down at 2.44 GHz)
+Xfilter enable sink_gate vss rppd w=1u l=19u
+Xfilter_cap sink_gate vss cap_cmim w=36.5u l=36.5u
+.ends test_buffer

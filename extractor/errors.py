@@ -1,0 +1,5 @@
+"""Refusal raised for every input the extractor will not turn into parameters."""
+
+
+class ExtractionError(Exception):
+    pass

@@ -1,0 +1,75 @@
+# BLANS
+
+BLANS is a 2.4 GHz low-noise amplifier for the radio of a wearable medical patch, on IHP SG13G2. It covers 2.36 to 2.5 GHz from a 50 ohm port into a 250 fF mixer input. A test mode lets a production tester extract the four noise parameters of the amplifier (Fmin, Rn, Gopt and Bopt) without a tuner: an on-chip bank ahead of the core presents six known source admittances in turn, a source follower copies RFOUT to TESTOUT, and a Python extractor fits the tester's six noise figures by the multiple source impedance method (Tiemeijer et al., as reviewed in "Evaluation of noise parameter characterization methods for radio frequency integrated circuit (RFIC) device", section 3.3 and appendix 6.1).
+
+```
+ 50 ohm port --Lbond--+-- RFIN pad --[ bank: Cdc and five switched arms ]-- core plane --Lg--+
+                                                                                             |
+                          lna_core: M1 (Ls to VSS), M2 cascode, tank Ld || MIM || rppd -- RFOUT -- mixer (250 fF)
+                                                                                             |
+                                                      test_buffer (source follower) -- Cout -- TESTOUT -- tester 50 ohm
+ IBIAS 100 uA --> lna_bias: 1:45 mirror with replica cascode, RC-filtered gate feed, cascode bias, buffer reference
+ TEST_EN, STROBE, RSTN --> sequencer (SystemVerilog) --> arm1..arm5 to the bank's drivers, STATE[2:0]
+ TEST_EN --> powerdown: buffer sink off and its bias clamped in normal mode
+```
+
+## Blocks
+
+Each analog block is one hand-written SPICE subcircuit under `cells/`, with the reason for each size beside the device. The logic is `rtl/sequencer.sv`.
+
+| file | block |
+|---|---|
+| `cells/lna_core.sp` | M1 (720/0.13 um in 25 RF cells), M2 cascode (315/0.13 um), damped tank, snubber, gate feed, decoupling |
+| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.5 nH), Ls (0.8 nH) and Ld (4.5 nH) |
+| `cells/lna_bias.sp` | reference mirror with replica cascode, RC filter, cascode bias, reference for the buffer sink |
+| `cells/bank.sp` | Cdc and five shunt arms of cap_cmim (one with rppd), each switched by an NMOS with its own driver |
+| `cells/test_buffer.sp` | NMOS source follower and sink, output DC block into TESTOUT |
+| `cells/powerdown.sp` | TEST_EN inverter, pass gate and clamp on the buffer's sink bias |
+| `cells/blans.sp` | top level, with the pad and wire-load estimates that stand until the layout is extracted |
+| `rtl/sequencer.sv` | state register on STROBE, arm decoder and STATE output |
+| `rtl/sequencer_cosim.sv`, `rtl/sequencer_cosim.sp` | the sequencer with one input and one output vector, in ngspice through d_cosim and Icarus |
+| `extractor/` | the noise-parameter extractor (Python package and command line) |
+| `tables/` | the extractor's tables of the bank at typical and its bounds, with the script that makes them |
+
+The pad is estimated as 100 fF to VSS, and each wire as a `cparasitic` of 10 to 30 fF (see `cells/blans.sp`). The bench supplies VDD through 1 nH and 0.2 ohm, IBIAS from a 100 uA source with 1 Mohm in parallel, logic inputs through 50 ohm with 200 ps edges, and RFIN through a bondwire of 1 nH and 0.1 ohm.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| RFIN | in | RF input pad, from the 50 ohm port through the bondwire |
+| RFOUT | out | to the mixer input (250 fF) |
+| TESTOUT | out | buffer output into the tester's 50 ohm port, active in test mode |
+| IBIAS | in | 100 uA bias current, sunk by the mirror |
+| TEST_EN | in | high selects test mode |
+| STROBE | in | each rising edge steps the source state while TEST_EN is high |
+| RSTN | in | low returns to the through state at once |
+| STATE[2:0] | out | active state: 0 through, 1 to 5 the test admittances |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Test mode
+
+The sequencer steps 0, 1, 2, 3, 4, 5 and back to 0 on each rising STROBE edge while TEST_EN is high. RSTN low clears it asynchronously. With TEST_EN low every arm is off, STATE reads 0 and the next STROBE edge clears the register. The tester holds TEST_EN and RSTN steady for 100 ns around each STROBE edge, waits 1 us after each edge and reads the noise figure at TESTOUT.
+
+The extractor reads the readings as a CSV file with the columns `state,nf_db,temp_k`:
+
+    python3 -m extractor readings.csv --tables tables/typical.csv --bounds tables/bounds.toml
+
+For each state it removes the bank's loss at die temperature and the buffer's term by Friis, using `tables/typical.csv`, fits F = A + B(Gs + Bs^2/Gs) + C/Gs + D(Bs/Gs) by least squares and prints Fmin, Rn, Gopt, Bopt and Gamma_opt. It refuses, with a message and a non-zero exit, fewer than four states, an ill-conditioned set, garbled or repeated readings, a column without its unit, a die temperature outside 243 to 368 K, any result that is not finite and positive, a step from the through state to the lossiest state outside the window in `tables/bounds.toml`, and a fit residual above its bound.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+On a fresh machine with the tools of this repository's CI (ngspice, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`):
+
+    make          # the whole amplifier at tt with its sequencer, and the extraction on its simulated readings
+    make test     # the extractor's tests, then signoff run on every configuration in signoff/
+
+`signoff` is the project's sign-off tool, and the project needs it. Its verdict is the last line of each run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which `make test` prints after the verdicts. The Python tests need numpy, pytest and scikit-rf, which `.ci/run` installs.
+
+## Documents
+
+`doc/design_review.rst` holds the faults found in the plan before design began, each with the test or run that covers it. `doc/failures.rst` keeps each design failure met on the way, with its cause and fix.
