@@ -1,11 +1,11 @@
-BLANS iip3: two tones of -35 dBm available at 2.44 and 2.45 GHz, third-order products at 2.43 and 2.46 GHz
+BLANS iip3: two tones of -25 dBm available at 2.44 and 2.45 GHz, third-order products at 2.43 and 2.46 GHz
 .include ../cells/blans.sp
 .include fixture.inc
 .include logic_inputs.inc
 
-* Each tone's EMF amplitude is sqrt(8 R P): 11.25 mV for -35 dBm into 50 ohm.
-Vtone1 tone1 0 sin(0 11.247m 2.44e9)
-Vtone2 tone tone1 sin(0 11.247m 2.45e9)
+* Each tone's EMF amplitude is sqrt(8 R P): 35.57 mV for -25 dBm into 50 ohm.
+Vtone1 tone1 0 sin(0 35.566m 2.44e9)
+Vtone2 tone tone1 sin(0 35.566m 2.45e9)
 Rsource tone package 50
 Rtester testout 0 50 noisy=0
 
@@ -22,9 +22,9 @@ let a3 = 2*sqrt(mean(out*cos(pi2*2.43e9*t))^2 + mean(out*sin(pi2*2.43e9*t))^2)
 let a4 = 2*sqrt(mean(out*cos(pi2*2.46e9*t))^2 + mean(out*sin(pi2*2.46e9*t))^2)
 let fundamental = (a1 + a2 - abs(a1 - a2))/2
 let product = (a3 + a4 + abs(a3 - a4))/2
-let iip3_dbm = -35 + (db(fundamental) - db(product))/2
+let iip3_dbm = -25 + (db(fundamental) - db(product))/2
 print iip3_dbm
-let gain_tone_db = db(a1/(11.247e-3/2))
+let gain_tone_db = db(a1/(35.566e-3/2))
 print gain_tone_db
 .endc
 .end

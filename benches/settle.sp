@@ -16,25 +16,37 @@ Cstate1 state1 0 50f
 Cstate2 state2 0 50f
 
 * The tone is on only in a window ending 1 us after each edge and one ending 20 ns before the next,
-* because a carrier through the whole run costs about 20 times the steps.
+* because a carrier through the whole run costs about 100 times the steps.
 Vgate gate 0 pwl(
-+ 0 0 2.955u 0 2.957u 1 3.000u 1 3.002u 0 4.935u 0 4.937u 1 4.980u 1
-+ 4.982u 0 5.955u 0 5.957u 1 6.000u 1 6.002u 0 7.935u 0 7.937u 1 7.980u 1
-+ 7.982u 0 8.955u 0 8.957u 1 9.000u 1 9.002u 0 10.935u 0 10.937u 1 10.980u 1
-+ 10.982u 0 11.955u 0 11.957u 1 12.000u 1 12.002u 0 13.935u 0 13.937u 1 13.980u 1
-+ 13.982u 0 14.955u 0 14.957u 1 15.000u 1 15.002u 0 16.935u 0 16.937u 1 16.980u 1
-+ 16.982u 0 17.955u 0 17.957u 1 18.000u 1 18.002u 0 19.935u 0 19.937u 1 19.980u 1
++ 0 0 2.969u 0 2.971u 1 3.000u 1 3.002u 0 4.949u 0 4.951u 1 4.980u 1
++ 4.982u 0 5.969u 0 5.971u 1 6.000u 1 6.002u 0 7.949u 0 7.951u 1 7.980u 1
++ 7.982u 0 8.969u 0 8.971u 1 9.000u 1 9.002u 0 10.949u 0 10.951u 1 10.980u 1
++ 10.982u 0 11.969u 0 11.971u 1 12.000u 1 12.002u 0 13.949u 0 13.951u 1 13.980u 1
++ 13.982u 0 14.969u 0 14.971u 1 15.000u 1 15.002u 0 16.949u 0 16.951u 1 16.980u 1
++ 16.982u 0 17.969u 0 17.971u 1 18.000u 1 18.002u 0 19.949u 0 19.951u 1 19.980u 1
 + 19.982u 0)
 Btone tone 0 v = 2m*v(gate)*sin(2*3.141592653589793*2.44e9*time)
 Rsource tone package 50
 Rtester testout 0 50 noisy=0
 
-.options method=gear
+* Products with the carrier's cosine and sine, integrated below for the 2.44 GHz component alone.
+* A plain rms of RFOUT also counts the slow shift of its bias while the tone is on. RFOUT is taken
+* against the supply, so that little DC is left to leak in where the window is not whole periods.
+Bin_cos in_cos 0 v = v(tone)*cos(2*3.141592653589793*2.44e9*time)
+Bin_sin in_sin 0 v = v(tone)*sin(2*3.141592653589793*2.44e9*time)
+Bout_cos out_cos 0 v = (v(rfout) - v(vdd))*cos(2*3.141592653589793*2.44e9*time)
+Bout_sin out_sin 0 v = (v(rfout) - v(vdd))*sin(2*3.141592653589793*2.44e9*time)
+Btest_cos test_cos 0 v = v(testout)*cos(2*3.141592653589793*2.44e9*time)
+Btest_sin test_sin 0 v = v(testout)*sin(2*3.141592653589793*2.44e9*time)
+
+* Trapezoidal steps with a tight local error give the same steps in every window of a settled state.
+* Gear, or the default error bounds, moved the measured gain by up to 0.5 dB from window to window.
+.options method=trap reltol=1e-4 trtol=1
 .control
 tran 10p 20.1u 0 1n
 
-* 73 periods of 2.44 GHz, ending 1 us after the edge and 20 ns before the next edge
-let window = 73/2.44e9
+* 61 periods of 2.44 GHz (exactly 25 ns), ending 1 us after the edge and 20 ns before the next edge
+let window = 25e-9
 let edge = 2e-6
 let count = 0
 while count < 6
@@ -42,20 +54,24 @@ while count < 6
   let start1 = stop1 - window
   let stop2 = edge + 2.98e-6
   let start2 = stop2 - window
-  meas tran in1 rms v(tone) from=$&start1 to=$&stop1
-  meas tran in2 rms v(tone) from=$&start2 to=$&stop2
-  meas tran test1_rms rms v(testout) from=$&start1 to=$&stop1
-  meas tran test1_avg avg v(testout) from=$&start1 to=$&stop1
-  meas tran test2_rms rms v(testout) from=$&start2 to=$&stop2
-  meas tran test2_avg avg v(testout) from=$&start2 to=$&stop2
-  meas tran out1_rms rms v(rfout) from=$&start1 to=$&stop1
-  meas tran out1_avg avg v(rfout) from=$&start1 to=$&stop1
-  meas tran out2_rms rms v(rfout) from=$&start2 to=$&stop2
-  meas tran out2_avg avg v(rfout) from=$&start2 to=$&stop2
-  let test_early = db(sqrt(test1_rms^2 - test1_avg^2)/in1)
-  let test_final = db(sqrt(test2_rms^2 - test2_avg^2)/in2)
-  let out_early = db(sqrt(out1_rms^2 - out1_avg^2)/in1)
-  let out_final = db(sqrt(out2_rms^2 - out2_avg^2)/in2)
+  meas tran in1_cos integ v(in_cos) from=$&start1 to=$&stop1
+  meas tran in1_sin integ v(in_sin) from=$&start1 to=$&stop1
+  meas tran in2_cos integ v(in_cos) from=$&start2 to=$&stop2
+  meas tran in2_sin integ v(in_sin) from=$&start2 to=$&stop2
+  meas tran test1_cos integ v(test_cos) from=$&start1 to=$&stop1
+  meas tran test1_sin integ v(test_sin) from=$&start1 to=$&stop1
+  meas tran test2_cos integ v(test_cos) from=$&start2 to=$&stop2
+  meas tran test2_sin integ v(test_sin) from=$&start2 to=$&stop2
+  meas tran out1_cos integ v(out_cos) from=$&start1 to=$&stop1
+  meas tran out1_sin integ v(out_sin) from=$&start1 to=$&stop1
+  meas tran out2_cos integ v(out_cos) from=$&start2 to=$&stop2
+  meas tran out2_sin integ v(out_sin) from=$&start2 to=$&stop2
+  let in1 = sqrt(in1_cos^2 + in1_sin^2)
+  let in2 = sqrt(in2_cos^2 + in2_sin^2)
+  let test_early = db(sqrt(test1_cos^2 + test1_sin^2)/in1)
+  let test_final = db(sqrt(test2_cos^2 + test2_sin^2)/in2)
+  let out_early = db(sqrt(out1_cos^2 + out1_sin^2)/in1)
+  let out_final = db(sqrt(out2_cos^2 + out2_sin^2)/in2)
   let gain_error_db = abs(test_early - test_final)
   print gain_error_db
   let gain_error_db = abs(out_early - out_final)
@@ -65,5 +81,6 @@ while count < 6
   let edge = edge + 3e-6
   let count = count + 1
 end
+rusage trantime totiter
 .endc
 .end

@@ -53,12 +53,13 @@ while index < length(check_times)
   meas tran bit0 find v(state0) at=$&when
   meas tran bit1 find v(state1) at=$&when
   meas tran bit2 find v(state2) at=$&when
-  let code = (bit0 > supply_volts/2) + 2*(bit1 > supply_volts/2) + 4*(bit2 > supply_volts/2)
-  if code <> expected[index]
+  let code = (bit0 gt supply_volts/2) + 2*(bit1 gt supply_volts/2) + 4*(bit2 gt supply_volts/2)
+  if code ne expected[index]
     let state_errors = state_errors + 1
   end
   let index = index + 1
 end
 print state_errors
+rusage trantime totiter
 .endc
 .end

@@ -5,7 +5,7 @@
 XLg plane gate coil_q12 l=3.5n
 Xcore gate source rfout vbias vcas vdd vss lna_core
 XLs source vss coil_q12 l=0.8n
-XLd vdd rfout coil_q12 l=4.5n
+XLd vdd rfout coil_q12 l=4.0n
 Xbias ibias vbias vcas vref vdd vss lna_bias
 Xwire_gate gate vss cparasitic c=10f       $ Lg to M1 gate, 50 um of Metal5
 Xwire_source source vss cparasitic c=10f   $ M1 source to Ls, 50 um of Metal5
