@@ -6,7 +6,7 @@ VVP := build/rtl/sequencer_cosim.vvp
 .PHONY: all rtl test signoff tables select
 
 all: rtl
-	signoff sim signoff/blans.toml whole extract --corner tt
+	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
 
 rtl: $(VVP)
 

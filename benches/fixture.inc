@@ -1,13 +1,14 @@
 * Bench fixture: supply, bias current, bondwire and the mixer load around one blans
+* The bench's own resistors are noiseless, so that a noise figure is the amplifier's alone.
 
 * supply through its package
 Vsupply vdd_pin 0 {vdd}
 Lsupply vdd_pin vdd_wire 1n
-Rsupply vdd_wire vdd 0.2
+Rsupply vdd_wire vdd 0.2 noisy=0
 
 * bias current source
 Ibias 0 ibias 100u
-Rbias_source ibias 0 1meg
+Rbias_source ibias 0 1meg noisy=0
 
 * bondwire from the 50 ohm port
 Lbond package bond 1n

@@ -39,9 +39,8 @@ Bout_sin out_sin 0 v = (v(rfout) - v(vdd))*sin(2*3.141592653589793*2.44e9*time)
 Btest_cos test_cos 0 v = v(testout)*cos(2*3.141592653589793*2.44e9*time)
 Btest_sin test_sin 0 v = v(testout)*sin(2*3.141592653589793*2.44e9*time)
 
-* Trapezoidal steps with a tight local error give the same steps in every window of a settled state.
-* Gear, or the default error bounds, moved the measured gain by up to 0.5 dB from window to window.
-.options method=trap reltol=1e-4 trtol=1
+* Gear damps the carrier by an amount that follows its steps, so we integrate by the trapezoidal rule.
+.options method=trap
 .control
 tran 10p 20.1u 0 1n
 

@@ -16,32 +16,33 @@ Cstate1 state1 0 50f
 Cstate2 state2 0 50f
 
 * 2.44 GHz tone of 1 mV available, gated to the two gain windows
-Vgate gate 0 pwl(0 0 1u 0 1.002u 1 1.05u 1 1.052u 0 2.5u 0 2.502u 1 2.55u 1 2.552u 0)
+Vgate gate 0 pwl(0 0 1u 0 1.002u 1 1.035u 1 1.037u 0 2.5u 0 2.502u 1 2.535u 1 2.537u 0)
 Btone tone 0 v = 2m*v(gate)*sin(2*3.141592653589793*2.44e9*time)
 Rsource tone package 50
 Rtester testout 0 50 noisy=0
 
+* Products with the carrier's cosine and sine, integrated below for the 2.44 GHz component alone
+Bin_cos in_cos 0 v = v(tone)*cos(2*3.141592653589793*2.44e9*time)
+Bin_sin in_sin 0 v = v(tone)*sin(2*3.141592653589793*2.44e9*time)
+Bout_cos out_cos 0 v = (v(rfout) - v(vdd))*cos(2*3.141592653589793*2.44e9*time)
+Bout_sin out_sin 0 v = (v(rfout) - v(vdd))*sin(2*3.141592653589793*2.44e9*time)
+
 .csparam supply_volts={vdd}
-.options method=gear
+* Gear damps the carrier by an amount that follows its steps, so we integrate by the trapezoidal rule.
+.options method=trap
 .control
 tran 10p 4.6u 0 1n
 
-* 73 periods of 2.44 GHz in each window
-let window = 73/2.44e9
-let start1 = 1.015e-6
-let stop1 = start1 + window
-let start2 = 2.515e-6
-let stop2 = start2 + window
-meas tran out1_rms rms v(rfout) from=$&start1 to=$&stop1
-meas tran out1_avg avg v(rfout) from=$&start1 to=$&stop1
-meas tran in1_rms rms v(tone) from=$&start1 to=$&stop1
-meas tran out2_rms rms v(rfout) from=$&start2 to=$&stop2
-meas tran out2_avg avg v(rfout) from=$&start2 to=$&stop2
-meas tran in2_rms rms v(tone) from=$&start2 to=$&stop2
-let gain_db = db(2*sqrt(out1_rms^2 - out1_avg^2)/in1_rms)
-print gain_db
-let gain_db = db(2*sqrt(out2_rms^2 - out2_avg^2)/in2_rms)
-print gain_db
+* 61 periods of 2.44 GHz (exactly 25 ns) in each window
+foreach start 1.01e-6 2.51e-6
+  let stop = $start + 25e-9
+  meas tran in_c integ v(in_cos) from=$start to=$&stop
+  meas tran in_s integ v(in_sin) from=$start to=$&stop
+  meas tran out_c integ v(out_cos) from=$start to=$&stop
+  meas tran out_s integ v(out_sin) from=$start to=$&stop
+  let gain_db = db(2*sqrt(out_c^2 + out_s^2)/sqrt(in_c^2 + in_s^2))
+  print gain_db
+end
 
 * STATE after reset, in test mode before the first edge, after each of six edges, and in normal mode again
 compose check_times values 1.4e-6 2.9e-6 3.15e-6 3.35e-6 3.55e-6 3.75e-6 3.95e-6 4.15e-6 4.5e-6

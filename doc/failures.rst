@@ -51,7 +51,7 @@ The ``whole`` bench first compared the state bits with ``>`` inside ``let``. ngs
 Gain that wandered between transient windows
 --------------------------------------------
 
-The first ``settle`` runs let ngspice choose its steps freely between a 10 ps floor and 1 ns. The gain read in windows of one settled state then moved between 19.07 and 19.56 dB, with Gear integration too, because the step pattern that each window inherited set the carrier's numerical loss. We use trapezoidal steps with reltol of 1e-4 and trtol of 1 in the ``settle`` bench, which gave the same gain to ten digits in six windows of one state. The transient gain still reads about 0.5 dB below the ``ac`` bench at 2.44 GHz, and we have not found why, so the settling row compares each window with the same run's final window only.
+The first ``settle`` and ``whole`` benches took the gain as the rms of RFOUT less its mean, with Gear integration. In windows of one settled state the gain moved between 19.07 and 19.56 dB, and RFOUT's reading in one window differed from TESTOUT's by up to 1.6 dB. The rms also counted the slow shift of RFOUT's bias while the tone was on, and Gear damped the carrier by an amount that followed the steps that each window inherited. Both benches now integrate the tone and the outputs against the carrier's cosine and sine over exactly 61 periods (25 ns), with RFOUT taken against the supply, and integrate by the trapezoidal rule. The twelve windows of ``settle`` at ss_cold then agree within 0.004 dB. The transient gain at 2.44 GHz still reads about 0.4 dB below the ``ac`` bench, and we have not found why, so the settling row compares each window with the same run's final window only.
 
 Third-order products near the numerical floor
 ---------------------------------------------
