@@ -28,8 +28,8 @@ Bout_cos out_cos 0 v = (v(rfout) - v(vdd))*cos(2*3.141592653589793*2.44e9*time)
 Bout_sin out_sin 0 v = (v(rfout) - v(vdd))*sin(2*3.141592653589793*2.44e9*time)
 
 .csparam supply_volts={vdd}
-* Gear damps the carrier by an amount that follows its steps, so we integrate by the trapezoidal rule.
-.options method=trap
+* Gear, because trapezoidal steps rang to a halt at ff_cold when the buffer's 14 mA stopped with TEST_EN
+.options method=gear
 .control
 tran 10p 4.6u 0 1n
 

@@ -82,3 +82,8 @@ Ripple from the buffer's load
 -----------------------------
 
 With the test buffer in place the tank saw about 240 fF more than the 150 fF that the core's first cut assumed, the peak fell below the band centre, and ripple was 1.04 to 1.29 dB across the corners against the 1 dB stretch row (``ac``). We shortened Ld from 4.5 to 4.0 nH, which gives 0.38 to 0.78 dB.
+
+Trapezoidal ringing when the buffer turns off
+---------------------------------------------
+
+With trapezoidal integration the ``whole`` bench stopped at ff_cold with "timestep too small" on the supply lead, just as TEST_EN fell and the buffer's 14 mA stopped through the 1 nH package. Trapezoidal steps do not damp the ringing of such a step. The ``whole`` bench uses Gear integration again, which read the same gain as trapezoidal steps within 0.01 dB in our comparisons once the gain is taken by integration against the carrier. The ``settle`` bench has no such step and keeps trapezoidal steps.
