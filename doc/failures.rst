@@ -86,4 +86,4 @@ With the test buffer in place the tank saw about 240 fF more than the 150 fF tha
 Trapezoidal ringing when the buffer turns off
 ---------------------------------------------
 
-With trapezoidal integration the ``whole`` bench stopped at ff_cold with "timestep too small" on the supply lead, just as TEST_EN fell and the buffer's 14 mA stopped through the 1 nH package. Trapezoidal steps do not damp the ringing of such a step. The ``whole`` bench uses Gear integration again, which read the same gain as trapezoidal steps within 0.01 dB in our comparisons once the gain is taken by integration against the carrier. The ``settle`` bench has no such step and keeps trapezoidal steps.
+With trapezoidal integration the ``whole`` bench stopped at ff_cold with "timestep too small" on the supply lead, just as TEST_EN fell and the buffer's 14 mA stopped through the 1 nH package. Trapezoidal steps do not damp the ringing of such a step. The ``whole`` bench uses Gear integration again. Gear reads the gain at tt 0.3 to 0.5 dB lower than trapezoidal steps (19.65 against 20.12 dB in normal mode), which the 14 dB row can bear. The ``settle`` bench has no such step and keeps trapezoidal steps.

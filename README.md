@@ -59,7 +59,26 @@ For each state it removes the bank's loss at die temperature and the buffer's te
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with the pad and wire-load estimates of `cells/blans.sp`, and was made by `signoff run signoff/blans.toml` under `make test` in a clean clone. The worst value over the four corners of the locked limits (tt, ss_hot, ss_cold and ff_cold) is given, with the corner where it lies. No layout exists yet, so no figure comes from an extracted netlist.
+
+| row | limit | worst | at | range over the runs |
+|---|---|---|---|---|
+| gain, lowest over 2.36 to 2.5 GHz (`ac`) | at least 14 dB | 19.70 dB | ss_hot | 19.70 to 20.63 dB |
+| NF at 2.44 GHz, through state, normal and test mode (`noise`) | at most 5.0 dB | 2.48 dB | ss_hot | 1.84 to 2.48 dB |
+| S11, highest over the band (`sp`) | at most -7 dB | -11.4 dB | ss_hot | -13.1 to -11.4 dB |
+| mu, lowest from 0.1 to 10 GHz, normal mode and six states (`sp`) | above 1 | 1.0045 | ff_cold | 1.0045 to 1.21 |
+| supply power, normal mode (`power`) | at most 8.5 mW | 5.57 mW | tt | |
+| Fmin error against the 7 by 7 grid (`extract`) | at most 0.3 dB, 0.1 at tt | 0.014 dB | ss_cold | 0.004 dB at tt |
+| Gamma_opt error (`extract`) | at most 0.15, 0.1 at tt | 0.026 | ss_hot | 0.002 at tt |
+| Fmin error, 10 mismatch samples at tt (`extract`) | at most 0.1 dB | 0.073 dB | sample 3 | 0.015 to 0.073 dB |
+| Gamma_opt error, 10 mismatch samples at tt (`extract`) | at most 0.1 | 0.007 | sample 9 | 0.003 to 0.007 |
+| gain error 1 us after each STROBE edge (`settle`) | at most 0.1 dB | 0.013 dB | ss_hot | |
+| transient gain of the whole circuit with its sequencer (`whole`) | at least 14 dB | 19.07 dB | ss_hot | 19.65 dB at tt |
+| STATE codes against the expected sequence (`whole`, the project's own row) | 0 errors | 0 | every corner | |
+| IIP3, two tones of -25 dBm (`iip3`, stretch) | at least -10 dBm | 5.4 dBm | tt | |
+| gain ripple over the band (`ac`, stretch) | at most 1 dB | 0.78 dB | ss_cold | 0.38 dB at ff_cold |
+
+The lowest mu belongs to the path from RFIN to TESTOUT in test mode at 100 MHz, where the 5 pF output block leaves TESTOUT nearly lossless. The verdict of that run is SIGNOFF OPEN. The rows that are not met are those of the parts not yet built (the Verilog-A model, the sequencer's own benches and its flow), and `signoff/pending` lists them with every other open item. `.ci/run` took 380 s on 8 cores, of which the sign-off's benches took 370 s.
 
 ## Running it
 
