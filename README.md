@@ -78,7 +78,18 @@ Every figure below comes from the schematic, with the pad and wire-load estimate
 | IIP3, two tones of -25 dBm (`iip3`, stretch) | at least -10 dBm | 5.4 dBm | tt | |
 | gain ripple over the band (`ac`, stretch) | at most 1 dB | 0.78 dB | ss_cold | 0.38 dB at ff_cold |
 
-The lowest mu belongs to the path from RFIN to TESTOUT in test mode at 100 MHz, where the 5 pF output block leaves TESTOUT nearly lossless. The verdict of that run is SIGNOFF OPEN. The rows that are not met are those of the parts not yet built (the Verilog-A model, the sequencer's own benches and its flow), and `signoff/pending` lists them with every other open item. `.ci/run` took 380 s on 8 cores, of which the sign-off's benches took 370 s.
+The noise parameters of the core at the core plane come from the 7 by 7 grid of the `extract` bench in the same run (reference), and from the extractor on the six simulated tester readings with the typical tables (extracted).
+
+| corner | Fmin, reference / extracted (dB) | Rn (ohm) | Gopt (mS) | Bopt (mS) | Gamma_opt, reference / extracted |
+|---|---|---|---|---|---|
+| tt | 2.112 / 2.108 | 12.05 / 12.03 | 16.92 / 16.87 | 1.04 / 1.09 | 0.088 at -20.3 deg / 0.090 at -20.8 deg |
+| ss_hot | 2.381 / 2.370 | 14.45 / 17.54 | 16.77 / 16.94 | 0.13 / -0.74 | 0.088 at -2.5 deg / 0.085 at 14.7 deg |
+| ss_cold | 1.790 / 1.775 | 9.79 / 12.02 | 16.42 / 16.83 | 0.88 / 0.65 | 0.101 at -15.2 deg / 0.088 at -12.7 deg |
+| ff_cold | 1.899 / 1.885 | 10.24 / 8.13 | 17.05 / 16.40 | 2.12 / 2.68 | 0.098 at -39.0 deg / 0.123 at -40.9 deg |
+
+Note that Rn comes out 20 to 25% off at the three outer corners, although Fmin and Gamma_opt stay well inside their rows. The six states sit close together on one side of Gamma_opt (see `doc/failures.rst`), so the fit pins Fmin and Gamma_opt better than the curvature that sets Rn. No row of the specification binds Rn.
+
+The lowest mu belongs to the path from RFIN to TESTOUT in test mode at 100 MHz, where the 5 pF output block leaves TESTOUT nearly lossless. The verdict of that run is SIGNOFF OPEN. The rows that are not met are those of the parts not yet built (the Verilog-A model, the sequencer's own benches and its flow), and `signoff/pending` lists them with every other open item. `.ci/run` took 380 s on 8 cores, of which the sign-off's benches took 370 s, and a second clean-clone run gave the same table in 407 s.
 
 ## Running it
 
