@@ -76,7 +76,7 @@ An NMOS sink gated by vref runs about 0.1 V above threshold, at a high gm for it
 Clustered source states
 -----------------------
 
-Every passive arm moves the source admittance toward one side of a through state that lies near Gamma_opt, so the six states cluster. Sets that are well conditioned against the corners are sensitive to reading scatter, and sets that resist scatter put the through state beyond 0.15 of Gamma_opt. The bank in ``cells/bank.sp`` is the best of the candidates in ``cells/bank_select.txt`` at the corners. With 0.02 dB of seeded reading scatter at tt it gives 0.092 dB and 0.153 RMS error, which is not yet good enough for a tester that reads with that scatter.
+Every passive arm moves the source admittance toward one side of a through state that lies near Gamma_opt, so the six states cluster. Sets that are well conditioned against the corners are sensitive to reading scatter, and sets that resist scatter put the through state beyond 0.15 of Gamma_opt. The bank in ``cells/bank.sp`` is the best of the candidates in ``cells/bank_select.txt`` at the corners. With 0.02 dB of seeded reading scatter at tt it gives 0.092 dB and 0.152 RMS error, which is not yet good enough for a tester that reads with that scatter.
 
 Ripple from the buffer's load
 -----------------------------
