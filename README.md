@@ -20,7 +20,7 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, with the 
 | file | block |
 |---|---|
 | `cells/lna_core.sp` | M1 (720/0.13 um in 25 RF cells), M2 cascode (315/0.13 um), damped tank, snubber, gate feed, decoupling |
-| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.5 nH), Ls (0.8 nH) and Ld (4.5 nH) |
+| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.5 nH), Ls (0.8 nH) and Ld (4.0 nH) |
 | `cells/lna_bias.sp` | reference mirror with replica cascode, RC filter, cascode bias, reference for the buffer sink |
 | `cells/bank.sp` | Cdc and five shunt arms of cap_cmim (one with rppd), each switched by an NMOS with its own driver |
 | `cells/test_buffer.sp` | NMOS source follower and sink, output DC block into TESTOUT |
