@@ -29,20 +29,25 @@ Btone tone 0 v = 2m*v(gate)*sin(2*3.141592653589793*2.44e9*time)
 Rsource tone package 50
 Rtester testout 0 50 noisy=0
 
-* Products with the carrier's cosine and sine, integrated below for the 2.44 GHz component alone.
-* A plain rms of RFOUT also counts the slow shift of its bias while the tone is on. RFOUT is taken
-* against the supply, so that little DC is left to leak in where the window is not whole periods.
-Bin_cos in_cos 0 v = v(tone)*cos(2*3.141592653589793*2.44e9*time)
-Bin_sin in_sin 0 v = v(tone)*sin(2*3.141592653589793*2.44e9*time)
-Bout_cos out_cos 0 v = (v(rfout) - v(vdd))*cos(2*3.141592653589793*2.44e9*time)
-Bout_sin out_sin 0 v = (v(rfout) - v(vdd))*sin(2*3.141592653589793*2.44e9*time)
-Btest_cos test_cos 0 v = v(testout)*cos(2*3.141592653589793*2.44e9*time)
-Btest_sin test_sin 0 v = v(testout)*sin(2*3.141592653589793*2.44e9*time)
+* Step pacer, on with the tone
+* ngspice sizes its step from each charge's truncation error relative to that charge, and the amplifier's
+* charges are mostly bias, so steps grew to 40 ps in the windows and test mode read 0.35 dB high.
+* This capacitor's charge is all signal at the tone's fourth harmonic, which holds the step near 9 ps.
+Bpacer pacer 0 v = v(gate)*sin(2*3.141592653589793*9.76e9*time)
+Cpacer pacer 0 1p
 
 * Gear damps the carrier by an amount that follows its steps, so we integrate by the trapezoidal rule.
 .options method=trap
 .control
 tran 10p 20.1u 0 1n
+
+* Products with the carrier's cosine and sine, integrated below for the 2.44 GHz component alone.
+* RFOUT is read against ground, as in the ac bench, less its own mean over each window.
+let carrier = 2*3.141592653589793*2.44e9*time
+let in_cos = v(tone)*cos(carrier)
+let in_sin = v(tone)*sin(carrier)
+let test_cos = v(testout)*cos(carrier)
+let test_sin = v(testout)*sin(carrier)
 
 * 61 periods of 2.44 GHz (exactly 25 ns), ending 1 us after the edge and 20 ns before the next edge
 let window = 25e-9
@@ -53,30 +58,38 @@ while count < 6
   let start1 = stop1 - window
   let stop2 = edge + 2.98e-6
   let start2 = stop2 - window
-  meas tran in1_cos integ v(in_cos) from=$&start1 to=$&stop1
-  meas tran in1_sin integ v(in_sin) from=$&start1 to=$&stop1
-  meas tran in2_cos integ v(in_cos) from=$&start2 to=$&stop2
-  meas tran in2_sin integ v(in_sin) from=$&start2 to=$&stop2
-  meas tran test1_cos integ v(test_cos) from=$&start1 to=$&stop1
-  meas tran test1_sin integ v(test_sin) from=$&start1 to=$&stop1
-  meas tran test2_cos integ v(test_cos) from=$&start2 to=$&stop2
-  meas tran test2_sin integ v(test_sin) from=$&start2 to=$&stop2
-  meas tran out1_cos integ v(out_cos) from=$&start1 to=$&stop1
-  meas tran out1_sin integ v(out_sin) from=$&start1 to=$&stop1
-  meas tran out2_cos integ v(out_cos) from=$&start2 to=$&stop2
-  meas tran out2_sin integ v(out_sin) from=$&start2 to=$&stop2
+  meas tran in1_cos integ in_cos from=$&start1 to=$&stop1
+  meas tran in1_sin integ in_sin from=$&start1 to=$&stop1
+  meas tran in2_cos integ in_cos from=$&start2 to=$&stop2
+  meas tran in2_sin integ in_sin from=$&start2 to=$&stop2
+  meas tran test1_cos integ test_cos from=$&start1 to=$&stop1
+  meas tran test1_sin integ test_sin from=$&start1 to=$&stop1
+  meas tran test2_cos integ test_cos from=$&start2 to=$&stop2
+  meas tran test2_sin integ test_sin from=$&start2 to=$&stop2
+  meas tran out1_mean avg v(rfout) from=$&start1 to=$&stop1
+  meas tran out2_mean avg v(rfout) from=$&start2 to=$&stop2
+  let out1_cos = (v(rfout) - out1_mean)*cos(carrier)
+  let out1_sin = (v(rfout) - out1_mean)*sin(carrier)
+  let out2_cos = (v(rfout) - out2_mean)*cos(carrier)
+  let out2_sin = (v(rfout) - out2_mean)*sin(carrier)
+  meas tran out1_c integ out1_cos from=$&start1 to=$&stop1
+  meas tran out1_s integ out1_sin from=$&start1 to=$&stop1
+  meas tran out2_c integ out2_cos from=$&start2 to=$&stop2
+  meas tran out2_s integ out2_sin from=$&start2 to=$&stop2
   let in1 = sqrt(in1_cos^2 + in1_sin^2)
   let in2 = sqrt(in2_cos^2 + in2_sin^2)
   let test_early = db(sqrt(test1_cos^2 + test1_sin^2)/in1)
   let test_final = db(sqrt(test2_cos^2 + test2_sin^2)/in2)
-  let out_early = db(sqrt(out1_cos^2 + out1_sin^2)/in1)
-  let out_final = db(sqrt(out2_cos^2 + out2_sin^2)/in2)
+  let out_early = db(sqrt(out1_c^2 + out1_s^2)/in1)
+  let out_final = db(sqrt(out2_c^2 + out2_s^2)/in2)
   let gain_error_db = abs(test_early - test_final)
   print gain_error_db
   let gain_error_db = abs(out_early - out_final)
   print gain_error_db
   let test_gain_db = test_final + db(2)
   print test_gain_db
+  let out_gain_db = out_final + db(2)
+  print out_gain_db
   let edge = edge + 3e-6
   let count = count + 1
 end

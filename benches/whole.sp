@@ -21,11 +21,12 @@ Btone tone 0 v = 2m*v(gate)*sin(2*3.141592653589793*2.44e9*time)
 Rsource tone package 50
 Rtester testout 0 50 noisy=0
 
-* Products with the carrier's cosine and sine, integrated below for the 2.44 GHz component alone
-Bin_cos in_cos 0 v = v(tone)*cos(2*3.141592653589793*2.44e9*time)
-Bin_sin in_sin 0 v = v(tone)*sin(2*3.141592653589793*2.44e9*time)
-Bout_cos out_cos 0 v = (v(rfout) - v(vdd))*cos(2*3.141592653589793*2.44e9*time)
-Bout_sin out_sin 0 v = (v(rfout) - v(vdd))*sin(2*3.141592653589793*2.44e9*time)
+* Step pacer, on with the tone
+* ngspice sizes its step from each charge's truncation error relative to that charge, and the amplifier's
+* charges are mostly bias, so steps grew to 40 ps in the windows and test mode read 0.35 dB high.
+* This capacitor's charge is all signal at the tone's fourth harmonic, which holds the step near 9 ps.
+Bpacer pacer 0 v = v(gate)*sin(2*3.141592653589793*9.76e9*time)
+Cpacer pacer 0 1p
 
 .csparam supply_volts={vdd}
 * Gear, because trapezoidal steps rang to a halt at ff_cold when the buffer's 14 mA stopped with TEST_EN
@@ -33,13 +34,20 @@ Bout_sin out_sin 0 v = (v(rfout) - v(vdd))*sin(2*3.141592653589793*2.44e9*time)
 .control
 tran 10p 4.6u 0 1n
 
-* 61 periods of 2.44 GHz (exactly 25 ns) in each window
+* Gain to RFOUT against ground, as in the ac bench
+* Each window holds 61 periods of 2.44 GHz (exactly 25 ns), and RFOUT's own mean over it is taken off first.
+let carrier = 2*3.141592653589793*2.44e9*time
+let in_cos = v(tone)*cos(carrier)
+let in_sin = v(tone)*sin(carrier)
 foreach start 1.01e-6 2.51e-6
   let stop = $start + 25e-9
-  meas tran in_c integ v(in_cos) from=$start to=$&stop
-  meas tran in_s integ v(in_sin) from=$start to=$&stop
-  meas tran out_c integ v(out_cos) from=$start to=$&stop
-  meas tran out_s integ v(out_sin) from=$start to=$&stop
+  meas tran out_mean avg v(rfout) from=$start to=$&stop
+  let out_cos = (v(rfout) - out_mean)*cos(carrier)
+  let out_sin = (v(rfout) - out_mean)*sin(carrier)
+  meas tran in_c integ in_cos from=$start to=$&stop
+  meas tran in_s integ in_sin from=$start to=$&stop
+  meas tran out_c integ out_cos from=$start to=$&stop
+  meas tran out_s integ out_sin from=$start to=$&stop
   let gain_db = db(2*sqrt(out_c^2 + out_s^2)/sqrt(in_c^2 + in_s^2))
   print gain_db
 end

@@ -87,3 +87,21 @@ Trapezoidal ringing when the buffer turns off
 ---------------------------------------------
 
 With trapezoidal integration the ``whole`` bench stopped at ff_cold with "timestep too small" on the supply lead, just as TEST_EN fell and the buffer's 14 mA stopped through the 1 nH package. Trapezoidal steps do not damp the ringing of such a step. The ``whole`` bench uses Gear integration again. Gear reads the gain at tt 0.3 to 0.5 dB lower than trapezoidal steps (19.65 against 20.12 dB in normal mode), which the 14 dB row can bear. The ``settle`` bench has no such step and keeps trapezoidal steps.
+
+Transient gain below the ac bench
+---------------------------------
+
+The ``whole`` and ``settle`` benches read the 2.44 GHz gain 0.4 to 0.9 dB below the ``ac`` bench. There were two causes. The benches took RFOUT against the supply, while the ``ac`` bench reads RFOUT against ground, and the supply carries part of the carrier. An ac analysis of the same deck at tt gives 20.12 dB for RFOUT against the supply in normal mode, which the trapezoidal transient matched within 0.001 dB, against 20.54 dB for RFOUT against ground. In test mode the two readings differ by 1.6 dB. The second cause was the step. ngspice sizes its step from the truncation error of each charge relative to that charge, and every charge of the amplifier is mostly bias, so the steps grew to about 40 ps in the windows. Trapezoidal steps of that size warp the carrier's frequency by a few percent, which read test mode 0.35 dB high at tt, and Gear damped the carrier by a further 0.3 to 0.5 dB.
+
+Both benches now read RFOUT against ground, less its mean over the window. A 1 pF capacitor driven by the tone's gate times a 9.76 GHz sine (the fourth harmonic) sits beside the tone. Its charge is all signal, so its truncation error holds the step near 9 ps while the tone is on and lets the step grow to 1 ns elsewhere. The ``whole`` bench keeps Gear. The table compares the benches at tt with ac analyses of the same circuit in the same mode and state. The transient figures come from ``signoff sim`` runs on the schematic, and the ac figures from the ``ac`` bench in normal mode and from its deck with test mode and the state's arm set.
+
+===============================================================  ================  ================  ================
+reading at 2.44 GHz, tt                                          transient (dB)    ac (dB)           difference (dB)
+===============================================================  ================  ================  ================
+``whole``, normal mode (``gain_db``)                             20.508            20.535            -0.027
+``whole``, test mode, state 0 (``gain_db``)                      18.446            18.432            +0.014
+``settle``, RFOUT at the end of each state (``out_gain_db``)     17.583 to 18.446  17.567 to 18.432  +0.012 to +0.016
+``settle``, TESTOUT at the end of each state (``test_gain_db``)  12.707 to 13.569  12.690 to 13.555  +0.014 to +0.017
+===============================================================  ================  ================  ================
+
+Both benches still run at every corner. ``whole`` took 88 s at tt and 90 to 103 s at the other three corners, and ``settle`` took 283 s at tt, 371 s at ss_cold, 318 s at ss_hot and 308 s at ff_cold, against 10 minutes. The pacer costs ``settle`` about two minutes a corner.
