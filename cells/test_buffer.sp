@@ -2,7 +2,7 @@
 .subckt test_buffer in out vsink vdd vss
 
 * Follower, 17 RF cells of 15 um
-* 255 um at 12 mA keeps its noise at the core plane near 0.003 in F, with 240 fF on RFOUT in normal mode.
+* 255 um at 12 mA puts 240 fF on RFOUT in normal mode, which the tank is centred with.
 * Each RF cell carries 40 ohm of gate resistance in the kit's model, so seventeen bring it to 2.4 ohm.
 XMfollower1 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 XMfollower2 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
@@ -22,8 +22,10 @@ XMfollower15 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p 
 XMfollower16 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 XMfollower17 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 
-* Output DC block, 5 pF (13 ohm against the tester's 50 ohm)
-Xout source out cap_cmim w=57.5u l=57.5u
+* Output DC block, 30 pF (2 ohm against the tester's 50 ohm)
+* A 5 pF block left TESTOUT nearly lossless at 100 MHz, where mu of the RFIN to TESTOUT path fell to 1.005
+* at ff_cold. At 30 pF the port sees the follower's output resistance down to 100 MHz.
+Xout source out cap_cmim w=141u l=141u
 
 * Sink, 33 ohm of rppd switched to vss
 * A resistor is quieter here than a saturated NMOS. vref sits only about 0.1 V above threshold, so a sink

@@ -105,3 +105,26 @@ reading at 2.44 GHz, tt                                          transient (dB) 
 ===============================================================  ================  ================  ================
 
 Both benches still run at every corner. ``whole`` took 88 s at tt and 90 to 103 s at the other three corners, and ``settle`` took 283 s at tt, 371 s at ss_cold, 318 s at ss_hot and 308 s at ff_cold, against 10 minutes. The pacer costs ``settle`` about two minutes a corner.
+
+Lossless test port at 100 MHz
+-----------------------------
+
+mu of the path from RFIN to TESTOUT fell to 1.0045 at ff_cold at 100 MHz (``sp``). The 5 pF output block of the test buffer is 318 ohm at 100 MHz, so the tester's port saw an almost pure reactance and the buffer's own output resistance stayed hidden behind it. A 1 kohm rppd from TESTOUT to VSS gave mu of 1.108 at ff_cold, but it costs 0.1 dB of signal and adds 0.001 to the buffer's term at the core plane. We raised the block to 30 pF instead, which is 53 ohm at 100 MHz and lets the port see the follower's output resistance. The ``sp`` bench on the schematic now gives a lowest mu of 1.102 at ff_cold over every path and state, and 1.10 to 1.21 over the four corners, against the project's own row of 1.05 (``mu_margin``). The larger block adds 0.4 dB of signal at TESTOUT and leaves the buffer's noise term unchanged.
+
+Buffer noise and the supply at 2.44 GHz
+---------------------------------------
+
+The test buffer's added noise referred to the core plane is 0.013 to 0.015 in F at tt and 0.023 to 0.028 at ss_hot (``extract``, schematic), against the plan's 0.005 at tt and 0.01 at every corner. A breakdown of the ``.noise`` contributions at TESTOUT in test mode at tt put half of the buffer's share on the 33 ohm sink and most of the rest on the follower. The cause of the sink's large share is the supply. The lead and the core's decoupling (two 10 pF MIMs, each damped by 14 ohm) leave VDD at 6.6 ohm at 2.44 GHz. The follower draws its RF current from VDD, so VDD moves against RFOUT, RFOUT reads 2.1 dB less gain in test mode than in normal mode, and the sink's noise current returns through VDD and RFOUT to the follower's gate. The same supply costs the normal-mode gain too. With an ideal supply the ``ac`` deck gives 22.7 to 23.3 dB at 2.36, 2.43 and 2.5 GHz at tt, against 20.2 to 20.8 dB with the 1 nH lead.
+
+We made four attempts. Each was run as ``.noise`` and ``.ac`` of the whole circuit in test mode (as the ``extract`` bench runs it) with the candidate in place of ``cells/test_buffer.sp``, on the schematic, and the fourth also through the ``extract`` bench at the four corners.
+
+========================================================================  ================  ================  =====================================================================================================================
+attempt                                                                   term at tt        term at ss_hot    what stopped it
+========================================================================  ================  ================  =====================================================================================================================
+follower drain fed through 10 ohm of rppd, with a local 20 pF MIM         0.0086 to 0.0097                    the feed's noise reaches RFOUT through VDD (0.009 in F), which the reference grid does not see
+wider follower, 375 um at 18 mA                                           0.0092 to 0.0106                    normal-mode load up from 243 to 353 fF, ripple 1.10 dB at tt over 2.36, 2.43 and 2.5 GHz against the 1 dB stretch row
+more current at the same width, 16 ohm sink at 21 mA                      0.0164 to 0.0193                    the larger RF drain current moves VDD further
+undamped 40 pF MIM from VDD to VSS, 16 ohm sink, 1 kohm shunt at TESTOUT  0.0037 to 0.0039  0.0076 to 0.0088  meets both targets, but changes the core (see below)
+========================================================================  ================  ================  =====================================================================================================================
+
+The fourth attempt gave 0.0038 to 0.0043 at ss_cold and 0.0021 to 0.0023 at ff_cold as well. It moves the supply resonance with the lead below 0.8 GHz, with 18 ohm at its peak, and kept mu at 1.097 or more at the four corners (``sp``). It also raised the normal-mode gain at 2.44 GHz from 20.58 to 22.87 dB at tt, lowered the ripple to 0.20 to 0.62 dB and lowered the core's own Fmin at the core plane by 0.085 dB at tt. The reference grid of the ``extract`` bench holds the core alone, without the capacitor, so the extraction at tt read 0.084 dB off with tables made for that buffer. With the same capacitor placed in the grid's deck the error returned to 0.0005 dB at tt and 0.020 dB at ss_hot. The capacitor therefore belongs in the core's supply decoupling, where the reference grid sees it, and not in the test buffer. Until then the buffer keeps its 33 ohm sink, since more current without the capacitor only makes the term worse, and ``buffer_term`` stays pending with 0.013 to 0.015 at tt.
