@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/sequencer_cosim.vvp
 
-.PHONY: all rtl test signoff tables select
+.PHONY: all rtl test signoff tables select mismatch
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -28,3 +28,7 @@ tables:
 
 select:
 	$(PYTHON) cells/bank_select.py
+
+# extraction error at tt with the kit's mismatch on in one group of devices at a time, outside CI
+mismatch:
+	$(PYTHON) benches/mismatch_study.py --seeds 10 -j 2

@@ -128,3 +128,29 @@ undamped 40 pF MIM from VDD to VSS, 16 ohm sink, 1 kohm shunt at TESTOUT  0.0037
 ========================================================================  ================  ================  =====================================================================================================================
 
 The fourth attempt gave 0.0038 to 0.0043 at ss_cold and 0.0021 to 0.0023 at ff_cold as well. It moves the supply resonance with the lead below 0.8 GHz, with 18 ohm at its peak, and kept mu at 1.097 or more at the four corners (``sp``). It also raised the normal-mode gain at 2.44 GHz from 20.58 to 22.87 dB at tt, lowered the ripple to 0.20 to 0.62 dB and lowered the core's own Fmin at the core plane by 0.085 dB at tt. The reference grid of the ``extract`` bench holds the core alone, without the capacitor, so the extraction at tt read 0.084 dB off with tables made for that buffer. With the same capacitor placed in the grid's deck the error returned to 0.0005 dB at tt and 0.020 dB at ss_hot. The capacitor therefore belongs in the core's supply decoupling, where the reference grid sees it, and not in the test buffer. Until then the buffer keeps its 33 ohm sink, since more current without the capacitor only makes the term worse, and ``buffer_term`` stays pending with 0.013 to 0.015 at tt.
+
+Extraction error under mismatch
+-------------------------------
+
+The extracted Fmin under mismatch at tt was 0.073 dB off the reference (``extract``, sample 3 of 10), against the specification's 0.1 dB and our target of 0.05 dB. ``make mismatch`` (``benches/mismatch_study.py``) runs the ``extract`` bench at tt for seeds 1 to 10, with the kit's mismatch sections and the seed set as the sign-off sets them for its samples, and with ``mm_ok=0`` on every kit device outside the named group. Its ``all`` rows equal the sign-off's samples (0.0557, 0.0320 and 0.0726 dB for samples 1 to 3). On the schematic with the committed bank it gave:
+
+=====================  =============  ===============  =============  ===============
+mismatch on in         Fmin RMS (dB)  Fmin worst (dB)  Gamma_opt RMS  Gamma_opt worst
+=====================  =============  ===============  =============  ===============
+every device           0.0450         0.0726           0.0053         0.0070
+bank MIMs only         0.0040         0.0043           0.0023         0.0035
+bank switches only     0.0039         0.0046           0.0032         0.0057
+bank resistors only    0.0038         0.0039           0.0021         0.0022
+buffer only            0.0038         0.0040           0.0021         0.0021
+core only              0.0045         0.0058           0.0021         0.0023
+all but the bank MIMs  0.0585         0.0966           0.0075         0.0148
+all but the switches   0.0428         0.0978           0.0050         0.0092
+all but the resistors  0.0684         0.1185           0.0095         0.0170
+all but the buffer     0.0450         0.0726           0.0053         0.0070
+all but the core       0.0038         0.0048           0.0038         0.0060
+no device              0.0039         0.0039           0.0021         0.0021
+=====================  =============  ===============  =============  ===============
+
+The core is the main contributor, but not through any loss of accuracy in the extraction. No group alone moves the error above 0.006 dB, and the core alone gives 0.0045 dB. The error appears when the core has mismatch and the bank has mismatch too. ngspice draws the kit's ``agauss`` values in the order in which it expands the instances, and a device with ``mm_ok=0`` takes no draw. The readings deck expands the pad and the bank ahead of the core, while the reference grid's deck expands the core first, so with the same seed the two decks give the core different draws. An operating point of the core alone and of the whole circuit with seed 3 gave M1_01 a ``delvto`` of -1.82 mV and -1.01 mV. The reference grid therefore describes another die's core than the one that the readings come from. The fix belongs in the ``extract`` bench, whose grid must see the same draws as the readings, for example by expanding the same instances ahead of the core in the grid's deck. Until then the mismatch rows measure the spread of the core more than the error of the extraction.
+
+To rerun the study on another bank, run ``make mismatch``, or ``python3 benches/mismatch_study.py --netlist FILE`` for cells other than ``cells/*.sp`` (an extracted bank, for example). It takes about 15 minutes on two cores and leaves each run's decks and logs in ``build/mismatch``.
