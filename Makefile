@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/sequencer_cosim.vvp
 
-.PHONY: all rtl test signoff tables select mismatch
+.PHONY: all rtl test signoff tables select crossings mismatch
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -28,6 +28,10 @@ tables:
 
 select:
 	$(PYTHON) cells/bank_select.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI; figures in build/crossings/spec
+crossings: rtl
+	signoff sim crossings/blans.toml ac noise sp power extract whole --corner ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2 --out build/crossings
 
 # extraction error at tt with the kit's mismatch on in one group of devices at a time, outside CI
 mismatch:
