@@ -154,3 +154,8 @@ no device              0.0039         0.0039           0.0021         0.0021
 The core is the main contributor, but not through any loss of accuracy in the extraction. No group alone moves the error above 0.006 dB, and the core alone gives 0.0045 dB. The error appears when the core has mismatch and the bank has mismatch too. ngspice draws the kit's ``agauss`` values in the order in which it expands the instances, and a device with ``mm_ok=0`` takes no draw. The readings deck expands the pad and the bank ahead of the core, while the reference grid's deck expands the core first, so with the same seed the two decks give the core different draws. An operating point of the core alone and of the whole circuit with seed 3 gave M1_01 a ``delvto`` of -1.82 mV and -1.01 mV. The reference grid therefore describes another die's core than the one that the readings come from. The fix belongs in the ``extract`` bench, whose grid must see the same draws as the readings, for example by expanding the same instances ahead of the core in the grid's deck. Until then the mismatch rows measure the spread of the core more than the error of the extraction.
 
 To rerun the study on another bank, run ``make mismatch``, or ``python3 benches/mismatch_study.py --netlist FILE`` for cells other than ``cells/*.sp`` (an extracted bank, for example). It takes about 15 minutes on two cores and leaves each run's decks and logs in ``build/mismatch``.
+
+Source resistor at 317 K
+------------------------
+
+The noise benches give their 50 ohm source ``temp=16.85`` to hold it at 290 K. ngspice 45 on this machine reads a resistor's ``temp`` as an offset from 27 C in its noise. A lone 50 ohm resistor with ``temp=16.85`` into a noiseless 50 ohm load made the noise of 317.0 K at a circuit temperature of 27 C and of -20 C, ``temp=0`` made 300.15 K, and ``temp=-10.15`` made 290.0 K at -20, 27 and 85 C. The source's excess adds 0.093 to every F that the benches print, about 0.2 dB of NF at 2 to 2.5 dB, so the ``noise`` figures are pessimistic by that much. The reference grid and the tester readings of the ``extract`` bench carry the same excess, so it largely cancels in the extraction errors. ``benches/noise.sp``, ``benches/extract.py``, ``benches/noise_grid.py`` and ``cells/bank_select.py`` still set ``temp=16.85``.
