@@ -3,22 +3,23 @@ BLANS noise: NF from the 50 ohm port to RFOUT at 2.44 GHz, normal mode and test-
 .include fixture.inc
 .include logic_inputs.inc
 
-* The source resistor is at 290 K and the tester's load is noiseless, so NF is the amplifier's own.
+* The source and the tester's load are noiseless, so the input-referred noise is the amplifier's own
+* and F = 1 + inoise^2/(4 k 290 K 50 ohm). ngspice 45 runs a resistor given temp=16.85 at 317 K.
 Vsource source 0 dc 0 ac 1
-Rsource source package 50 temp=16.85
+Rsource source package 50 noisy=0
 Rtester testout 0 50 noisy=0
 
 .control
 * 4 k 290 K 50 ohm in V^2/Hz
 let source_noise = 4*1.380649e-23*290*50
 noise v(rfout) vsource lin 1 2.44e9 2.44e9
-let nf_db = 10*log10(inoise_spectrum^2/source_noise)
+let nf_db = 10*log10(1 + inoise_spectrum^2/source_noise)
 print nf_db
 alterparam test=1
 alterparam state=0
 reset
 noise v(rfout) vsource lin 1 2.44e9 2.44e9
-let nf_db = 10*log10(inoise_spectrum^2/source_noise)
+let nf_db = 10*log10(1 + inoise_spectrum^2/source_noise)
 print nf_db
 .endc
 .end

@@ -158,4 +158,4 @@ To rerun the study on another bank, run ``make mismatch``, or ``python3 benches/
 Source resistor at 317 K
 ------------------------
 
-The noise benches give their 50 ohm source ``temp=16.85`` to hold it at 290 K. ngspice 45 on this machine reads a resistor's ``temp`` as an offset from 27 C in its noise. A lone 50 ohm resistor with ``temp=16.85`` into a noiseless 50 ohm load made the noise of 317.0 K at a circuit temperature of 27 C and of -20 C, ``temp=0`` made 300.15 K, and ``temp=-10.15`` made 290.0 K at -20, 27 and 85 C. The source's excess adds 0.093 to every F that the benches print, about 0.2 dB of NF at 2 to 2.5 dB, so the ``noise`` figures are pessimistic by that much. The reference grid and the tester readings of the ``extract`` bench carry the same excess, so it largely cancels in the extraction errors. ``benches/noise.sp``, ``benches/extract.py``, ``benches/noise_grid.py`` and ``cells/bank_select.py`` still set ``temp=16.85``.
+The noise benches give their 50 ohm source ``temp=16.85`` to hold it at 290 K. ngspice 45 on this machine reads a resistor's ``temp`` as an offset from 27 C in its noise. A lone 50 ohm resistor with ``temp=16.85`` into a noiseless 50 ohm load made the noise of 317.0 K at a circuit temperature of 27 C and of -20 C, ``temp=0`` made 300.15 K, and ``temp=-10.15`` made 290.0 K at -20, 27 and 85 C. The source's excess adds 0.093 to every F that the benches print, about 0.2 dB of NF at 2 to 2.5 dB, so the ``noise`` figures are pessimistic by that much. The reference grid and the tester readings of the ``extract`` bench carry the same excess, so it largely cancels in the extraction errors. We now make the source noiseless (``noisy=0``) and take F as 1 + inoise^2/(4 k 290 K R), which holds whatever ngspice does with a resistor's temperature. The ``noise`` bench's NF at tt fell from 2.21 to 1.93 dB (``signoff sim signoff/blans.toml noise --corner tt``, schematic, first-cut core).
