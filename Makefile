@@ -2,8 +2,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/sequencer_cosim.vvp
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUTS := build/layout/lna_core.gds
 
-.PHONY: all rtl test signoff tables select
+.PHONY: all rtl layout rules test signoff tables select
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -14,12 +17,23 @@ $(VVP): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
-test: rtl
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py layout/drawing.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r $< -rd output=$@
+
+# our own measurement of LU.b and the wide-line space rules
+rules: layout
+	$(PYTHON) layout/measure_rules.py $(LAYOUTS)
+
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) rules
 	$(MAKE) signoff
 
 # every configuration, whole; the open items are printed after the verdicts
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
