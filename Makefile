@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := build/layout/lna_core.gds
 
-.PHONY: all rtl layout rules test signoff tables select
+.PHONY: all rtl layout rules pictures test signoff tables select
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -22,6 +22,10 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py layout/drawing.py
 	mkdir -p build/layout
 	$(KLAYOUT) -r $< -rd output=$@
+
+# committed pictures of the layouts
+pictures: layout
+	for gds in $(LAYOUTS); do $(KLAYOUT) -r layout/picture.py -rd gds=$$gds -rd png=doc/$$(basename $$gds .gds).png || exit 1; done
 
 # our own measurement of LU.b and the wide-line space rules
 rules: layout
