@@ -7,13 +7,13 @@ import klayout.db as db  # noqa: E402
 from drawing import Drawing, Placed, snap  # noqa: E402
 
 # M1 and M2 as the kit's RF cells
-M1_CELLS = 25
+M1_CELLS = 42
 M1_FINGER_WIDTH = 3.2
 M1_FINGERS = 9
 M1_DUMMIES = 1          # at each end of M1's row
 M2_CELLS = 9
 M2_FINGER_WIDTH = 3.5
-M2_FINGERS = 10
+M2_FINGERS = 7
 GATE_LENGTH = 0.13
 
 # passives, w and l in um
