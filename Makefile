@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/sequencer_cosim.vvp
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUTS := build/layout/lna_core.gds
+LAYOUTS := build/layout/lna_core.gds build/layout/bank.gds
 
 .PHONY: all rtl layout rules pictures test signoff tables select
 

@@ -1,0 +1,308 @@
+# Layout of bank (cells/bank.sp), run through klayout -zz by make
+import math
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, snap  # noqa: E402
+
+# arms, left to right: node, MIM unit w and l, units, switch fingers, series rppd w and l
+ARMS = [
+    ("pad", 30.5, 30.5, 1, 94, None),
+    ("pad", 10.5, 10.5, 1, 12, (13.2, 1.0)),
+    ("plane", 17.5, 17.5, 1, 32, None),
+    ("pad", 18.0, 18.0, 1, 34, None),
+    ("plane", 18.5, 18.5, 1, 36, None),
+]
+DC_BLOCK = 69.5
+FINGER_WIDTH = 5.0
+ROW_FINGERS = 48        # switch fingers in one row
+DUMMY_CAP = 10.5
+MIM_GAP = 2.0
+DUMMY_FINGERS = 12
+GATE_RESISTOR = (0.5, 38.0)
+LENGTH = 0.13
+# driver devices: (w, fingers) of the first and second inverter
+FIRST_INVERTER = ((0.5, 1), (1.0, 1))
+SECOND_INVERTER = ((2.0, 1), (4.0, 2))
+
+PITCH = 44.0            # one arm's slice
+FINGER_PITCH = 0.51     # of the kit's nmos PCell
+
+# rows of a slice, from the bottom
+VSS_RAIL = (0.0, 0.5)
+NMOS_Y = 1.2
+PMOS_Y = 5.2
+VDD_RAIL = (10.0, 10.5)
+RESISTOR_Y = 12.5
+SWITCH_Y = 17.0
+ROW_HEIGHT = 7.0
+
+
+def um(value):
+    return f"{value:.5g}u"
+
+
+def tie(drawing, x0, x1, y, well=False):
+    """A substrate tie (or an NWell tie) strip with its Metal1, 0.36 um tall."""
+    box = drawing.box("Activ", x0, y, x1, y + 0.36)
+    if not well:
+        drawing.box("pSD", x0 - 0.1, y - 0.1, x1 + 0.1, y + 0.46)
+    drawing.cuts("Cont", box, 0.18, 0.07, 0.1, size=0.16)
+    return drawing.box("Metal1", x0, y, x1, y + 0.36)
+
+
+def poly_contact(drawing, x, y):
+    """A contacted poly pad whose right edge is at x and centre at y; returns its Metal1."""
+    drawing.box("GatPoly", x - 0.3, y - 0.15, x, y + 0.15)
+    drawing.box("Cont", x - 0.23, y - 0.08, x - 0.07, y + 0.08)
+    return drawing.box("Metal1", x - 0.28, y - 0.2, x - 0.02, y + 0.2)
+
+
+def via1_on_strip(drawing, x_centre, y):
+    """Via1 on a 0.16 um Metal1 strip, with the Metal1 widened around it."""
+    drawing.box("Metal1", x_centre - 0.105, y - 0.05, x_centre + 0.105, y + 0.24)
+    drawing.box("Via1", x_centre - 0.095, y, x_centre + 0.095, y + 0.19)
+
+
+def mos(drawing, kind, width, fingers, x, y):
+    return drawing.device(kind, {"w": um(width), "l": um(LENGTH), "ng": str(fingers)}, x, y)
+
+
+def driver(drawing, x):
+    """Two inverters from the arm input to the switch's gate drive; returns the input pad and the drive point."""
+    box = drawing.box
+    (n1, _), (p1, _) = FIRST_INVERTER
+    (n2, _), (p2, p2_fingers) = SECOND_INVERTER
+    x1, x2 = x + 1.0, x + 3.0
+    middle1, middle2 = NMOS_Y + n1 + 1.1, NMOS_Y + n2 + 0.9
+    bar2 = PMOS_Y - 0.48
+
+    # first inverter
+    mos(drawing, "nmos", n1, 1, x1, NMOS_Y - 0.18)
+    mos(drawing, "pmos", p1, 1, x1 - 0.31, PMOS_Y - 0.31)
+    box("GatPoly", x1 + 0.34, NMOS_Y + n1, x1 + 0.47, PMOS_Y)
+    pad = poly_contact(drawing, x1 + 0.04, middle1)
+    box("GatPoly", x1 - 0.26, middle1 - 0.15, x1 + 0.47, middle1 + 0.15)
+    box("Metal1", x1 + 0.07, VSS_RAIL[0], x1 + 0.23, NMOS_Y + n1)
+    box("Metal1", x1 + 0.07, PMOS_Y, x1 + 0.23, VDD_RAIL[1])
+    box("Metal1", x1 + 0.58, NMOS_Y, x1 + 0.74, PMOS_Y + p1)
+
+    # second inverter, its two PMOS gates joined below the device
+    mos(drawing, "nmos", n2, 1, x2, NMOS_Y - 0.18)
+    mos(drawing, "pmos", p2, p2_fingers, x2 - 0.31, PMOS_Y - 0.31)
+    box("GatPoly", x2 + 0.34, NMOS_Y + n2, x2 + 0.47, PMOS_Y)
+    box("GatPoly", x2 + 0.34, bar2, x2 + 0.34 + FINGER_PITCH * (p2_fingers - 1) + 0.13, PMOS_Y - 0.18)
+    poly_contact(drawing, x2 + 0.04, middle2)
+    box("GatPoly", x2 - 0.26, middle2 - 0.15, x2 + 0.47, middle2 + 0.15)
+    box("Metal1", x1 + 0.58, middle2 - 0.13, x2 + 0.2, middle2 + 0.13)
+    box("Metal1", x2 + 0.07, VSS_RAIL[0], x2 + 0.23, NMOS_Y + n2)
+    for finger in range(0, p2_fingers + 1, 2):
+        box("Metal1", x2 + 0.07 + FINGER_PITCH * finger, PMOS_Y, x2 + 0.23 + FINGER_PITCH * finger, VDD_RAIL[1])
+    box("Metal1", x2 + 0.58, NMOS_Y, x2 + 0.74, PMOS_Y + p2)
+
+    # drive out to the right on Metal1, then up on Metal2
+    drive = box("Metal1", x2 + 0.58, NMOS_Y + 0.3, x2 + 2.0, NMOS_Y + 0.6)
+    return pad, drive
+
+
+def switch_rows(drawing, fingers, x_right, y):
+    """The switch as rows of one-orientation fingers, right-aligned at x_right.
+    Returns the gate bars, drain straps and source straps, one each a row."""
+    box = drawing.box
+    rows = []
+    remaining, count = fingers, math.ceil(fingers / ROW_FINGERS)
+    for row in range(count):
+        here = math.ceil(remaining / (count - row))
+        remaining -= here
+        width = FINGER_PITCH * here + 0.3
+        x0 = snap(x_right - width)
+        top = y + row * ROW_HEIGHT
+        mos(drawing, "nmos", FINGER_WIDTH * here, here, x0, top - 0.18)
+        strips = [x0 + 0.15 + FINGER_PITCH * k for k in range(here + 1)]
+        gates = (x0 + 0.34, x0 + 0.34 + FINGER_PITCH * (here - 1) + 0.13)
+
+        # gate bar below the fingers
+        bar = box("GatPoly", gates[0], top - 0.58, gates[1], top - 0.18)
+        drawing.cuts("Cont", bar, 0.34, 0.07, 0.12, size=0.16)
+        gate = box("Metal1", gates[0], top - 0.5, x_right + 2.0, top - 0.26)
+
+        # source and drain straps on Metal2
+        for k, centre in enumerate(strips):
+            for step in range(3):
+                via1_on_strip(drawing, centre, top + (0.5 if k % 2 == 0 else 2.95) + 0.55 * step)
+        source = box("Metal2", x0, top + 0.4, x_right, top + 2.2)
+        drain = box("Metal2", x0 - 4.0, top + 2.85, x_right, top + 4.65)
+
+        # the source strap reaches the substrate tie below the gate bar between the fingers
+        for k in range(0, here + 1, 8):
+            drop = box("Metal2", strips[k] - 0.3, top - 1.6, strips[k] + 0.3, top + 0.4)
+            drawing.cuts("Via1", db.DBox(drop.left, top - 1.6, drop.right, top - 1.24), 0.22, 0.05, 0.085)
+        rows.append((gate, drain, source, x0))
+    return rows
+
+
+def capacitor(drawing, width, length, x, y):
+    """A cmim with its MIM's lower left corner at (x, y); returns its top plate and its bottom plate."""
+    placed = drawing.device("cmim", {"w": um(width), "l": um(length)}, x - 0.6, y - 0.6)
+    return placed.box("TopMetal1"), placed.box("Metal5")
+
+
+def plate_contact(drawing, plate, x0, y0, x1, y1):
+    strap = drawing.box("TopMetal2", x0, y0, x1, y1)
+    drawing.cuts("TopVia2", strap & plate, 1.06, 0.5, size=0.9)
+    return strap
+
+
+def mim_grid(drawing, unit_w, unit_l, units, x_centre, y):
+    """An arm's MIM as units on a near-square grid over one bottom plate; returns the top plates by row and the bottom plate."""
+    columns = math.ceil(math.sqrt(units))
+    rows = math.ceil(units / columns)
+    width = columns * unit_w + (columns - 1) * MIM_GAP
+    x0 = snap(x_centre - width / 2)
+    plates = [[] for _ in range(rows)]
+    for unit in range(units):
+        row, column = divmod(unit, columns)
+        plate, _ = capacitor(drawing, unit_w, unit_l, x0 + column * (unit_w + MIM_GAP), y + row * (unit_l + MIM_GAP))
+        plates[row].append(plate)
+    bottom = drawing.box("Metal5", x0 - 0.6, y - 0.6, x0 + width + 0.6, y + rows * unit_l + (rows - 1) * MIM_GAP + 0.6)
+    return plates, bottom
+
+
+def connect_plates(drawing, plates, side, reach):
+    """TopMetal2 bands over each row of top plates, joined by a spine, and the nearest band widened to reach."""
+    left, right = plates[0][0].left + 1.0, max(plate.right for row in plates for plate in row) - 1.0
+    bands = []
+    for row in plates:
+        edge = row[0].top if side == "top" else row[0].bottom
+        y0, y1 = (edge - 4.0, edge) if side == "top" else (edge, edge + 4.0)
+        band = drawing.box("TopMetal2", left, y0, right, y1)
+        for plate in row:
+            drawing.cuts("TopVia2", band & plate, 1.06, 0.5, size=0.9)
+        bands.append(band)
+    if len(bands) > 1:
+        drawing.box("TopMetal2", left, bands[0].bottom, left + 4.0, bands[-1].top)
+    nearest = bands[-1] if side == "top" else bands[0]
+    return drawing.box("TopMetal2", left, min(reach, nearest.bottom), right, max(reach, nearest.top))
+
+
+def main():
+    drawing = Drawing("bank")
+    box, stack, label = drawing.box, drawing.stack, drawing.label
+    slices = [None] + ARMS + [None]
+    left = 0.0
+    right = left + PITCH * len(slices)
+    rows_needed = max(math.ceil(fingers / ROW_FINGERS) for *_, fingers, _ in ARMS)
+    mim_y = SWITCH_Y + rows_needed * ROW_HEIGHT + 5.0
+    largest = max(math.ceil(units / math.ceil(math.sqrt(units))) * (length + MIM_GAP) - MIM_GAP
+                  for _, _, length, units, _, _ in ARMS)
+    plane_bus = (mim_y - 4.5, mim_y - 1.5)
+    pad_bus = (mim_y + largest + 6.0, mim_y + largest + 9.0)
+
+    # rails, ties and the NWell along the whole bank
+    vss = tie(drawing, left, right, VSS_RAIL[0] + 0.07)
+    box("Metal1", left, VSS_RAIL[0], right, VSS_RAIL[1])
+    box("NWell", left - 0.5, PMOS_Y - 0.6, right + 0.5, VDD_RAIL[1] + 0.5)
+    tie(drawing, left, right, VDD_RAIL[0] + 0.07, well=True)
+    vdd = box("Metal1", left, VDD_RAIL[0], right, VDD_RAIL[1])
+
+    for index, arm in enumerate(slices):
+        x = left + PITCH * index
+        x_right = x + PITCH - 4.0
+        if arm is None:
+            # dummy: switch and MIM with every terminal on VSS
+            (gate, drain, source, x0), = switch_rows(drawing, DUMMY_FINGERS, x_right, SWITCH_Y)
+            box("Metal2", x_right - 0.6, source.top, x_right, drain.bottom)
+            box("Metal1", x_right + 1.4, SWITCH_Y - 1.6, x_right + 2.0, gate.top)
+            cap_x = x + (PITCH - DUMMY_CAP) / 2
+            plate, bottom = capacitor(drawing, DUMMY_CAP, DUMMY_CAP, cap_x, mim_y)
+            riser = (x0 - 4.0, x0 - 2.5)
+            stack("Metal2", "Metal3", riser[0], drain.bottom, riser[1], drain.top)
+            box("Metal3", riser[0], drain.bottom, riser[1], mim_y + 1.0)
+            box("Metal5", riser[0], mim_y - 1.0, bottom.right, bottom.bottom + 1.0)
+            stack("Metal3", "Metal5", riser[0], mim_y - 1.0, riser[1], mim_y + 1.0)
+            low, high = plate.bottom + 2.0, plate.top - 2.0
+            box("Metal5", bottom.right - 1.0, low, bottom.right + 4.5, high)
+            stack("Metal5", "TopMetal2", bottom.right + 2.0, low, bottom.right + 4.5, high)
+            plate_contact(drawing, plate, plate.left + 1.0, low, bottom.right + 4.5, high)
+            continue
+        node, unit_w, unit_l, units, fingers, series = arm
+        pad, drive = driver(drawing, x)
+        label(f"arm{index}", "Metal1", pad)
+
+        # gate resistor from the drive to the switch's gate riser
+        resistor = drawing.device("rppd", {"w": um(GATE_RESISTOR[0]), "l": um(GATE_RESISTOR[1])}, x + 1.0, RESISTOR_Y, 1)
+        ends = sorted((p.bbox() for p in resistor.shapes("Metal1")), key=lambda b: b.left)
+        stack("Metal1", "Metal2", drive.right - 0.6, drive.bottom, drive.right, drive.top)
+        box("Metal2", drive.right - 0.6, drive.bottom, drive.right, ends[0].top)
+        box("Metal2", ends[0].left, ends[0].bottom, drive.right, ends[0].top)
+        drawing.cuts("Via1", ends[0], 0.22, 0.01, 0.05)
+
+        rows = switch_rows(drawing, fingers, x_right, SWITCH_Y)
+        riser = (x_right + 1.2, x_right + 2.0)
+        stack("Metal1", "Metal3", riser[0], ends[1].bottom - 0.3, riser[1], ends[1].top + 0.3)
+        box("Metal1", ends[1].left, ends[1].bottom, riser[1], ends[1].top)
+        box("Metal3", riser[0], ends[1].bottom - 0.3, riser[1], rows[-1][0].top)
+        for gate, drain, source, x0 in rows:
+            stack("Metal1", "Metal3", riser[0], gate.bottom - 0.1, riser[1], gate.top + 0.1)
+
+        # drains up to the MIM's bottom plate on the left of the rows
+        drain_riser = (min(row[3] for row in rows) - 4.0, min(row[3] for row in rows) - 2.5)
+        for gate, drain, source, x0 in rows:
+            box("Metal2", drain_riser[0], drain.bottom, drain.right, drain.top)
+            stack("Metal2", "Metal3", drain_riser[0], drain.bottom, drain_riser[1], drain.top)
+        plates, bottom = mim_grid(drawing, unit_w, unit_l, units, x + PITCH / 2, mim_y)
+        box("Metal3", drain_riser[0], rows[0][1].bottom, drain_riser[1], mim_y + 1.0)
+        box("Metal5", drain_riser[0], mim_y - 1.0, bottom.right, bottom.bottom + 1.0)
+        stack("Metal3", "Metal5", drain_riser[0], mim_y - 1.0, drain_riser[1], mim_y + 1.0)
+
+        # top plate to its node, through the series resistor where there is one
+        if node == "plane":
+            connect_plates(drawing, plates, "bottom", plane_bus[0])
+        elif series is None:
+            connect_plates(drawing, plates, "top", pad_bus[1])
+        else:
+            # The resistor sits just under the pad bus, and TopMetal2 takes its far end down to the plate.
+            height = series[1] + 1.22
+            resistor = drawing.device("rppd", {"w": um(series[0]), "l": um(series[1])}, bottom.left + 0.6, pad_bus[0] - 2.5 - height)
+            low, high = sorted((p.bbox() for p in resistor.shapes("Metal1")), key=lambda b: b.bottom)
+            box("Metal1", high.left, high.bottom, high.right, pad_bus[0] + 0.5)
+            stack("Metal1", "TopMetal2", high.left, pad_bus[0] - 2.0, high.right, pad_bus[0] + 0.5)
+            box("Metal1", low.left, low.bottom - 2.2, low.right, low.top)
+            stack("Metal1", "TopMetal2", low.left, low.bottom - 2.2, low.right, low.bottom)
+            connect_plates(drawing, plates, "top", low.bottom)
+
+    # DC block left of the arms: plane on its top plate, pad below
+    dc_x = left - 8.0 - DC_BLOCK
+    plate, bottom = capacitor(drawing, DC_BLOCK, DC_BLOCK, dc_x, plane_bus[1] - DC_BLOCK + 10.0)
+    plane = box("TopMetal2", plate.left + 1.0, plane_bus[0], right, plane_bus[1])
+    plate_contact(drawing, plate, plate.left + 1.0, plane_bus[0], plate.right - 1.0, plane_bus[1])
+    box("Metal5", bottom.right - 3.0, bottom.top - 1.0, bottom.right + 0.0, pad_bus[1])
+    stack("Metal5", "TopMetal2", bottom.right - 3.0, pad_bus[0], bottom.right, pad_bus[1])
+    pad = box("TopMetal2", bottom.right - 3.0, pad_bus[0], right, pad_bus[1])
+
+    # VSS: a substrate tie under every switch row, joined to the rail at both ends of the bank
+    ends = (left - 1.5, right + 0.5)
+    box("Metal1", ends[0], VSS_RAIL[0], ends[1] + 1.0, VSS_RAIL[1])
+    for row in range(rows_needed):
+        y = SWITCH_Y + row * ROW_HEIGHT - 1.6
+        tie(drawing, ends[0], ends[1] + 1.0, y)
+        for x in ends:
+            drawing.cuts("Via1", db.DBox(x, y, x + 1.0, y + 0.36), 0.22, 0.05, 0.085)
+    for x in ends:
+        box("Metal2", x, VSS_RAIL[0], x + 1.0, SWITCH_Y + (rows_needed - 1) * ROW_HEIGHT - 1.24)
+        stack("Metal1", "Metal2", x, VSS_RAIL[0], x + 1.0, VSS_RAIL[1])
+
+    label("pad", "TopMetal2", pad)
+    label("plane", "TopMetal2", plane)
+    label("vdd", "Metal1", vdd)
+    label("vss", "Metal1", vss)
+    return drawing
+
+
+if __name__ == "__main__":
+    path = globals().get("output", "build/layout/bank.gds")
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    main().write(path)
