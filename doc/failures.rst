@@ -87,3 +87,23 @@ Trapezoidal ringing when the buffer turns off
 ---------------------------------------------
 
 With trapezoidal integration the ``whole`` bench stopped at ff_cold with "timestep too small" on the supply lead, just as TEST_EN fell and the buffer's 14 mA stopped through the 1 nH package. Trapezoidal steps do not damp the ringing of such a step. The ``whole`` bench uses Gear integration again. Gear reads the gain at tt 0.3 to 0.5 dB lower than trapezoidal steps (19.65 against 20.12 dB in normal mode), which the 14 dB row can bear. The ``settle`` bench has no such step and keeps trapezoidal steps.
+
+Supply capacitors larger than one MIM device
+--------------------------------------------
+
+Each 10 pF supply capacitor of the core is one 81.6 um square MIM in ``cells/lna_core.sp``, which is 6659 um2 against the 5625 um2 that rule MIM.g allows a device. The layout draws each as two 81.6 by 40.8 um halves in parallel, which LVS merges into the schematic's one device.
+
+Core gain bench with a DC path at the gate
+------------------------------------------
+
+The first ``core_gain`` bench drove the core plane straight from the 50 ohm port. The port's DC path to ground through Lg pulled M1's gate to 0 V, and the gain read -29 dB at tt on the schematic. The bench now feeds the plane through the 1 nH bondwire and a 7 pF DC block, as Cdc does in the amplifier.
+
+Top plate inset of the MIM PCell
+--------------------------------
+
+The first core layout put a via stack 1.6 um from the cascode capacitor's top plate, which failed TM1.b (1.64 um). The kit's cmim draws TopMetal1 0.02 um inside a 36.5 um MIM but 0.48 um inside an 81.6 um one, so a spacing taken from one size does not hold for another. We moved the stack 0.5 um further out, 2.08 um from the plate.
+
+Bank driver rules
+-----------------
+
+The first bank layout failed DRC in each driver: the poly bar that joins the two PMOS gates touched their Activ (Gat.d, Cnt.f), the input contact's Metal1 was under the 0.09 um2 minimum area (M1.d), and the NWell tie ran to the NWell's edge at both ends of the bank (NW.e). We moved the bar 0.18 um below the Activ, made the pad 0.4 um tall and let the NWell overhang its tie by 0.5 um.
