@@ -23,7 +23,7 @@ The snubber sits left of M2 and the damping resistor and tank capacitor right of
 The bank
 --------
 
-Every arm has a slice of the same width, from the bottom: its two-inverter driver on shared VSS and VDD rails, the 20 kohm gate resistor, the switch as rows of 5 um fingers with a substrate tie under each row, and the MIM. A dummy slice with a shorted switch and MIM stands at each end. Arms on the pad reach a TopMetal2 bus above the MIMs and arms on the core plane one below them. Cdc is at the left, with its top plate on the plane bus and its bottom plate taken up to the pad bus. The arms are constants at the top of the script, where a MIM may be given as a number of units, which are drawn on a near-square grid over one bottom plate.
+Every arm has a slice of the same width, from the bottom: its two-inverter driver on shared VSS and VDD rails, the 20 kohm gate resistor, the switch as rows of 5 um fingers with a substrate tie under each row, and the MIM. A dummy slice with a shorted switch and MIM stands at each end. Arms on the pad reach a TopMetal2 bus above the MIMs and arms on the core plane one below them. Cdc is at the left, with its top plate on the plane bus and its bottom plate taken up to the pad bus. A lossy arm's series rppd sits above its MIM and reaches its own bus, on the right of the MIM when that is the plane bus. The arms are constants at the top of the script, where a MIM may be given as a number of units, which are drawn on a near-square grid over one bottom plate, and the slices widen to hold the widest grid.
 
 Rule measurement
 ----------------
@@ -38,7 +38,7 @@ The core's figures below come from ``signoff run signoff/lna_core.toml -j 2`` an
 =============================  ======================  ======================
 figure                         lna_core                bank
 =============================  ======================  ======================
-area of the bounding box       37494 um2               39196 um2
+area of the bounding box       37494 um2               40137 um2
 DRC errors (kit deck)          0                       0
 LVS                            match                   match
 LU.b, worst (at most 20 um)    2.540 um, M2 cell       6.240 um, arm1 switch

@@ -21,6 +21,7 @@ FINGER_WIDTH = 5.0
 ROW_FINGERS = 48        # switch fingers in one row
 DUMMY_CAP = 10.5
 MIM_GAP = 2.0
+SPINE = 20.0            # width of the TopMetal2 from an arm's MIMs to its bus
 DUMMY_FINGERS = 12
 GATE_RESISTOR = (0.5, 38.0)
 LENGTH = 0.13
@@ -28,7 +29,7 @@ LENGTH = 0.13
 FIRST_INVERTER = ((0.5, 1), (1.0, 1))
 SECOND_INVERTER = ((2.0, 1), (4.0, 2))
 
-PITCH = 44.0            # one arm's slice
+PITCH = 44.0            # least width of one arm's slice
 FINGER_PITCH = 0.51     # of the kit's nmos PCell
 
 # rows of a slice, from the bottom
@@ -172,7 +173,7 @@ def mim_grid(drawing, unit_w, unit_l, units, x_centre, y):
 
 
 def connect_plates(drawing, plates, side, reach):
-    """TopMetal2 bands over each row of top plates, joined by a spine, and the nearest band widened to reach."""
+    """TopMetal2 bands over each row of top plates, joined by a spine that runs on to reach."""
     left, right = plates[0][0].left + 1.0, max(plate.right for row in plates for plate in row) - 1.0
     bands = []
     for row in plates:
@@ -182,24 +183,33 @@ def connect_plates(drawing, plates, side, reach):
         for plate in row:
             drawing.cuts("TopVia2", band & plate, 1.06, 0.5, size=0.9)
         bands.append(band)
-    if len(bands) > 1:
-        drawing.box("TopMetal2", left, bands[0].bottom, left + 4.0, bands[-1].top)
-    nearest = bands[-1] if side == "top" else bands[0]
-    return drawing.box("TopMetal2", left, min(reach, nearest.bottom), right, max(reach, nearest.top))
+    # TopMetal2 wider than 30 um would need slits, so the spine is narrower than the bands.
+    spine = min(right, left + SPINE)
+    low, high = min([reach] + [band.bottom for band in bands]), max([reach] + [band.top for band in bands])
+    return drawing.box("TopMetal2", left, low, spine, high)
+
+
+def grid_width(unit_w, units):
+    columns = math.ceil(math.sqrt(units))
+    return columns * unit_w + (columns - 1) * MIM_GAP
 
 
 def main():
     drawing = Drawing("bank")
     box, stack, label = drawing.box, drawing.stack, drawing.label
     slices = [None] + ARMS + [None]
+    pitch = snap(max(PITCH, max(grid_width(unit_w, units) + 14.0 for _, unit_w, _, units, _, _ in ARMS)))
     left = 0.0
-    right = left + PITCH * len(slices)
+    right = left + pitch * len(slices)
     rows_needed = max(math.ceil(fingers / ROW_FINGERS) for *_, fingers, _ in ARMS)
     mim_y = SWITCH_Y + rows_needed * ROW_HEIGHT + 5.0
     largest = max(math.ceil(units / math.ceil(math.sqrt(units))) * (length + MIM_GAP) - MIM_GAP
                   for _, _, length, units, _, _ in ARMS)
-    plane_bus = (mim_y - 4.5, mim_y - 1.5)
-    pad_bus = (mim_y + largest + 6.0, mim_y + largest + 9.0)
+    lossy = [math.ceil(units / math.ceil(math.sqrt(units))) * (length + MIM_GAP) - MIM_GAP
+             for _, _, length, units, _, series in ARMS if series]
+    plane_bus = (mim_y - 6.0, mim_y - 3.0)
+    pad_bus = (mim_y + max([largest + 6.0] + [height + 11.0 for height in lossy]), 0)
+    pad_bus = (pad_bus[0], pad_bus[0] + 3.0)
 
     # rails, ties and the NWell along the whole bank
     vss = tie(drawing, left, right, VSS_RAIL[0] + 0.07)
@@ -209,14 +219,14 @@ def main():
     vdd = box("Metal1", left, VDD_RAIL[0], right, VDD_RAIL[1])
 
     for index, arm in enumerate(slices):
-        x = left + PITCH * index
-        x_right = x + PITCH - 4.0
+        x = left + pitch * index
+        x_right = x + pitch - 4.0
         if arm is None:
             # dummy: switch and MIM with every terminal on VSS
             (gate, drain, source, x0), = switch_rows(drawing, DUMMY_FINGERS, x_right, SWITCH_Y)
             box("Metal2", x_right - 0.6, source.top, x_right, drain.bottom)
             box("Metal1", x_right + 1.4, SWITCH_Y - 1.6, x_right + 2.0, gate.top)
-            cap_x = x + (PITCH - DUMMY_CAP) / 2
+            cap_x = x + (pitch - DUMMY_CAP) / 2
             plate, bottom = capacitor(drawing, DUMMY_CAP, DUMMY_CAP, cap_x, mim_y)
             riser = (x0 - 4.0, x0 - 2.5)
             stack("Metal2", "Metal3", riser[0], drain.bottom, riser[1], drain.top)
@@ -253,26 +263,35 @@ def main():
         for gate, drain, source, x0 in rows:
             box("Metal2", drain_riser[0], drain.bottom, drain.right, drain.top)
             stack("Metal2", "Metal3", drain_riser[0], drain.bottom, drain_riser[1], drain.top)
-        plates, bottom = mim_grid(drawing, unit_w, unit_l, units, x + PITCH / 2, mim_y)
+        plates, bottom = mim_grid(drawing, unit_w, unit_l, units, x + pitch / 2, mim_y)
         box("Metal3", drain_riser[0], rows[0][1].bottom, drain_riser[1], mim_y + 1.0)
         box("Metal5", drain_riser[0], mim_y - 1.0, bottom.right, bottom.bottom + 1.0)
         stack("Metal3", "Metal5", drain_riser[0], mim_y - 1.0, drain_riser[1], mim_y + 1.0)
 
         # top plate to its node, through the series resistor where there is one
-        if node == "plane":
+        if node == "plane" and series is None:
             connect_plates(drawing, plates, "bottom", plane_bus[0])
         elif series is None:
             connect_plates(drawing, plates, "top", pad_bus[1])
         else:
-            # The resistor sits just under the pad bus, and TopMetal2 takes its far end down to the plate.
-            height = series[1] + 1.22
-            resistor = drawing.device("rppd", {"w": um(series[0]), "l": um(series[1])}, bottom.left + 0.6, pad_bus[0] - 2.5 - height)
+            # The resistor sits above the MIMs, with a stack at each end far enough apart for TM1.b.
+            low_offset = 0.18
+            resistor = drawing.device("rppd", {"w": um(series[0]), "l": um(series[1])}, bottom.left + 0.6,
+                                      pad_bus[0] - 6.4 - low_offset)
             low, high = sorted((p.bbox() for p in resistor.shapes("Metal1")), key=lambda b: b.bottom)
-            box("Metal1", high.left, high.bottom, high.right, pad_bus[0] + 0.5)
-            stack("Metal1", "TopMetal2", high.left, pad_bus[0] - 2.0, high.right, pad_bus[0] + 0.5)
             box("Metal1", low.left, low.bottom - 2.2, low.right, low.top)
             stack("Metal1", "TopMetal2", low.left, low.bottom - 2.2, low.right, low.bottom)
             connect_plates(drawing, plates, "top", low.bottom)
+            far = (low.bottom + 2.1, low.bottom + 4.3)
+            box("Metal1", high.left, high.bottom, high.right, far[1])
+            stack("Metal1", "TopMetal2", high.left, far[0], high.right, far[1])
+            if node == "pad":
+                box("TopMetal2", high.left, far[0], high.right, pad_bus[1])
+            else:
+                # down to the plane bus on the right of the MIMs
+                route = (bottom.right + 3.0, bottom.right + 5.0)
+                box("TopMetal2", high.left, far[0], route[1], far[1])
+                box("TopMetal2", route[0], plane_bus[0], route[1], far[1])
 
     # DC block left of the arms: plane on its top plate, pad below
     dc_x = left - 8.0 - DC_BLOCK
