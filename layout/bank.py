@@ -17,12 +17,12 @@ ARMS = [
     ("plane", 18.5, 18.5, 1, 36, None),
 ]
 DC_BLOCK = 69.5
+DUMMY_CAP = 10.5        # MIM and switch of the dummy at each end
+DUMMY_FINGERS = 12
 FINGER_WIDTH = 5.0
 ROW_FINGERS = 48        # switch fingers in one row
-DUMMY_CAP = 10.5
 MIM_GAP = 2.0
 SPINE = 20.0            # width of the TopMetal2 from an arm's MIMs to its bus
-DUMMY_FINGERS = 12
 GATE_RESISTOR = (0.5, 38.0)
 LENGTH = 0.13
 # driver devices: (w, fingers) of the first and second inverter
