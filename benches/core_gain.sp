@@ -10,7 +10,8 @@ Rsupply vdd_wire vdd 0.2 noisy=0
 Ibias 0 ibias 100u
 Rbias_source ibias 0 1meg noisy=0
 
-* 50 ohm port through the bondwire and a DC block near the bank's Cdc, 1 V EMF so that the available voltage is 0.5 V
+* 50 ohm port through the bondwire and a DC block, 1 V EMF so that the available voltage is 0.5 V
+* The block keeps the port's DC path off the gate bias, as Cdc does in the amplifier.
 Vsource source 0 dc 0 ac 1
 Rsource source package 50
 Lbond package bond 1n
