@@ -11,8 +11,8 @@ M1 is one row of the kit's RF cells (``rfnmos``) in one orientation, with neighb
 ============  =======  ==========================================================
 bus           layer    joins
 ============  =======  ==========================================================
-gate          Metal2   M1's gate pads, the 8 kohm gate feed below it
-source        Metal3   M1's source columns
+gate          Metal2   M1's gate pads, the 8 kohm gate feed and the gate-source MIM
+source        Metal3   M1's source columns, the gate-source MIM's bottom plate
 middle        Metal3   M1's drain columns and M2's source columns
 drain         Metal3   M2's drain columns, the snubber, damping and tank capacitor
 cascode gate  Metal2   M2's gate pads, the cascode feed and the 2 pF capacitor
@@ -23,7 +23,7 @@ The snubber sits left of M2 and the damping resistor and tank capacitor right of
 The bank
 --------
 
-Every arm has a slice of the same width, from the bottom: its two-inverter driver on shared VSS and VDD rails, the 20 kohm gate resistor, the switch as rows of 5 um fingers with a substrate tie under each row, and the MIM. A dummy slice with a shorted switch and MIM stands at each end. Arms on the pad reach a TopMetal2 bus above the MIMs and arms on the core plane one below them. Cdc is at the left, with its top plate on the plane bus and its bottom plate taken up to the pad bus. A lossy arm's series rppd sits above its MIM and reaches its own bus, on the right of the MIM when that is the plane bus. The arms are constants at the top of the script, where a MIM may be given as a number of units, which are drawn on a near-square grid over one bottom plate, and the slices widen to hold the widest grid.
+Every arm has a slice of the same width, from the bottom: its two-inverter driver on shared VSS and VDD rails, the 20 kohm gate resistor, the switch as rows of its two-finger units sharing their sources, with a substrate tie under each row, and the MIM units. A dummy slice with a shorted switch and MIM stands at each end. Arms on the pad reach a TopMetal2 bus above the MIMs and arms on the core plane one below them. Cdc is at the left, with its top plate on the plane bus and its bottom plate taken up to the pad bus. A lossy arm's series rppd sits above its MIM and reaches its own bus, on the right of the MIM when that is the plane bus. The arms are constants at the top of the script, where a MIM may be given as a number of units, which are drawn on a near-square grid over one bottom plate, and the slices widen to hold the widest grid.
 
 Rule measurement
 ----------------
@@ -33,15 +33,16 @@ Rule measurement
 Results
 -------
 
-The core's figures below come from ``signoff run signoff/lna_core.toml -j 2`` and ``make rules`` with the settled M1 and M2 (42 cells of nine fingers and 9 cells of seven) in ``cells/lna_core.sp``. The bank's come from ``signoff run signoff/bank.toml -j 2`` with the present ``cells/bank.sp`` less its ``cparasitic`` wire estimates, which LVS refuses as ideal elements.
+The figures below come from ``signoff run signoff/lna_core.toml -j 2``, ``signoff run signoff/bank.toml -j 2`` and ``make rules``, with the settled ``cells/lna_core.sp`` (M1 in 42 cells of nine fingers, M2 in 9 cells of seven, the 0.49 pF gate-source MIM) and the settled ``cells/bank.sp`` (7 um MIM units and 10 um switch units). The bank was matched with its ``cparasitic`` wire estimates taken out of ``cells/bank.sp``, since LVS refuses them as ideal elements and the layout now stands in for them.
 
 =============================  ======================  ======================
 figure                         lna_core                bank
 =============================  ======================  ======================
-area of the bounding box       37494 um2               40137 um2
+area of the bounding box       42525 um2               50231 um2
 DRC errors (kit deck)          0                       0
 LVS                            match                   match
-LU.b, worst (at most 20 um)    2.540 um, M2 cell       6.240 um, arm1 switch
+LU.b, worst (at most 20 um)    2.540 um, an M2 cell    6.240 um, arm 3's upper
+                                                       switch row
 M1.e, worst (at least 0.22)    0.360 um                none within 0.44 um
 M3.e, worst (at least 0.24)    0.300 um                none within 0.48 um
 other wide-line rules          none within twice       none within twice
@@ -51,8 +52,8 @@ other wide-line rules          none within twice       none within twice
 ============================================================  =======  ========  ========  ========
 row (extracted layout)                                        tt       ss_hot    ss_cold   ff_cold
 ============================================================  =======  ========  ========  ========
-core gain at 2.44 GHz, at least 14 dB (``core_gain``)         19.53    19.39     20.07     19.41
-bank through-state available gain, at least -3 dB             -0.016   -0.016    -0.016    -0.016
+core gain at 2.44 GHz, at least 14 dB (``core_gain``)         17.89    17.61     18.38     17.92
+bank through-state available gain, at least -3 dB             -0.169   -0.185    -0.181    -0.157
 ============================================================  =======  ========  ========  ========
 
-On the schematic the core's gain at tt reads 18.55 dB (``signoff sim signoff/lna_core.toml core_gain --corner tt --schematic``). The extraction lists every finger of an RF cell as its own RF instance. The extracted deck of that run with its wiring capacitors deleted by hand reads 20.37 dB, and the 1.28 pF of extracted wiring capacitance brings it back to 19.53 dB. The largest wiring terms are 0.40 pF from the middle node to the source, 0.20 pF from the gate to VSS and 0.11 pF from the gate to the source.
+On the schematic the core's gain at tt reads 16.95 dB (``signoff sim signoff/lna_core.toml core_gain --corner tt --schematic``). The extraction lists every finger of an RF cell as its own RF instance. The extracted deck of that run with its wiring capacitors deleted by hand reads 18.59 dB, and the 1.29 pF of extracted wiring capacitance brings it back to 17.89 dB. The largest wiring terms are 0.40 pF from the middle node to the source, 0.20 pF from the gate to VSS and 0.12 pF from the gate to the source.

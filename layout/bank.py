@@ -8,19 +8,20 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import Drawing, snap  # noqa: E402
 
-# arms, left to right: node, MIM unit w and l, units, switch fingers, series rppd w and l
+# arms, left to right: node, MIM unit w and l, MIM units, switch units, series rppd w and l
 ARMS = [
-    ("pad", 30.5, 30.5, 1, 94, None),
-    ("pad", 10.5, 10.5, 1, 12, (13.2, 1.0)),
-    ("plane", 17.5, 17.5, 1, 32, None),
-    ("pad", 18.0, 18.0, 1, 34, None),
-    ("plane", 18.5, 18.5, 1, 36, None),
+    ("pad", 7.0, 7.0, 10, 15, None),
+    ("pad", 7.0, 7.0, 13, 19, None),
+    ("pad", 7.0, 7.0, 29, 42, None),
+    ("plane", 7.0, 7.0, 9, 13, None),
+    ("plane", 7.0, 7.0, 18, 26, (4.1, 1.0)),
 ]
-DC_BLOCK = 69.5
-DUMMY_CAP = 10.5        # MIM and switch of the dummy at each end
-DUMMY_FINGERS = 12
+DC_BLOCK = 50.5
+# A switch unit is two 5 um fingers with the drain between them, so the units of a row share their sources.
+UNIT_FINGERS = 2
 FINGER_WIDTH = 5.0
-ROW_FINGERS = 48        # switch fingers in one row
+ROW_UNITS = 24          # switch units in one row
+DUMMY_UNITS = 4         # switch units of the dummy at each end, beside one MIM unit
 MIM_GAP = 2.0
 SPINE = 20.0            # width of the TopMetal2 from an arm's MIMs to its bus
 GATE_RESISTOR = (0.5, 38.0)
@@ -109,15 +110,16 @@ def driver(drawing, x):
     return pad, drive
 
 
-def switch_rows(drawing, fingers, x_right, y):
-    """The switch as rows of one-orientation fingers, right-aligned at x_right.
-    Returns the gate bars, drain straps and source straps, one each a row."""
+def switch_rows(drawing, units, x_right, y):
+    """The switch as rows of units in one orientation, right-aligned at x_right.
+    Returns the gate bar, drain strap, source strap and left end of each row."""
     box = drawing.box
     rows = []
-    remaining, count = fingers, math.ceil(fingers / ROW_FINGERS)
+    remaining, count = units, math.ceil(units / ROW_UNITS)
     for row in range(count):
-        here = math.ceil(remaining / (count - row))
-        remaining -= here
+        row_units = math.ceil(remaining / (count - row))
+        remaining -= row_units
+        here = row_units * UNIT_FINGERS
         width = FINGER_PITCH * here + 0.3
         x0 = snap(x_right - width)
         top = y + row * ROW_HEIGHT
@@ -201,7 +203,7 @@ def main():
     pitch = snap(max(PITCH, max(grid_width(unit_w, units) + 14.0 for _, unit_w, _, units, _, _ in ARMS)))
     left = 0.0
     right = left + pitch * len(slices)
-    rows_needed = max(math.ceil(fingers / ROW_FINGERS) for *_, fingers, _ in ARMS)
+    rows_needed = max(math.ceil(switches / ROW_UNITS) for *_, switches, _ in ARMS)
     mim_y = SWITCH_Y + rows_needed * ROW_HEIGHT + 5.0
     largest = max(math.ceil(units / math.ceil(math.sqrt(units))) * (length + MIM_GAP) - MIM_GAP
                   for _, _, length, units, _, _ in ARMS)
@@ -223,11 +225,11 @@ def main():
         x_right = x + pitch - 4.0
         if arm is None:
             # dummy: switch and MIM with every terminal on VSS
-            (gate, drain, source, x0), = switch_rows(drawing, DUMMY_FINGERS, x_right, SWITCH_Y)
+            (gate, drain, source, x0), = switch_rows(drawing, DUMMY_UNITS, x_right, SWITCH_Y)
             box("Metal2", x_right - 0.6, source.top, x_right, drain.bottom)
             box("Metal1", x_right + 1.4, SWITCH_Y - 1.6, x_right + 2.0, gate.top)
-            cap_x = x + (pitch - DUMMY_CAP) / 2
-            plate, bottom = capacitor(drawing, DUMMY_CAP, DUMMY_CAP, cap_x, mim_y)
+            unit = ARMS[0][1]
+            plate, bottom = capacitor(drawing, unit, unit, x + (pitch - unit) / 2, mim_y)
             riser = (x0 - 4.0, x0 - 2.5)
             stack("Metal2", "Metal3", riser[0], drain.bottom, riser[1], drain.top)
             box("Metal3", riser[0], drain.bottom, riser[1], mim_y + 1.0)
@@ -238,7 +240,7 @@ def main():
             stack("Metal5", "TopMetal2", bottom.right + 2.0, low, bottom.right + 4.5, high)
             plate_contact(drawing, plate, plate.left + 1.0, low, bottom.right + 4.5, high)
             continue
-        node, unit_w, unit_l, units, fingers, series = arm
+        node, unit_w, unit_l, units, switches, series = arm
         pad, drive = driver(drawing, x)
         label(f"arm{index}", "Metal1", pad)
 
@@ -250,7 +252,7 @@ def main():
         box("Metal2", ends[0].left, ends[0].bottom, drive.right, ends[0].top)
         drawing.cuts("Via1", ends[0], 0.22, 0.01, 0.05)
 
-        rows = switch_rows(drawing, fingers, x_right, SWITCH_Y)
+        rows = switch_rows(drawing, switches, x_right, SWITCH_Y)
         riser = (x_right + 1.2, x_right + 2.0)
         stack("Metal1", "Metal3", riser[0], ends[1].bottom - 0.3, riser[1], ends[1].top + 0.3)
         box("Metal1", ends[1].left, ends[1].bottom, riser[1], ends[1].top)

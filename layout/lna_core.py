@@ -23,6 +23,7 @@ DAMPING = (4.0, 38.0)
 SNUBBER_RESISTOR = (8.0, 1.4)
 SUPPLY_DAMPING = (20.0, 1.0)
 CASCODE_CAP = 36.5
+GATE_SOURCE_CAP = 18.0
 SNUBBER_CAP = 14.0
 TANK_CAP = 4.0
 # Each 81.6 um supply capacitor is drawn as two halves in parallel, because MIM.g allows 5625 um2 a device.
@@ -176,6 +177,17 @@ def main():
     end = ends[0]
     box("Metal1", end.left - 2.0, end.bottom, end.right, end.top)
     vbias = stack("Metal1", "Metal2", end.left - 2.0, end.bottom, end.left - 0.5, end.top)
+
+    # gate-source capacitor below the feed, centred on M1: gate on its top plate, source below
+    centre = snap((m1[0].outline.left + m1[-1].outline.right) / 2)
+    extra_plate, extra_bottom = capacitor(drawing, GATE_SOURCE_CAP, GATE_SOURCE_CAP, centre - GATE_SOURCE_CAP / 2,
+                                          gate_bus[0] - 4.0 - GATE_SOURCE_CAP)
+    strap = (centre - GATE_SOURCE_CAP / 2 + 1.0, centre - GATE_SOURCE_CAP / 2 + 4.0)
+    plate_contact(drawing, extra_plate, strap[0], extra_plate.top - 4.0, strap[1], gate_bus[1])
+    stack("Metal2", "TopMetal2", strap[0], gate_bus[0], strap[1], gate_bus[1])
+    rise = (centre + GATE_SOURCE_CAP / 2 - 4.0, centre + GATE_SOURCE_CAP / 2 - 1.0)
+    box("Metal5", rise[0], extra_bottom.top - 1.0, rise[1], source_bus[1])
+    stack("Metal3", "Metal5", rise[0], source_bus[0], rise[1], source_bus[1])
 
     # cascode capacitor left of everything: cascode gate on top, VSS below
     cascode_left = VSS_SPINE[0] - 5.0 - 0.6 - CASCODE_CAP

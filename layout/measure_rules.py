@@ -108,7 +108,8 @@ def tie_reach(layout, cell, block):
             high = middle
         else:
             low, left = middle, beyond
-    place = left.bbox().center()
+    # where several places tie for the worst, name the lowest, then leftmost
+    place = min((polygon.bbox().center() for polygon in left.each()), key=lambda point: (point.y, point.x))
     worst = high * dbu
     return Result(rule, block, worst, TIE_REACH, worst <= TIE_REACH + 1e-9, (place.x * dbu, place.y * dbu),
                   "largest distance from N+ outside an NWell to a substrate tie")
