@@ -159,3 +159,23 @@ Source resistor at 317 K
 ------------------------
 
 The noise benches give their 50 ohm source ``temp=16.85`` to hold it at 290 K. ngspice 45 on this machine reads a resistor's ``temp`` as an offset from 27 C in its noise. A lone 50 ohm resistor with ``temp=16.85`` into a noiseless 50 ohm load made the noise of 317.0 K at a circuit temperature of 27 C and of -20 C, ``temp=0`` made 300.15 K, and ``temp=-10.15`` made 290.0 K at -20, 27 and 85 C. The source's excess adds 0.093 to every F that the benches print, about 0.2 dB of NF at 2 to 2.5 dB, so the ``noise`` figures are pessimistic by that much. The reference grid and the tester readings of the ``extract`` bench carry the same excess, so it largely cancels in the extraction errors. We now make the source noiseless (``noisy=0``) and take F as 1 + inoise^2/(4 k 290 K R), which holds whatever ngspice does with a resistor's temperature. The ``noise`` bench's NF at tt fell from 2.21 to 1.93 dB (``signoff sim signoff/blans.toml noise --corner tt``, schematic, first-cut core).
+
+Supply capacitors larger than one MIM device
+--------------------------------------------
+
+Each 10 pF supply capacitor of the core is one 81.6 um square MIM in ``cells/lna_core.sp``, which is 6659 um2 against the 5625 um2 that rule MIM.g allows a device. The layout draws each as two 81.6 by 40.8 um halves in parallel, which LVS merges into the schematic's one device.
+
+Core gain bench with a DC path at the gate
+------------------------------------------
+
+The first ``core_gain`` bench drove the core plane straight from the 50 ohm port. The port's DC path to ground through Lg pulled M1's gate to 0 V, and the gain read -29 dB at tt on the schematic. The bench now feeds the plane through the 1 nH bondwire and a 7 pF DC block, as Cdc does in the amplifier.
+
+Top plate inset of the MIM PCell
+--------------------------------
+
+The first core layout put a via stack 1.6 um from the cascode capacitor's top plate, which failed TM1.b (1.64 um). The kit's cmim draws TopMetal1 0.02 um inside a 36.5 um MIM but 0.48 um inside an 81.6 um one, so a spacing taken from one size does not hold for another. We moved the stack 0.5 um further out, 2.08 um from the plate.
+
+Bank driver rules
+-----------------
+
+The first bank layout failed DRC in each driver: the poly bar that joins the two PMOS gates touched their Activ (Gat.d, Cnt.f), the input contact's Metal1 was under the 0.09 um2 minimum area (M1.d), and the NWell tie ran to the NWell's edge at both ends of the bank (NW.e). We moved the bar 0.18 um below the Activ, made the pad 0.4 um tall and let the NWell overhang its tie by 0.5 um.
