@@ -2,9 +2,9 @@
 
 * The core as the noise reference sees it: lna_core with its three coils and its bias.
 .subckt amplifier plane rfout ibias vref vdd vss
-XLg plane gate coil_q12 l=3.5n              $ resonates Cgs with Ls, bondwire and Cdc at 2.44 GHz, short for its loss
+XLg plane gate coil_q12 l=2.4n              $ resonates Cgs with Ls, bondwire and Cdc at 2.44 GHz, short for its loss
 Xcore gate source rfout vbias vcas vdd vss lna_core
-XLs source vss coil_q12 l=0.8n              $ sets the real part of the input near 50 ohm
+XLs source vss coil_q12 l=0.7n              $ sets the real part of the input near 50 ohm
 XLd vdd rfout coil_q12 l=4.0n               $ centres the tank with the mixer and buffer loads
 Xbias ibias vbias vcas vref vdd vss lna_bias
 Xwire_gate gate vss cparasitic c=10f       $ Lg to M1 gate, 50 um of Metal5

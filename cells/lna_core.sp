@@ -1,10 +1,10 @@
 * Cascode LNA core with source degeneration and a damped LC tank
 .subckt lna_core gate source drain vbias vcas vdd vss
 
-* Input device, 720 um in 25 RF cells
-* The width puts Gamma_opt within 0.1 of the through state, and its Cgs resonates with Lg = 3.5 nH,
-* Ls, the bondwire and Cdc at 2.44 GHz. The kit's RF model (rfmode=1) gives each instance 40 ohm of
-* gate resistance, so the device is split into 25 cells to bring it to 1.6 ohm.
+* Input device, 1210 um in 42 RF cells of 9 fingers, 6.3 mA
+* The width brings Ropt at the core plane to about 38 ohm, below the 55 ohm that the bank's states can reach.
+* The kit's RF model (rfmode=1) gives each instance about 40 ohm of gate resistance, so the device is split
+* into 42 cells to bring it to 1 ohm. The cells are identical and are drawn as one array.
 XM1_01 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
 XM1_02 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
 XM1_03 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
@@ -30,17 +30,34 @@ XM1_22 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.95
 XM1_23 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
 XM1_24 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
 XM1_25 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_26 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_27 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_28 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_29 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_30 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_31 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_32 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_33 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_34 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_35 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_36 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_37 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_38 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_39 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_40 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_41 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+XM1_42 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
 
-* Cascode, 315 um in 9 RF cells, split for the same gate-resistance reason
-XM2_1 drain cascode_gate middle vss sg13_lv_nmos w=35u l=0.13u ng=10 rfmode=1 as=7.7p ad=6.65p ps=46.4u pd=38.8u
-XM2_2 drain cascode_gate middle vss sg13_lv_nmos w=35u l=0.13u ng=10 rfmode=1 as=7.7p ad=6.65p ps=46.4u pd=38.8u
-XM2_3 drain cascode_gate middle vss sg13_lv_nmos w=35u l=0.13u ng=10 rfmode=1 as=7.7p ad=6.65p ps=46.4u pd=38.8u
-XM2_4 drain cascode_gate middle vss sg13_lv_nmos w=35u l=0.13u ng=10 rfmode=1 as=7.7p ad=6.65p ps=46.4u pd=38.8u
-XM2_5 drain cascode_gate middle vss sg13_lv_nmos w=35u l=0.13u ng=10 rfmode=1 as=7.7p ad=6.65p ps=46.4u pd=38.8u
-XM2_6 drain cascode_gate middle vss sg13_lv_nmos w=35u l=0.13u ng=10 rfmode=1 as=7.7p ad=6.65p ps=46.4u pd=38.8u
-XM2_7 drain cascode_gate middle vss sg13_lv_nmos w=35u l=0.13u ng=10 rfmode=1 as=7.7p ad=6.65p ps=46.4u pd=38.8u
-XM2_8 drain cascode_gate middle vss sg13_lv_nmos w=35u l=0.13u ng=10 rfmode=1 as=7.7p ad=6.65p ps=46.4u pd=38.8u
-XM2_9 drain cascode_gate middle vss sg13_lv_nmos w=35u l=0.13u ng=10 rfmode=1 as=7.7p ad=6.65p ps=46.4u pd=38.8u
+* Cascode, 220 um in 9 RF cells of 7 fingers, at the density of the replica in the bias (1 of 63 fingers)
+XM2_1 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
+XM2_2 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
+XM2_3 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
+XM2_4 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
+XM2_5 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
+XM2_6 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
+XM2_7 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
+XM2_8 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
+XM2_9 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
 
 * Gate feed, 8 kohm, keeps the slowest bias pole near 80 ns with Cdc and Cgs on the gate
 Xfeed vbias gate vss rppd w=1u l=30.6u

@@ -8,7 +8,7 @@ BLANS is a 2.4 GHz low-noise amplifier for the radio of a wearable medical patch
                           lna_core: M1 (Ls to VSS), M2 cascode, tank Ld || MIM || rppd -- RFOUT -- mixer (250 fF)
                                                                                              |
                                                       test_buffer (source follower) -- Cout -- TESTOUT -- tester 50 ohm
- IBIAS 100 uA --> lna_bias: 1:45 mirror with replica cascode, RC-filtered gate feed, cascode bias, buffer reference
+ IBIAS 100 uA --> lna_bias: 1:63 mirror with replica cascode, RC-filtered gate feed, cascode bias, buffer reference
  TEST_EN, STROBE, RSTN --> sequencer (SystemVerilog) --> arm1..arm5 to the bank's drivers, STATE[2:0]
  TEST_EN --> powerdown: buffer sink off and its bias clamped in normal mode
 ```
@@ -19,8 +19,8 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, with the 
 
 | file | block |
 |---|---|
-| `cells/lna_core.sp` | M1 (720/0.13 um in 25 RF cells), M2 cascode (315/0.13 um), damped tank, snubber, gate feed, decoupling |
-| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.5 nH), Ls (0.8 nH) and Ld (4.0 nH) |
+| `cells/lna_core.sp` | M1 (1210/0.13 um in 42 RF cells), M2 cascode (220/0.13 um in 9 RF cells), damped tank, snubber, gate feed, decoupling |
+| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (2.4 nH), Ls (0.7 nH) and Ld (4.0 nH) |
 | `cells/lna_bias.sp` | reference mirror with replica cascode, RC filter, cascode bias, reference for the buffer sink |
 | `cells/bank.sp` | Cdc and five shunt arms of cap_cmim (one with rppd), each switched by an NMOS with its own driver |
 | `cells/test_buffer.sp` | NMOS source follower and sink, output DC block into TESTOUT |
