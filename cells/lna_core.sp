@@ -59,7 +59,12 @@ XM2_7 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 a
 XM2_8 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
 XM2_9 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
 
-* Gate feed, 8 kohm, keeps the slowest bias pole near 80 ns with Cdc and Cgs on the gate
+* Gate-source MIM, 0.49 pF
+* It lowers Ropt at the core plane from 40 to 31 ohm at tt without more current, so that Gamma_opt sits
+* inside the bank's states. It costs 0.28 dB of Fmin and 0.75 dB of gain (noise_grid.py and ac at tt).
+Xcex gate source cap_cmim w=18u l=18u
+
+* Gate feed, 8 kohm, keeps the slowest bias pole near 60 ns with Cdc, the plane arms and Cgs on the gate
 Xfeed vbias gate vss rppd w=1u l=30.6u
 
 * Cascode gate decoupling, 1 kohm and 2 pF
