@@ -1,4 +1,4 @@
-"""Command line: python3 -m extractor READINGS.csv --tables TABLES.csv --bounds BOUNDS.toml"""
+"""Command line: python3 -m extractor READINGS.csv --tables TABLES.csv --bounds BOUNDS.toml [--scatter DB]"""
 
 import argparse
 import cmath
@@ -6,7 +6,7 @@ import math
 import sys
 
 from extractor.errors import ExtractionError
-from extractor.fit import extract
+from extractor.fit import DEFAULT_SCATTER_DB, extract
 from extractor.readings import read_readings
 from extractor.tables import read_bounds, read_tables
 
@@ -16,13 +16,15 @@ def main(argv=None):
     parser.add_argument("readings", help="tester readings CSV with columns state,nf_db,temp_k")
     parser.add_argument("--tables", required=True, help="bank tables CSV with columns state,gs_s,bs_s,ga,df_buffer")
     parser.add_argument("--bounds", required=True, help="bounds TOML")
+    parser.add_argument("--scatter", type=float, default=DEFAULT_SCATTER_DB,
+                        help=f"the tester's RMS reading scatter in dB (default {DEFAULT_SCATTER_DB})")
     arguments = parser.parse_args(argv)
 
     try:
         tables = read_tables(arguments.tables)
         bounds = read_bounds(arguments.bounds)
         readings = read_readings(arguments.readings)
-        result = extract(readings.nf_db_by_state, readings.temp_k, tables, bounds)
+        result = extract(readings.nf_db_by_state, readings.temp_k, tables, bounds, scatter_db=arguments.scatter)
     except ExtractionError as error:
         print(f"extractor: refused: {error}", file=sys.stderr)
         return 1

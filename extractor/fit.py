@@ -1,5 +1,6 @@
 """Least-squares fit of the four noise parameters at the core plane."""
 
+import functools
 import math
 import numbers
 from dataclasses import dataclass
@@ -14,6 +15,10 @@ Y0_S = 1.0 / Z0_OHM
 TEMP_MIN_K = 243.0
 TEMP_MAX_K = 368.0
 MIN_STATES = 4
+DEFAULT_SCATTER_DB = 0.05
+MAX_SCATTER_DB = 1.0
+# Share of honest parts that each statistical refusal may turn away
+REFUSAL_SHARE = 0.002
 
 
 @dataclass(frozen=True)
@@ -58,8 +63,73 @@ def measured_nf_db(core, state, temp_k):
         return 10.0 * np.log10(measured)
 
 
-def extract(nf_db_by_state, temp_k, tables, bounds):
-    """Return NoiseParameters from {state: NF in dB} at die temperature temp_k, or raise ExtractionError."""
+def chi_square_survival(x, dof):
+    """P(X > x) for chi-square with a whole number of degrees of freedom."""
+    half = x / 2.0
+    if dof % 2 == 0:
+        total = sum(half**k / math.factorial(k) for k in range(dof // 2))
+        return math.exp(-half) * total
+    total = sum(half ** (k + 0.5) / math.gamma(k + 1.5) for k in range((dof - 1) // 2))
+    return math.erfc(math.sqrt(half)) + math.exp(-half) * total
+
+
+@functools.lru_cache(maxsize=None)
+def chi_square_quantile(dof, tail):
+    """x with P(X > x) = tail, by bisection."""
+    if dof == 0:
+        return 0.0
+    low, high = 0.0, 1.0
+    while chi_square_survival(high, dof) > tail:
+        high *= 2.0
+    for _ in range(200):
+        middle = (low + high) / 2.0
+        if chi_square_survival(middle, dof) > tail:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2.0
+
+
+def residual_bound_db(states, residual_corner_db, scatter_db):
+    """RMS residual that honest readings exceed in fewer than REFUSAL_SHARE of parts.
+
+    The residual of n readings with four fitted terms carries n - 4 degrees of freedom of reading scatter.
+    Adding the corner runs' own residual to the scatter's quantile bounds the sum by the triangle inequality.
+    """
+    return residual_corner_db + scatter_db * math.sqrt(chi_square_quantile(states - MIN_STATES, REFUSAL_SHARE) / states)
+
+
+def through_window_db(bounds, temp_k, scatter_db):
+    """Window for the through state's reading: the corner runs' range, the part margin and the scatter's tails."""
+    low, high = bounds.through_window(temp_k)
+    # two-sided normal quantile for REFUSAL_SHARE
+    z = math.sqrt(chi_square_quantile(1, REFUSAL_SHARE))
+    widen = bounds.through_margin_db + z * scatter_db
+    return low - widen, high + widen
+
+
+def design_matrix(rows):
+    """Columns 1, Gs + Bs^2/Gs, 1/Gs, Bs/Gs over admittances normalized to 20 mS, so that the condition number
+    does not depend on units."""
+    conductance = np.array([row.gs for row in rows]) / Y0_S
+    susceptance = np.array([row.bs for row in rows]) / Y0_S
+    return np.column_stack(
+        [np.ones(len(rows)), conductance + susceptance**2 / conductance, 1.0 / conductance, susceptance / conductance]
+    )
+
+
+def condition_number(tables):
+    return float(np.linalg.cond(design_matrix([tables[state] for state in sorted(tables)])))
+
+
+def extract(nf_db_by_state, temp_k, tables, bounds, scatter_db=DEFAULT_SCATTER_DB):
+    """Return NoiseParameters from {state: NF in dB} at die temperature temp_k, or raise ExtractionError.
+
+    scatter_db is the tester's RMS reading scatter, which sets the residual bound and widens the window
+    on the through state's reading.
+    """
+    if not (is_finite_number(scatter_db) and 0 <= scatter_db <= MAX_SCATTER_DB):
+        raise ExtractionError(f"reading scatter {scatter_db!r} dB outside 0 to {MAX_SCATTER_DB:g} dB")
     if not (is_finite_number(temp_k) and TEMP_MIN_K <= temp_k <= TEMP_MAX_K):
         raise ExtractionError(f"die temperature {temp_k} K outside {TEMP_MIN_K:g} to {TEMP_MAX_K:g} K")
 
@@ -77,26 +147,19 @@ def extract(nf_db_by_state, temp_k, tables, bounds):
     nf_db = np.array([nf_db_by_state[state] for state in states], dtype=float)
     rows = [tables[state] for state in states]
 
-    # Design matrix over admittances normalized to 20 mS, so that its condition number does not depend on units
-    conductance = np.array([row.gs for row in rows]) / Y0_S
-    susceptance = np.array([row.bs for row in rows]) / Y0_S
-    matrix = np.column_stack(
-        [np.ones(len(rows)), conductance + susceptance**2 / conductance, 1.0 / conductance, susceptance / conductance]
-    )
+    matrix = design_matrix(rows)
     condition = np.linalg.cond(matrix)
     if not condition <= bounds.condition_max:
         raise ExtractionError(f"design matrix condition number {condition:.3g} above {bounds.condition_max:g}")
 
-    # Step from through to lossiest state
-    lossiest = min(tables, key=lambda state: tables[state].ga)
-    for state in (0, lossiest):
-        if state not in nf_db_by_state:
-            raise ExtractionError(f"state {state} is needed for the step check and was not read")
-    step = nf_db_by_state[lossiest] - nf_db_by_state[0]
-    if not bounds.step_min_db <= step <= bounds.step_max_db:
+    # Through state's own reading, against the corner runs at this die temperature
+    if 0 not in nf_db_by_state:
+        raise ExtractionError("state 0 is needed for the through-state window and was not read")
+    low, high = through_window_db(bounds, temp_k, scatter_db)
+    if not low <= nf_db_by_state[0] <= high:
         raise ExtractionError(
-            f"NF step from state 0 to state {lossiest} is {step:.3f} dB, outside "
-            f"{bounds.step_min_db:g} to {bounds.step_max_db:g} dB (is the NF really in dB?)"
+            f"through-state reading {nf_db_by_state[0]:.3f} dB outside {low:.3f} to {high:.3f} dB at {temp_k:g} K "
+            "(is the NF really in dB, and the temperature the die's?)"
         )
 
     # Core-plane noise factor
@@ -115,8 +178,9 @@ def extract(nf_db_by_state, temp_k, tables, bounds):
     # Residual in dB of the tester's reading
     fitted_db = np.array([measured_nf_db(value, row, temp_k) for value, row in zip(matrix @ solution, rows)])
     residual_db = float(np.sqrt(np.mean((fitted_db - nf_db) ** 2)))
-    if not residual_db <= bounds.residual_max_db:
-        raise ExtractionError(f"fit residual {residual_db:.4f} dB RMS above {bounds.residual_max_db:g} dB")
+    bound_db = residual_bound_db(len(states), bounds.residual_corner_db, scatter_db)
+    if not residual_db <= bound_db:
+        raise ExtractionError(f"fit residual {residual_db:.4f} dB RMS above {bound_db:.4f} dB")
 
     # Back-substitution from eq. (29)
     rn = b

@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run(readings, tables="typical.csv", bounds="bounds.toml"):
+def run(readings, tables="typical.csv", bounds="bounds.toml", extra=()):
     command = [sys.executable, "-m", "extractor", str(CASES / readings), "--tables", str(CASES / tables),
-               "--bounds", str(CASES / bounds)]
+               "--bounds", str(CASES / bounds), *extra]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
@@ -55,7 +55,7 @@ REFUSED = {
     "readings_three.csv": "at least 4",
     "readings_celsius.csv": "die temperature",
     "readings_mixed_temp.csv": "temp_k differs",
-    "readings_linear_as_db.csv": "step",
+    "readings_linear_as_db.csv": "through-state reading",
     "absent.csv": "cannot read",
 }
 
@@ -86,7 +86,8 @@ def test_readers():
     assert sorted(tables) == [0, 1, 2, 3, 4, 5]
     assert tables[5].gs == 0.0307 and tables[5].bs == -0.0283 and tables[5].ga == 0.56
     bounds = read_bounds(CASES / "bounds.toml")
-    assert (bounds.step_min_db, bounds.step_max_db) == (3.9, 5.4)
+    assert bounds.window_temp_k == (253.0, 358.0) and bounds.through_low_db == (1.75, 1.82)
+    assert bounds.through_window(305.5) == pytest.approx((1.785, 1.915))
     nf_db_by_state, temp_k = read_readings(CASES / "readings_typical.csv")
     assert temp_k == 300.0 and sorted(nf_db_by_state) == [0, 1, 2, 3, 4, 5]
 
@@ -110,19 +111,48 @@ def test_garbled_tables_refused(tmp_path, text, message):
         read_tables(path)
 
 
+BOUNDS_TEXT = ("condition_max = 100.0\nresidual_corner_db = 0.02\nwindow_temp_k = [253.0, 358.0]\n"
+               "through_low_db = [1.75, 1.82]\nthrough_high_db = [1.87, 1.96]\nthrough_margin_db = 0.03\n")
+
+
 @pytest.mark.parametrize(
-    "text, message",
+    "old, new, message",
     [
-        ("condition_max = 100.0\nresidual_max_db = 0.05\nstep_min_db = 3.9\n", "missing key 'step_max_db'"),
-        ("condition_max = 100.0\nresidual_max_db = 0.05\nstep_min_db = 3.9\nstep_max_db = 'x'\n", "finite"),
-        ("condition_max = 100.0\nresidual_max_db = 0.05\nstep_min_db = 5.4\nstep_max_db = 3.9\n", "below"),
-        ("condition_max = 100.0\nresidual_max_db = nan\nstep_min_db = 3.9\nstep_max_db = 5.4\n", "finite"),
-        ("condition_max = 100.0\nresidual_max = 0.05\nstep_min_db = 3.9\nstep_max_db = 5.4\n", "residual_max_db"),
-        ("condition_max = = 1\n", "bounds.toml"),
+        ("through_margin_db = 0.03\n", "", "missing key 'through_margin_db'"),
+        ("residual_corner_db = 0.02", "residual_corner_db = 'x'", "finite"),
+        ("residual_corner_db = 0.02", "residual_corner_db = nan", "finite"),
+        ("through_low_db = [1.75, 1.82]", "through_low_db = [1.95, 1.82]", "below"),
+        ("window_temp_k = [253.0, 358.0]", "window_temp_k = [358.0, 253.0]", "rise"),
+        ("window_temp_k = [253.0, 358.0]", "window_temp_k = [253.0]", "two numbers"),
+        ("through_high_db = [1.87, 1.96]", "through_high_db = 1.9", "two numbers"),
+        ("residual_corner_db", "residual_max_db", "residual_corner_db"),
+        ("condition_max = 100.0", "condition_max = = 1", "bounds.toml"),
+        ("through_margin_db = 0.03", "through_margin_db = -0.03", "negative"),
     ],
 )
-def test_garbled_bounds_refused(tmp_path, text, message):
+def test_garbled_bounds_refused(tmp_path, old, new, message):
+    assert old in BOUNDS_TEXT
     path = tmp_path / "bounds.toml"
-    path.write_text(text)
+    path.write_text(BOUNDS_TEXT.replace(old, new))
     with pytest.raises(ExtractionError, match=message):
         read_bounds(path)
+
+
+def test_command_line_scatter(tmp_path):
+    # A reading 0.3 dB off makes a residual near 0.02 dB, which 0.05 dB of stated scatter bears and 0.005 dB does not.
+    lines = (CASES / "readings_typical.csv").read_text().splitlines()
+    lines[4] = lines[4].replace("4.897441", "5.197441")
+    (tmp_path / "readings.csv").write_text("\n".join(lines) + "\n")
+    (tmp_path / "bounds.toml").write_text(BOUNDS_TEXT.replace("residual_corner_db = 0.02", "residual_corner_db = 0.0"))
+    loose = run(tmp_path / "readings.csv", bounds=tmp_path / "bounds.toml", extra=("--scatter", "0.05"))
+    tight = run(tmp_path / "readings.csv", bounds=tmp_path / "bounds.toml", extra=("--scatter", "0.005"))
+    assert loose.returncode == 0, loose.stderr
+    assert 0.01 < parse(loose.stdout)["residual_db"] < 0.05
+    assert tight.returncode == 1 and "residual" in tight.stderr
+
+
+@pytest.mark.parametrize("value", ["-0.05", "nan", "x"])
+def test_command_line_refuses_garbled_scatter(value):
+    done = run("readings_typical.csv", extra=("--scatter", value))
+    assert done.returncode != 0
+    assert done.stdout == ""

@@ -7,15 +7,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from extractor import ExtractionError, extract, read_bounds, read_tables
+from extractor import ExtractionError, extract, fit, read_bounds, read_tables
 from noise_model import TRUTH, Device, matches, readings, measured_nf_db
 
 CASES = Path(__file__).resolve().parent / "cases"
 TABLES = read_tables(CASES / "typical.csv")
 BOUNDS = read_bounds(CASES / "bounds.toml")
 
-# The variants are other devices, so the step window of the test bank does not hold for them.
-OPEN_STEP = dataclasses.replace(BOUNDS, step_min_db=-100.0, step_max_db=100.0)
+# The variants are other devices, so the through-state window of the test bank does not hold for them.
+OPEN_WINDOW = dataclasses.replace(BOUNDS, through_low_db=(-100.0, -100.0), through_high_db=(100.0, 100.0))
+OPEN_RESIDUAL = dataclasses.replace(BOUNDS, residual_corner_db=100.0)
 
 # Corner-like banks: susceptance and gain moved away from the typical tables, die temperature in kelvin
 CORNERS = {
@@ -61,14 +62,14 @@ VARIANTS = {
 @pytest.mark.parametrize("name", VARIANTS)
 def test_changed_parameter_is_caught(name):
     variant = VARIANTS[name]
-    result = extract(readings(variant, TABLES, 300.0), 300.0, TABLES, OPEN_STEP)
+    result = extract(readings(variant, TABLES, 300.0), 300.0, TABLES, OPEN_WINDOW)
     assert matches(result, variant)
     assert not matches(result, TRUTH)
 
 
 def test_swapped_susceptance_in_tables_is_caught():
     mirrored = {state: dataclasses.replace(row, bs=-row.bs) for state, row in TABLES.items()}
-    result = extract(readings(TRUTH, TABLES, 300.0), 300.0, mirrored, OPEN_STEP)
+    result = extract(readings(TRUTH, TABLES, 300.0), 300.0, mirrored, OPEN_WINDOW)
     assert not matches(result, TRUTH)
 
 
@@ -81,16 +82,16 @@ def test_corner_readings_pass(name):
 
 
 @pytest.mark.parametrize("name", CORNERS)
-def test_linear_given_as_db_is_refused_by_step(name):
+def test_linear_given_as_db_is_refused_by_window(name):
     values, temp_k = corner_readings(name)
     linear = {state: 10 ** (value / 10) for state, value in values.items()}
 
-    # Without the step window the misread passes every other refusal and gives a wrong answer.
-    wrong = extract(linear, temp_k, TABLES, OPEN_STEP)
-    assert wrong.residual_db <= BOUNDS.residual_max_db
+    # Without the window the misread passes every other refusal and gives a wrong answer.
+    wrong = extract(linear, temp_k, TABLES, OPEN_WINDOW)
+    assert wrong.residual_db <= BOUNDS.residual_corner_db
     assert abs(wrong.fmin_db - TRUTH.fmin_db) > 0.2
 
-    with pytest.raises(ExtractionError, match="step"):
+    with pytest.raises(ExtractionError, match="through-state reading"):
         extract(linear, temp_k, TABLES, BOUNDS)
 
 
@@ -98,12 +99,66 @@ def test_linear_given_as_db_is_refused_by_step(name):
 def test_db_given_as_linear_is_refused(name):
     values, temp_k = corner_readings(name)
     twice = {state: 10 * math.log10(value) for state, value in values.items()}
-    with pytest.raises(ExtractionError, match="step"):
+    with pytest.raises(ExtractionError, match="through-state reading"):
         extract(twice, temp_k, TABLES, BOUNDS)
 
     # The residual refuses it as well, because the map is not affine in F.
     with pytest.raises(ExtractionError, match="residual"):
-        extract(twice, temp_k, TABLES, OPEN_STEP)
+        extract(twice, temp_k, TABLES, OPEN_WINDOW)
+
+
+def test_window_follows_die_temperature():
+    # The hot end's honest reading lies above the cold end's window, so a hot part filed as cold is refused.
+    hot = readings(TRUTH, TABLES, 358.0, 1.08, 0.98)
+    assert extract(hot, 358.0, TABLES, BOUNDS)
+    shifted = {state: value + 0.3 for state, value in hot.items()}
+    with pytest.raises(ExtractionError, match="through-state reading"):
+        extract(shifted, 253.0, TABLES, BOUNDS)
+
+
+def test_window_needs_the_through_state():
+    values = readings(TRUTH, TABLES, 300.0)
+    with pytest.raises(ExtractionError, match="state 0"):
+        extract({state: values[state] for state in (1, 2, 3, 4, 5)}, 300.0, TABLES, BOUNDS)
+
+
+def test_window_widens_with_stated_scatter():
+    values = readings(TRUTH, TABLES, 300.0)
+    low, high = fit.through_window_db(BOUNDS, 300.0, 0.05)
+    values[0] = high + 0.05
+    with pytest.raises(ExtractionError, match="through-state reading"):
+        extract(values, 300.0, TABLES, OPEN_RESIDUAL, scatter_db=0.05)
+    assert extract(values, 300.0, TABLES, OPEN_RESIDUAL, scatter_db=0.1)
+
+
+def test_residual_bound_follows_stated_scatter():
+    # Readings with 0.05 dB of scatter drawn once, and a residual near 0.05 dB
+    values = readings(TRUTH, TABLES, 300.0)
+    noise = [0.07, -0.06, 0.05, -0.08, 0.06, -0.05]
+    noisy = {state: value + error for (state, value), error in zip(values.items(), noise)}
+    result = extract(noisy, 300.0, TABLES, BOUNDS, scatter_db=0.05)
+    assert 0.01 < result.residual_db < fit.residual_bound_db(6, BOUNDS.residual_corner_db, 0.05)
+    with pytest.raises(ExtractionError, match="residual"):
+        extract(noisy, 300.0, TABLES, BOUNDS, scatter_db=0.005)
+
+
+@pytest.mark.parametrize("scatter_db", [-0.01, float("nan"), float("inf"), 2.0, "0.05", None])
+def test_garbled_scatter_refused(scatter_db):
+    with pytest.raises(ExtractionError, match="reading scatter"):
+        extract(readings(TRUTH, TABLES, 300.0), 300.0, TABLES, BOUNDS, scatter_db=scatter_db)
+
+
+@pytest.mark.parametrize("dof, tail, quantile", [(1, 0.005, 7.8794), (2, 0.005, 10.5966), (3, 0.05, 7.8147), (4, 0.01, 13.2767)])
+def test_chi_square_quantile(dof, tail, quantile):
+    assert fit.chi_square_quantile(dof, tail) == pytest.approx(quantile, abs=1e-3)
+
+
+def test_residual_bound_values():
+    # Six readings leave two degrees of freedom, whose quantile is -2 ln(share); four readings leave none
+    quantile = -2 * math.log(fit.REFUSAL_SHARE)
+    assert fit.residual_bound_db(6, 0.02, 0.05) == pytest.approx(0.02 + 0.05 * math.sqrt(quantile / 6), abs=1e-6)
+    assert fit.residual_bound_db(4, 0.02, 0.05) == 0.02
+    assert fit.residual_bound_db(6, 0.0, 0.1) == pytest.approx(2 * fit.residual_bound_db(6, 0.0, 0.05))
 
 
 def test_fewer_than_four_states_refused():
@@ -159,7 +214,7 @@ def test_core_below_one_refused():
     # Below the bank's own noise factor of 1.81 (2.58 dB)
     values[5] = 2.0
     with pytest.raises(ExtractionError, match="below 1"):
-        extract(values, 300.0, TABLES, OPEN_STEP)
+        extract(values, 300.0, TABLES, OPEN_WINDOW)
 
 
 def core_readings(a, b, c, d, temp_k=300.0):
@@ -173,20 +228,20 @@ def core_readings(a, b, c, d, temp_k=300.0):
 
 def test_negative_rn_refused():
     with pytest.raises(ExtractionError, match="Rn"):
-        extract(core_readings(3.0, -5.0, 0.001, 0.05), 300.0, TABLES, OPEN_STEP)
+        extract(core_readings(3.0, -5.0, 0.001, 0.05), 300.0, TABLES, OPEN_WINDOW)
 
 
 def test_negative_root_refused():
     # Bopt of 20 mS with C/B of only 1e-4 S^2
     rn = TRUTH.rn
     with pytest.raises(ExtractionError, match="C/B"):
-        extract(core_readings(1.2, rn, rn * 1e-4, -2 * rn * 0.02), 300.0, TABLES, OPEN_STEP)
+        extract(core_readings(1.2, rn, rn * 1e-4, -2 * rn * 0.02), 300.0, TABLES, OPEN_WINDOW)
 
 
 def test_fmin_below_one_refused():
     device = Device(fmin_db=-0.3, rn=22.0, gopt=0.045, bopt=0.030)
     with pytest.raises(ExtractionError, match="Fmin"):
-        extract(readings(device, TABLES, 300.0), 300.0, TABLES, OPEN_STEP)
+        extract(readings(device, TABLES, 300.0), 300.0, TABLES, OPEN_WINDOW)
 
 
 def test_nan_fit_refused(monkeypatch):

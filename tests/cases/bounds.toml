@@ -1,5 +1,8 @@
-# Bounds for the test tables typical.csv. The true NF step to state 5 runs 4.4 to 5.0 dB over the corner-like cases.
+# Bounds for the test tables typical.csv. The through-state reading of TRUTH runs 1.75 to 1.87 dB at 253 K
+# and 1.82 to 1.96 dB at 358 K over the corner-like cases of test_fit.py.
 condition_max = 100.0
-residual_max_db = 0.05
-step_min_db = 3.9
-step_max_db = 5.4
+residual_corner_db = 0.02
+window_temp_k = [253.0, 358.0]
+through_low_db = [1.75, 1.82]
+through_high_db = [1.87, 1.96]
+through_margin_db = 0.03
