@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Choose the bank's arm values by their extraction error at the four locked corners."""
+"""Score candidate banks at the locked corners, rank them, and type out cells/bank.sp for the chosen one."""
 
 import argparse
 import cmath
@@ -11,13 +11,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import noise_grid  # noqa: E402
-from extractor import ExtractionError, fit  # noqa: E402
+from extractor import ExtractionError, fit, hull, scatter  # noqa: E402
+from extractor.tables import Bounds, SourceState  # noqa: E402
 
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -25,38 +24,30 @@ Z0 = 50.0
 T0 = 290.0
 BOLTZMANN = 1.380649e-23
 STATES = range(6)
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+ALL_CELLS = ("coil_q12", "lna_core", "lna_bias", "powerdown", "test_buffer")
 
-# name: MOS, resistor and MIM corner, supply, temperature
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27.0),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 85.0),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -20.0),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", 1.32, -20.0),
-}
-
-# MIM density and perimeter term of the kit's cmim model, for sizing only
-MIM_AREA = 1.5e-3  # F/m^2
-MIM_PERIMETER = 40e-12  # F/m
-# Switch Ron times width at tt with the gate at 1.2 V, from a one-device .ac run
-RON_WIDTH = 660e-6  # ohm m
-FINGER = 5e-6
-# Ron as a share of the arm's MIM reactance at tt. The rule is 10%, but Ron moves 1.4 times at ss_hot,
-# and at 7% that alone moved Gamma_opt by 0.07 in the extraction.
-RON_SHARE = 0.03
+# One MIM unit and one switch unit for every arm, so that the layout can draw the bank as one matched array
+MIM_UNIT = 7.0  # um, 74.6 fF at typical
+MIM_UNIT_F = 1.5e-15 * MIM_UNIT**2 + 0.04e-15 * 4 * MIM_UNIT
+SWITCH_UNIT = "sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u"
+# Ron and gate capacitance of one switch unit at tt with its gate at 1.2 V, from .ac runs of the device
+SWITCH_UNIT_RON = 62.1
+SWITCH_UNIT_GATE_F = 17.9e-15
+GATE_RESISTOR = 20e3
+# rppd of the kit: sheet resistance and the resistance of both contacts, at typical
 RPPD_SHEET = 260.0
-RPPD_CONTACT = 35e-6  # ohm m, each end
+RPPD_ENDS = 70e-6  # ohm m
 
-
-def corner_header(corner):
-    mos, res, cap, vdd, temp = CORNERS[corner]
-    return "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib {mos}",
-        f".lib {MODELS}/cornerRES.lib {res}",
-        f".lib {MODELS}/cornerCAP.lib {cap}",
-        f".temp {temp:g}",
-        f".param vdd={vdd:g}",
-    ]) + "\n"
+# Row limits that the ranking divides by
+FMIN_ROW_DB = 0.1
+GAMMA_ROW = 0.1
+REFUSED_ROW = 0.01
+HULL_ROW = 0.05
+RN_ROW_TT = 0.05
+RN_ROW = 0.22
+SCATTER_DB = 0.05
+DRAWS = 400
+SEED = 1
 
 
 # Candidate banks
@@ -64,115 +55,161 @@ def corner_header(corner):
 @dataclass
 class Arm:
     place: str  # "pad" or "plane"
-    capacitance: float
-    resistance: float = 0.0
+    units: int
+    switches: int
+    resistance: float = 0.0  # ohm of rppd in series, 0 for a lossless arm
 
     @property
-    def side(self):
-        """Square MIM side in um, from area and perimeter terms."""
-        a, p = MIM_AREA, 4 * MIM_PERIMETER
-        side = (-p + math.sqrt(p * p + 4 * a * self.capacitance)) / (2 * a)
-        return round(side * 1e6 * 2) / 2
+    def capacitance(self):
+        return self.units * MIM_UNIT_F
 
     @property
-    def fingers(self):
-        """Even number of 5 um fingers that keeps Ron under RON_SHARE of the MIM reactance."""
-        width = RON_WIDTH * OMEGA * self.capacitance / RON_SHARE
-        return max(2, 2 * math.ceil(width / FINGER / 2))
+    def ron_share(self):
+        """Switch Ron over the arm's MIM reactance at tt."""
+        return SWITCH_UNIT_RON / self.switches * OMEGA * self.capacitance
 
     @property
     def resistor_width(self):
-        """rppd width in um at 1 um length for the series resistance, contacts included."""
-        return round((RPPD_SHEET * 1e-6 + 2 * RPPD_CONTACT) / self.resistance * 1e6 * 10) / 10
+        """rppd width in um, to 0.1 um, that gives the series resistance near 1 um of length."""
+        return round((RPPD_SHEET * 1e-6 + RPPD_ENDS) / self.resistance * 1e6, 1)
+
+    @property
+    def resistor_length(self):
+        """rppd length in um at resistor_width for the series resistance, contacts included."""
+        w = self.resistor_width * 1e-6
+        return round((self.resistance - RPPD_ENDS / w) * w / RPPD_SHEET * 1e6, 2)
+
+
+def arm(place, units, share=0.05, resistance=0.0):
+    """An arm whose switch units keep Ron at share of the MIM reactance at tt."""
+    switches = max(1, math.ceil(SWITCH_UNIT_RON * OMEGA * units * MIM_UNIT_F / share - 1e-9))
+    return Arm(place, units, switches, resistance)
 
 
 @dataclass
 class Bank:
     name: str
-    dc_block: float
+    dc_block_pf: float
     arms: list = field(default_factory=list)
+    note: str = ""
 
     @property
     def dc_side(self):
-        return Arm("pad", self.dc_block).side
+        """Square side of the one Cdc plate in um, from its area and perimeter terms."""
+        a, p = 1.5e-3, 4 * 40e-12
+        return round((-p + math.sqrt(p * p + 4 * a * self.dc_block_pf * 1e-12)) / (2 * a) * 1e6 * 2) / 2
 
     def describe(self):
-        parts = [f"Cdc {self.dc_block * 1e12:.2f}p"]
-        for arm in self.arms:
-            text = f"{arm.place} {arm.capacitance * 1e12:.2f}p"
-            if arm.resistance:
-                text += f"+{arm.resistance:.0f}R"
+        parts = [f"Cdc {self.dc_block_pf:.2f}p"]
+        for a in self.arms:
+            text = f"{a.place} {a.units}u/{a.switches}s"
+            if a.resistance:
+                text += f"+{a.resistance:.0f}R"
             parts.append(text)
         return ", ".join(parts)
 
-    def subckt(self):
-        lines = [f".subckt {self.name} pad plane arm1 arm2 arm3 arm4 arm5 vdd vss",
-                 f"Xdc plane pad cap_cmim w={self.dc_side}u l={self.dc_side}u",
-                 "Xdc_plate pad vss cparasitic c=12f"]
-        for index, arm in enumerate(self.arms, start=1):
-            node = "pad" if arm.place == "pad" else "plane"
-            size = f"cap_w={arm.side}u cap_l={arm.side}u fingers={arm.fingers}"
-            if arm.resistance:
-                lines.append(f"Xarm{index} {node} arm{index} vdd vss bank_arm_rc {size} res_w={arm.resistor_width}u res_l=1u")
+    def netlist(self):
+        """The bank and its driver as SPICE, one line a device."""
+        lines = [
+            "* One arm's driver: two inverters and a gate resistor",
+            "* The gate resistor lets the switch gate float at RF. Without it Cgd loses signal into the driver.",
+            ".subckt bank_driver arm gate vdd vss",
+            "XMdrive_n1 arm_n arm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+            "XMdrive_p1 arm_n arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+            "XMdrive_n2 drive arm_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+            "XMdrive_p2 drive arm_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u",
+            f"Xgate drive gate vss rppd w=0.5u l=38u                    $ 20 kohm, "
+            f"{GATE_RESISTOR * SWITCH_UNIT_GATE_F * max(a.switches for a in self.arms) * 1e9:.0f} ns with the largest switch",
+            ".ends bank_driver",
+            "",
+            ".subckt bank pad plane arm1 arm2 arm3 arm4 arm5 vdd vss",
+            f"* Cdc, {self.dc_block_pf:.2f} pF in one plate of its own rather than units. It sets only the through state",
+            "* and the wedge, and it moves with the units at every MIM corner, with less edge and wiring than units.",
+            f"Xdc plane pad cap_cmim w={self.dc_side:g}u l={self.dc_side:g}u",
+            "Xdc_plate pad vss cparasitic c=12f                        $ Cdc bottom plate estimate",
+        ]
+        for index, a in enumerate(self.arms, start=1):
+            node = "pad" if a.place == "pad" else "plane"
+            what = f"{a.units} units ({a.capacitance * 1e12:.2f} pF) at the {a.place}, {a.switches} switch units"
+            if a.resistance:
+                omega_rc = OMEGA * a.resistance * a.capacitance
+                what += f", {a.resistance:.0f} ohm in series (omega RC {omega_rc:.2f})"
             else:
-                lines.append(f"Xarm{index} {node} arm{index} vdd vss bank_arm {size}")
-        lines.append(f".ends {self.name}")
+                what += f", Ron {100 * a.ron_share:.1f}% of the MIM reactance"
+            lines += ["", f"* Arm {index}: {what}"]
+            top = node
+            if a.resistance:
+                lines.append(f"Xres{index} {node} top{index} vss rppd w={a.resistor_width:g}u l={a.resistor_length:g}u")
+                top = f"top{index}"
+            lines += [f"Xcap{index}_{u:02d} {top} bottom{index} cap_cmim w={MIM_UNIT:g}u l={MIM_UNIT:g}u"
+                      for u in range(1, a.units + 1)]
+            lines += [f"XMswitch{index}_{u:02d} bottom{index} gate{index} vss vss {SWITCH_UNIT}"
+                      for u in range(1, a.switches + 1)]
+            wire = 0.01 * MIM_UNIT**2 * a.units + 5
+            lines.append(f"Xwire{index} bottom{index} vss cparasitic c={wire:.3g}f"
+                         f"   $ bottom plates, about 1% of the MIM, and 5 fF of wire")
+            lines.append(f"Xdrive{index} arm{index} gate{index} vdd vss bank_driver")
+        lines.append(".ends bank")
         return "\n".join(lines) + "\n"
 
 
-def elements(text, name):
-    """Element lines of subckt name, without comments, with numbers in one spelling."""
-    body = text.split(f".subckt {name} ", 1)[1].split(f".ends {name}", 1)[0].splitlines()[1:]
-    lines = []
-    for line in body:
-        line = line.split(" $ ")[0].strip()
-        if line and not line.startswith("*"):
-            lines.append(re.sub(r"(\d+)\.0u\b", r"\1u", " ".join(line.split())))
-    return lines
+def candidates():
+    """The chosen set and its neighbours: Cdc, the RC arm, the switch share and the arm sizes moved one at a time."""
+    def bank(name, cdc, pad=(10, 13, 29), plane=9, rc=(18, 80.5), share=0.05, note=""):
+        arms = [arm("pad", units, share) for units in pad] + [arm("plane", plane, share)]
+        arms.append(arm("plane", rc[0], share, rc[1]))
+        return Bank(name, cdc, arms, note)
+
+    return [
+        bank("chosen", 3.85),
+        bank("share4", 3.85, share=0.04, note="switches at 4% of the reactance"),
+        bank("share3", 3.85, share=0.03, note="switches at 3%, more off capacitance"),
+        bank("cdc3", 3.0, note="smaller Cdc"),
+        bank("cdc5", 5.0, note="larger Cdc"),
+        bank("rc_mild", 3.85, rc=(18, 14.0), note="RC arm at omega RC 0.3"),
+        bank("rc_none", 3.85, rc=(18, 0.0), note="fifth arm lossless"),
+        bank("rc_small", 3.85, rc=(14, 80.5), note="smaller RC arm"),
+        bank("pad_small", 3.85, pad=(8, 11, 24), note="pad arms 20% smaller"),
+        bank("pad_large", 3.85, pad=(12, 16, 35), note="pad arms 20% larger"),
+        bank("plane_small", 3.85, plane=5, note="lossless plane arm of 5 units"),
+    ]
 
 
 def committed(banks):
     """The candidate that cells/bank.sp holds."""
     text = (ROOT / "cells/bank.sp").read_text()
+    body = text[text.index(".subckt bank_driver"):]
     for bank in banks:
-        if elements(text, "bank") == elements(bank.subckt(), bank.name):
+        if body == bank.netlist()[bank.netlist().index(".subckt bank_driver"):]:
             return bank
-    raise SystemExit("bank_select: cells/bank.sp holds none of the candidates")
+    raise SystemExit("bank_select: cells/bank.sp holds none of the candidates; type it out with --write")
 
 
-def candidates():
-    """Families of mostly lossless arms with one mild RC arm, each at a few scalings."""
-    families = [
-        # Cdc in pF, arms as (place, pF, ohm)
-        (4.90, [("plane", 0.62, 8), ("plane", 0.11, 0), ("pad", 0.27, 0), ("pad", 0.27, 0), ("pad", 0.2, 0)]),
-        (5.09, [("pad", 0.21, 0), ("pad", 0.14, 0), ("pad", 0.57, 0), ("plane", 0.14, 0), ("plane", 0.15, 0)]),
-        (7.26, [("pad", 0.92, 0), ("pad", 0.11, 25), ("plane", 0.38, 0), ("pad", 0.32, 0), ("plane", 0.44, 0)]),
-        (4.46, [("pad", 0.6, 0), ("plane", 0.19, 0), ("plane", 0.11, 0), ("plane", 0.26, 0), ("plane", 0.23, 0)]),
-        (7.26, [("pad", 1.38, 0), ("pad", 0.17, 25), ("plane", 0.57, 0), ("pad", 0.48, 0), ("plane", 0.66, 0)]),
-    ]
-    banks = []
-    for dc_block, arms in families:
-        for pad_scale in (0.8, 1.0, 1.25):
-            for plane_scale in (0.8, 1.0, 1.25):
-                scaled = [Arm(place, value * 1e-12 * (pad_scale if place == "pad" else plane_scale), ohms)
-                          for place, value, ohms in arms]
-                banks.append(Bank(f"candidate{len(banks)}", dc_block * 1e-12, scaled))
-    return banks
+def write_bank(bank):
+    text = (f"* Generated by cells/bank_select.py --write {bank.name}: the source-admittance bank, Cdc and five "
+            "switched shunt arms\n"
+            "* Every arm is built from one MIM unit and one switch unit, so that the layout can draw the bank as "
+            "one matched array.\n"
+            "* The MIM's bottom plate (MINUS) is on the switch side, so its substrate load is switched out "
+            "with the arm.\n\n" + bank.netlist())
+    (ROOT / "cells/bank.sp").write_text(text)
 
 
 # ngspice
 
 def run_ngspice(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text())
+    (folder / ".spiceinit").write_text((noise_grid.KIT / ".spiceinit").read_text() + "set num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env={"PDK_ROOT": "/opt/pdk", "PDK": "ihp-sg13g2", "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    env = {"PDK_ROOT": str(noise_grid.KIT.parents[2]), "PDK": "ihp-sg13g2", "PATH": "/usr/local/bin:/usr/bin:/bin",
+           "SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=env)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     # gmin stepping that completes is fine; one that fails turns the op into a transient one
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|stepping failed|transient op|no convergence", log):
+    if done.returncode != 0 or re.search(
+            r"(?im)^\s*(error|fatal)\b|timestep too small|stepping failed|transient op|no convergence", log):
         raise SystemExit(f"bank_select: ngspice failed, see {folder / name}.log")
     return log
 
@@ -191,48 +228,39 @@ def printed(log, names):
     return values
 
 
-def network_deck(header, banks):
-    """Ys at the core plane and available gain of every bank and state, all in one .ac run.
+def cells_text(names=ALL_CELLS):
+    return "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names)
 
-    Each bank and state gets two copies of the input network: one with the port's EMF off and 1 A
-    into the plane (V is the source impedance), and one with 1 V of EMF and the plane open (V is
-    the open-circuit voltage).
+
+def network_deck(header, sources):
+    """Ys at the core plane and available gain of each state, from the input network of cells/blans.sp.
+
+    sources holds the cells (bank, core, bias, buffer) and cells/blans.sp, as text or .include lines.
+
+    Each state gets two copies: one with the port's EMF off and 1 A into the plane (V is the source
+    impedance), and one with 1 V of EMF and the plane open (V is the open-circuit voltage).
     """
-    lines = ["* bank networks at 2.44 GHz", header,
-             f".include {ROOT}/cells/bank.sp"]
-    lines += [bank.subckt() for bank in banks if bank.name != "bank"]
-    lines.append("Vdd vdd 0 {vdd}")
-    results = []
-    for b, bank in enumerate(banks):
-        for state in STATES:
-            arms = " ".join("vdd" if state == k else "0" for k in range(1, 6))
-            for copy in ("y", "v"):
-                tag = f"{copy}{b}_{state}"
-                emf = f"e_{tag}"
-                if copy == "y":
-                    lines.append(f"Rport_{tag} 0 port_{tag} 50 noisy=0")
-                else:
-                    lines.append(f"Vemf_{tag} {emf} 0 dc 0 ac 1")
-                    lines.append(f"Rport_{tag} {emf} port_{tag} 50 noisy=0")
-                lines += [
-                    f"Lbond_{tag} port_{tag} bond_{tag} 1n",
-                    f"Rbond_{tag} bond_{tag} pad_{tag} 0.1",
-                    f"Xpad_{tag} pad_{tag} 0 cparasitic c=100f",
-                    f"Xbank_{tag} pad_{tag} plane_{tag} {arms} vdd 0 {bank.name}",
-                    f"Xwire_{tag} plane_{tag} 0 cparasitic c=15f",
-                    f"Rhold_{tag} plane_{tag} 0 1e12 noisy=0",
-                ]
-                if copy == "y":
-                    lines.append(f"Iplane_{tag} 0 plane_{tag} dc 0 ac 1")
-            results.append((b, state))
-    lines += [".control", "set num_threads=1", "ac lin 1 2.44e9 2.44e9"]
+    lines = ["* bank states at 2.44 GHz", header, sources, "Vdd vdd 0 {vdd}"]
+    for state in STATES:
+        arms = " ".join("vdd" if state == k else "0" for k in range(1, 6))
+        for copy in ("y", "v"):
+            tag = f"{copy}{state}"
+            if copy == "y":
+                lines.append(f"Rport_{tag} 0 port_{tag} 50 noisy=0")
+            else:
+                lines += [f"Vemf_{tag} emf_{tag} 0 dc 0 ac 1", f"Rport_{tag} emf_{tag} port_{tag} 50 noisy=0"]
+            lines += [f"Lbond_{tag} port_{tag} bond_{tag} 1n",
+                      f"Rbond_{tag} bond_{tag} pad_{tag} 0.1",
+                      f"Xinput_{tag} pad_{tag} plane_{tag} {arms} vdd 0 input_network",
+                      f"Rhold_{tag} plane_{tag} 0 1e12 noisy=0"]
+            if copy == "y":
+                lines.append(f"Iplane_{tag} 0 plane_{tag} dc 0 ac 1")
+    lines += [".control", "ac lin 1 2.44e9 2.44e9"]
     names = []
-    for b, state in results:
-        lines += [f"let zr_{b}_{state} = real(v(plane_y{b}_{state}))",
-                  f"let zi_{b}_{state} = imag(v(plane_y{b}_{state}))",
-                  f"let vo_{b}_{state} = mag(v(plane_v{b}_{state}))",
-                  f"print zr_{b}_{state} zi_{b}_{state} vo_{b}_{state}"]
-        names += [f"zr_{b}_{state}", f"zi_{b}_{state}", f"vo_{b}_{state}"]
+    for state in STATES:
+        lines += [f"let zr_{state} = real(v(plane_y{state}))", f"let zi_{state} = imag(v(plane_y{state}))",
+                  f"let vo_{state} = mag(v(plane_v{state}))", f"print zr_{state} zi_{state} vo_{state}"]
+        names += [f"zr_{state}", f"zi_{state}", f"vo_{state}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -244,34 +272,33 @@ class StateData:
     df_buffer: float = float("nan")
 
 
-def bank_networks(corner, banks, folder):
-    deck, names = network_deck(corner_header(corner), banks)
-    values = printed(run_ngspice(deck, folder, f"networks_{corner}"), names)
-    data = {}
-    for b, bank in enumerate(banks):
-        data[bank.name] = {}
-        for state in STATES:
-            zs = complex(values[f"zr_{b}_{state}"], values[f"zi_{b}_{state}"])
-            ga = Z0 * values[f"vo_{b}_{state}"] ** 2 / zs.real
-            data[bank.name][state] = StateData(1 / zs, ga)
-    return data
+def source_text(bank_text):
+    return bank_text + cells_text() + (ROOT / "cells/blans.sp").read_text()
 
 
-def gamma(admittance):
-    return (1 / Z0 - admittance) / (1 / Z0 + admittance)
+def bank_states(corner, bank_text, name, folder):
+    """Ys at the core plane and Ga of each state for the bank in bank_text, at one corner."""
+    return states_from(corner.header(), source_text(bank_text), folder, f"states_{name}_{corner.name}")
 
 
-# Buffer term
+def states_from(header, sources, folder, name):
+    deck, names = network_deck(header, sources)
+    values = printed(run_ngspice(deck, folder, name), names)
+    states = {}
+    for state in STATES:
+        zs = complex(values[f"zr_{state}"], values[f"zi_{state}"])
+        states[state] = StateData(1 / zs, Z0 * values[f"vo_{state}"] ** 2 / zs.real)
+    return states
+
 
 def buffer_deck(header, zs_list):
     """F at TESTOUT and at RFOUT for each source impedance at the core plane, in one session.
 
-    The source is a 290 K resistor with an ideal series L and C, as in the core's own grid, and the
-    difference of the two is the buffer's added noise at the core plane.
+    The source is a noiseless resistor with an ideal series L and C, as in the core's own grid, with its
+    290 K noise added in F, and the difference of the two is the buffer's added noise at the core plane.
     """
     inductance = (max(z.imag for z in zs_list) + Z0) / OMEGA
-    lines = ["* buffer term at the core plane", header]
-    lines += [f".include {ROOT}/cells/{cell}.sp" for cell in ("coil_q12", "lna_core", "lna_bias", "powerdown", "test_buffer", "bank", "blans")]
+    lines = ["* buffer term at the core plane", header, cells_text(), (ROOT / "cells/blans.sp").read_text()]
     lines.append(f"""Vsupply supply 0 {{vdd}}
 Lsupply supply supply_lead 1n
 Rsupply supply_lead vdd 0.2 noisy=0
@@ -280,7 +307,7 @@ Rbias ibias 0 1meg noisy=0
 Vtest test_en 0 {{vdd}}
 Xpowerdown test_en vref vsink vdd 0 powerdown
 Vsource emf 0 dc 0 ac 1
-Rsource emf source_r 50 temp=16.85
+Rsource emf source_r 50 noisy=0
 Lseries source_r source_l {inductance:.9g}
 Cseries source_l plane 1p
 Xamplifier plane rfout ibias vref vdd 0 amplifier
@@ -289,7 +316,6 @@ Xbuffer rfout testout vsink vdd 0 test_buffer
 Xtestout testout 0 cparasitic c=130f
 Rtester testout 0 50 noisy=0
 .control
-set num_threads=1
 op""")
     names = []
     for n, zs in enumerate(zs_list):
@@ -297,7 +323,7 @@ op""")
         lines += [f"alter rsource = {zs.real:.9g}", f"alter cseries = {capacitance:.9g}"]
         for node, tag in (("testout", "test"), ("rfout", "out")):
             lines += [f"noise v({node}) vsource lin 1 2.44e9 2.44e9",
-                      f"let f{tag}_{n} = inoise_spectrum^2/(4*{BOLTZMANN}*{T0}*{zs.real:.9g})",
+                      f"let f{tag}_{n} = 1 + inoise_spectrum^2/(4*{BOLTZMANN}*{T0}*{zs.real:.9g})",
                       f"print f{tag}_{n}"]
             names.append(f"f{tag}_{n}")
     lines += [".endc", ".end"]
@@ -305,40 +331,38 @@ op""")
 
 
 def buffer_terms(corner, data, folder):
-    """Fill df_buffer of every bank and state."""
+    """Fill df_buffer of every bank and state at one corner."""
     keys = [(name, state) for name in data for state in STATES]
-    deck, names = buffer_deck(corner_header(corner), [1 / data[name][state].ys for name, state in keys])
-    values = printed(run_ngspice(deck, folder, f"buffer_{corner}"), names)
+    deck, names = buffer_deck(corner.header(), [1 / data[name][state].ys for name, state in keys])
+    values = printed(run_ngspice(deck, folder, f"buffer_{corner.name}"), names)
     for n, (name, state) in enumerate(keys):
         data[name][state].df_buffer = values[f"ftest_{n}"] - values[f"fout_{n}"]
-
-
-# Extraction on synthetic readings
-
-@dataclass
-class Row:
-    gs: float
-    bs: float
-    ga: float
-    df_buffer: float
-
-
-class Bounds:
-    """Open bounds, so that the selection sees every error instead of a refusal."""
-    condition_max = math.inf
-    residual_max_db = math.inf
-    step_min_db = -math.inf
-    step_max_db = math.inf
 
 
 def core_parameters(corner, folder):
     header, netlist = noise_grid.corner_files(corner, folder)
     result = noise_grid.noise_parameters(header, netlist, folder)
-    return {
-        "fmin": 10 ** (result["fmin_db"] / 10),
-        "rn": result["rn_ohm"],
-        "yopt": complex(result["gopt_ms"], result["bopt_ms"]) * 1e-3,
-    }
+    return {"fmin": 10 ** (result["fmin_db"] / 10), "rn": result["rn_ohm"],
+            "yopt": complex(result["gopt_ms"], result["bopt_ms"]) * 1e-3}
+
+
+def run_corners(corners, banks, folder, workers=2):
+    """Bank states, buffer terms and core noise parameters at each corner."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {(c.name, b.name): pool.submit(bank_states, c, b.netlist(), b.name, folder / c.name)
+                for c in corners for b in banks}
+        grids = {c.name: pool.submit(core_parameters, c, folder / c.name / "grid") for c in corners}
+        data = {c.name: {b.name: jobs[c.name, b.name].result() for b in banks} for c in corners}
+        cores = {name: job.result() for name, job in grids.items()}
+    for c in corners:
+        buffer_terms(c, data[c.name], folder / c.name)
+    return data, cores
+
+
+# Scoring
+
+def gamma(admittance):
+    return (1 / Z0 - admittance) / (1 / Z0 + admittance)
 
 
 def readings(states, core, temp_k):
@@ -352,122 +376,148 @@ def readings(states, core, temp_k):
 
 
 def table_rows(states):
-    return {state: Row(d.ys.real, d.ys.imag, d.ga, d.df_buffer) for state, d in states.items()}
+    return {state: SourceState(d.ys.real, d.ys.imag, d.ga, d.df_buffer) for state, d in states.items()}
 
 
-def condition(rows):
-    g = np.array([rows[s].gs for s in STATES]) * Z0
-    b = np.array([rows[s].bs for s in STATES]) * Z0
-    return float(np.linalg.cond(np.column_stack([np.ones(6), g + b ** 2 / g, 1 / g, b / g])))
+def wedge_deg(points):
+    """Full angle at the through state (points[0]) that the other states span, in the Gamma plane."""
+    directions = [cmath.phase(p - points[0]) for p in points[1:]]
+    widest = 0.0
+    for a in directions:
+        for b in directions:
+            widest = max(widest, abs(math.remainder(a - b, 2 * math.pi)))
+    return math.degrees(widest)
+
+
+def open_bounds(residual_corner_db):
+    """Bounds for scoring: no window, the condition number left free, the residual bound from the corners."""
+    return Bounds(condition_max=math.inf, residual_corner_db=residual_corner_db,
+                  window_temp_k=(243.0, 368.0), through_low_db=(-1e9, -1e9), through_high_db=(1e9, 1e9),
+                  through_margin_db=0.0)
 
 
 @dataclass
 class Score:
-    fmin_error_db: float
-    gamma_error: float
-    residual_db: float
-    step_db: float
-    misread_step_db: float
+    wedge_deg: float
+    through: float
+    through_inductive: bool
+    far_min: float
+    far_max: float
+    ga_min: float
+    corners: dict  # name: dict of figures
+
+    def worst(self):
+        """Worst figure over its limit, above 1 where a row or rule is missed."""
+        ratio = 0.0
+        for name, f in self.corners.items():
+            ratio = max(ratio, f["rms_fmin_db"] / FMIN_ROW_DB, f["rms_gamma"] / GAMMA_ROW,
+                        f["refused"] / REFUSED_ROW, HULL_ROW / f["hull"] if f["hull"] > 0 else math.inf,
+                        abs(f["rn_error"]) / (RN_ROW_TT if name == "tt" else RN_ROW))
+        return ratio
+
+    def rules(self):
+        """The placement rules: through state 0.15 to 0.25 on the inductive side, states 0.2 to 0.5 from it."""
+        broken = []
+        if not 0.15 <= self.through <= 0.25 or not self.through_inductive:
+            broken.append("through")
+        if self.far_min < 0.2 or self.far_max > 0.5:
+            broken.append("fan")
+        if self.ga_min < 0.5:
+            broken.append("gain")
+        return broken
 
 
-def score(states, typical, core, temp_k):
-    nf_db = readings(states, core, temp_k)
-    lossiest = min(typical, key=lambda state: typical[state].ga)
-    truth = gamma(core["yopt"])
-    misread = {state: 10 ** (value / 10) for state, value in nf_db.items()}
-    try:
-        result = fit.extract(nf_db, temp_k, typical, Bounds)
-    except ExtractionError:
-        return Score(math.inf, math.inf, math.inf, math.nan, math.nan)
-    return Score(abs(result.fmin_db - 10 * math.log10(core["fmin"])), abs(result.gamma_opt - truth),
-                 result.residual_db, nf_db[lossiest] - nf_db[0], misread[lossiest] - misread[0])
-
-
-def repeatability(states, core, temp_k, scatter_db=0.02, draws=200):
-    """RMS Fmin (dB) and Gamma_opt errors from seeded reading scatter, with exact tables."""
-    rng = np.random.default_rng(1)
-    exact = readings(states, core, temp_k)
-    rows = table_rows(states)
-    truth = gamma(core["yopt"])
-    fmin_errors, gamma_errors, refused = [], [], 0
-    for _ in range(draws):
-        noisy = {state: value + rng.normal(0.0, scatter_db) for state, value in exact.items()}
+def score(bank, data, cores, corners):
+    typical = data["tt"][bank.name]
+    table = table_rows(typical)
+    through_tt = gamma(typical[0].ys)
+    figures, residuals = {}, {}
+    for c in corners:
+        core, states = cores[c.name], data[c.name][bank.name]
+        truth = gamma(core["yopt"])
+        nf_db = readings(states, core, c.temp_k)
         try:
-            result = fit.extract(noisy, temp_k, rows, Bounds)
+            result = fit.extract(nf_db, c.temp_k, table, open_bounds(math.inf), scatter_db=SCATTER_DB)
+            residuals[c.name] = result.residual_db
         except ExtractionError:
-            refused += 1
-            continue
-        fmin_errors.append(result.fmin_db - 10 * math.log10(core["fmin"]))
-        gamma_errors.append(abs(result.gamma_opt - truth))
-    if refused > draws // 10:
-        return math.inf, math.inf
-    return float(np.sqrt(np.mean(np.square(fmin_errors)))), float(np.sqrt(np.mean(np.square(gamma_errors))))
-
-
-def run_corner(corner, banks, folder):
-    data = bank_networks(corner, banks, folder)
-    buffer_terms(corner, data, folder)
-    return data, core_parameters(corner, folder / f"grid_{corner}")
+            residuals[c.name] = math.inf
+        figures[c.name] = {
+            "hull": hull.margin([gamma(d.ys) for d in states.values()], truth),
+            "fmin_error_db": (result.fmin_db - 10 * math.log10(core["fmin"])) if math.isfinite(residuals[c.name]) else math.inf,
+            "gamma_error": abs(result.gamma_opt - truth) if math.isfinite(residuals[c.name]) else math.inf,
+            "rn_error": (result.rn / core["rn"] - 1) if math.isfinite(residuals[c.name]) else math.inf,
+        }
+    bounds = open_bounds(max(residuals.values()))
+    for c in corners:
+        core, states = cores[c.name], data[c.name][bank.name]
+        spread = scatter.errors(readings(states, core, c.temp_k), c.temp_k, table, bounds,
+                                fmin_db=10 * math.log10(core["fmin"]), gamma_opt=gamma(core["yopt"]),
+                                scatter_db=SCATTER_DB, draws=DRAWS, seed=SEED)
+        figures[c.name].update(rms_fmin_db=spread.rms_fmin_db, rms_gamma=spread.rms_gamma, refused=spread.refused)
+    far = [abs(gamma(typical[s].ys) - through_tt) for s in STATES if s]
+    return Score(wedge_deg=wedge_deg([gamma(typical[s].ys) for s in STATES]),
+                 through=abs(through_tt - gamma(cores["tt"]["yopt"])),
+                 through_inductive=typical[0].ys.imag < cores["tt"]["yopt"].imag,
+                 far_min=min(far), far_max=max(far), ga_min=min(d.ga for d in typical.values()),
+                 corners=figures)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=str(ROOT / "build/bank/select"), help="run folder for decks and logs")
     parser.add_argument("--output", default=str(ROOT / "cells/bank_select.txt"))
+    parser.add_argument("--write", metavar="NAME", help="type out cells/bank.sp for this candidate and stop")
     args = parser.parse_args()
-    folder = Path(args.folder)
 
     banks = candidates()
+    if args.write:
+        chosen = [b for b in banks if b.name == args.write]
+        if not chosen:
+            raise SystemExit(f"bank_select: no candidate {args.write}")
+        write_bank(chosen[0])
+        return
     chosen = committed(banks)
-    results = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {corner: pool.submit(run_corner, corner, banks, folder) for corner in CORNERS}
-        for corner, job in jobs.items():
-            results[corner] = job.result()
+    corners = list(noise_grid.read_corners().values())
+    data, cores = run_corners(corners, banks, Path(args.folder))
+    scores = {b.name: score(b, data, cores, corners) for b in banks}
 
-    typical_data, _ = results["tt"]
-    lines = [f"# Generated by cells/bank_select.py from schematic runs at {', '.join(CORNERS)}.",
-             "# Errors of the extractor with the typical tables on synthetic readings at each corner.",
-             "# Readings come from the core's 7 by 7 grid at that corner, the bank's .ac data and the buffer term.",
-             "# through: distance from Gamma_opt at tt. scatter: RMS errors at tt from 0.02 dB of seeded reading scatter.",
-             "# A set is ranked by its worst error against 0.15 dB and 0.08 at the other corners and 0.1 and 0.1 for scatter.",
+    names = [c.name for c in corners]
+    lines = [f"# Generated by cells/bank_select.py from schematic runs at {', '.join(names)} (signoff/blans.limits.toml).",
+             "# Readings come from each corner's 7 by 7 grid of the core, the bank's .ac states and the buffer term;",
+             "# the extractor reads them with the typical tables. wedge: the angle at the through state that the states span, tt.",
+             "# through: distance of the through state from Gamma_opt at tt. fan: distances of the other states from it.",
+             f"# Per corner: hull margin of Gamma_opt, RMS Fmin (dB) and Gamma_opt errors and refused share under "
+             f"{SCATTER_DB} dB of seeded scatter ({DRAWS} draws), Rn error without scatter.",
+             "# worst: the worst of those figures over its limit (0.1 dB, 0.1, 1%, 0.05 margin, 5% Rn at tt and 22% elsewhere).",
              ""]
-    header = f"{'set':<12} {'through':>7} {'ga_min':>6} {'cond':>6} {'scatter dB':>10} {'scatter G':>9}" + "".join(
-        f" {corner + ' dB':>12} {corner + ' G':>11}" for corner in CORNERS)
-    lines.append(header)
-    ranking = []
+    lines.append(f"{'set':<11} {'wedge':>5} {'through':>7} {'fan':>9} {'ga_min':>6} {'worst':>6} {'rules':<8}"
+                 + "".join(f" {n + ' hull/dB/G/refused/Rn':>36}" for n in names))
     for bank in banks:
-        typical = table_rows(typical_data[bank.name])
-        through = abs(gamma(typical[0].gs + 1j * typical[0].bs) - gamma(results["tt"][1]["yopt"]))
-        ga_min = min(row.ga for row in typical.values())
-        scores = {}
-        for corner, (data, core) in results.items():
-            scores[corner] = score(data[bank.name], typical, core, CORNERS[corner][4] + 273.15)
-        worst = max(max(s.fmin_error_db / 0.15, s.gamma_error / 0.08) for c, s in scores.items() if c != "tt")
-        scatter = repeatability(typical_data[bank.name], results["tt"][1], CORNERS["tt"][4] + 273.15)
-        worst = max(worst, scatter[0] / 0.1, scatter[1] / 0.1)
-        if through <= 0.15 and ga_min >= 0.5:
-            ranking.append((worst, bank.name))
-        lines.append(f"{bank.name:<12} {through:7.3f} {ga_min:6.3f} {condition(typical):6.1f} {scatter[0]:10.4f} {scatter[1]:9.4f}" + "".join(
-            f" {s.fmin_error_db:12.4f} {s.gamma_error:11.4f}" for s in scores.values()))
+        s = scores[bank.name]
+        cells = "".join(f" {f['hull']:+6.3f} {f['rms_fmin_db']:6.3f} {f['rms_gamma']:6.3f} {100 * f['refused']:5.2f}% "
+                        f"{100 * f['rn_error']:+6.1f}%" for f in s.corners.values())
+        lines.append(f"{bank.name:<11} {s.wedge_deg:5.1f} {s.through:7.3f} {s.far_min:4.2f}-{s.far_max:4.2f} "
+                     f"{s.ga_min:6.3f} {s.worst():6.3f} {','.join(s.rules()) or 'met':<8}{cells}")
     lines.append("")
     for bank in banks:
-        if bank.name != "bank":
-            lines.append(f"{bank.name:<12} {bank.describe()}")
+        lines.append(f"{bank.name:<11} {bank.describe()}{'  (' + bank.note + ')' if bank.note else ''}")
     lines.append("")
-    ranking.sort()
-    lines.append(f"Best set: {ranking[0][1]} (worst error {ranking[0][0]:.3f} of its limit)"
-                 if ranking else "No candidate meets the through-state and gain rules.")
+    ranking = sorted((scores[b.name].worst(), b.name) for b in banks if not scores[b.name].rules())
+    lines.append("Ranking of the sets that keep the placement rules, best first: "
+                 + ", ".join(f"{name} {worst:.3f}" for worst, name in ranking) if ranking
+                 else "No candidate keeps the placement rules.")
 
-    # The committed bank in detail, for the tables and bounds
-    lines += ["", f"cells/bank.sp holds {chosen.name}. Per corner and state: Ys (mS), Ga, df_buffer"]
-    for corner, (data, core) in results.items():
-        for state in STATES:
-            d = data[chosen.name][state]
-            lines.append(f"{corner:<8} {state} {d.ys.real * 1e3:8.3f} {d.ys.imag * 1e3:+8.3f} {d.ga:7.4f} {d.df_buffer:8.5f}")
-        s = score(data[chosen.name], table_rows(typical_data[chosen.name]), core, CORNERS[corner][4] + 273.15)
-        lines.append(f"{corner:<8} residual {s.residual_db:.5f} dB, step {s.step_db:.4f} dB, "
-                     f"step of linear F read as dB {s.misread_step_db:.4f}")
+    lines += ["", f"cells/bank.sp holds {chosen.name}. Per corner and state: Ys (mS), Gamma_s, Ga, df_buffer, "
+              "and the corner's Gamma_opt"]
+    for c in corners:
+        truth = gamma(cores[c.name]["yopt"])
+        for state, d in data[c.name][chosen.name].items():
+            g = gamma(d.ys)
+            lines.append(f"{c.name:<8} {state} {d.ys.real * 1e3:8.3f} {d.ys.imag * 1e3:+8.3f}  "
+                         f"{g.real:+.4f}{g.imag:+.4f}j {d.ga:7.4f} {d.df_buffer:8.5f}")
+        f = scores[chosen.name].corners[c.name]
+        lines.append(f"{c.name:<8} Gamma_opt {truth.real:+.4f}{truth.imag:+.4f}j, Fmin error {f['fmin_error_db']:+.4f} dB, "
+                     f"Gamma_opt error {f['gamma_error']:.4f}, Rn error {100 * f['rn_error']:+.1f}% without scatter")
     text = "\n".join(lines) + "\n"
     Path(args.output).write_text(text)
     print(text, end="")
