@@ -10,13 +10,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "cells"))
 
+import bank_select  # noqa: E402
 from benches import noise_grid  # noqa: E402
-from extractor import ExtractionError, fit, tables  # noqa: E402
+from extractor import ExtractionError, fit, hull, scatter, tables  # noqa: E402
 
 STATES = range(6)
 BOLTZMANN = 1.380649e-23
+# Seeded scatter on the six simulated readings: the production tester's 0.05 dB, and 0.02 dB for comparison
+SCATTERS_DB = (0.05, 0.02)
+DRAWS = 400
+SEED = 1
+CORE_SHIFT_MAX = 0.002
 
+# The source resistor is noiseless and its 290 K noise is added in the NF, because ngspice 45 reads a
+# resistor's temp as an offset from 27 C (temp=16.85 gives 317 K at every corner).
 READINGS_DECK = """* BLANS tester readings: NF at TESTOUT in each source state
 .include {header}
 .include {netlist}
@@ -25,10 +34,13 @@ READINGS_DECK = """* BLANS tester readings: NF at TESTOUT in each source state
 .include {root}/benches/logic_inputs.inc
 .param test=1 state=0
 Vsource source 0 dc 0 ac 1
-Rsource source package 50 temp=16.85
+Rsource source package 50 noisy=0
 Rtester testout 0 50 noisy=0
 .control
 let source_noise = 4*{boltzmann}*290*50
+op
+let core_source_mv = v(xdut.xamplifier.source)*1e3
+print core_source_mv
 {loop}
 .endc
 .end
@@ -37,10 +49,10 @@ let source_noise = 4*{boltzmann}*290*50
 STATE_RUN = """alterparam state={state}
 reset
 noise v(testout) vsource lin 1 2.44e9 2.44e9
-let nf_test_{state} = 10*log10(inoise_spectrum^2/source_noise)
+let nf_test_{state} = 10*log10(1 + inoise_spectrum^2/source_noise)
 print nf_test_{state}
 noise v(rfout) vsource lin 1 2.44e9 2.44e9
-let nf_out_{state} = 10*log10(inoise_spectrum^2/source_noise)
+let nf_out_{state} = 10*log10(1 + inoise_spectrum^2/source_noise)
 print nf_out_{state}
 """
 
@@ -68,11 +80,19 @@ def printed(log, name):
 
 
 def tester_readings(header, netlist, folder):
-    """NF at TESTOUT (what the tester reads) and at RFOUT, for each state, in one ngspice session."""
+    """NF at TESTOUT (what the tester reads) and at RFOUT for each state, in one ngspice session, and the core's
+    DC voltage on Ls."""
     loop = "".join(STATE_RUN.format(state=state) for state in STATES)
     log = run_ngspice(READINGS_DECK.format(header=header, netlist=netlist, root=ROOT, boltzmann=BOLTZMANN, loop=loop), folder)
     return ({state: printed(log, f"nf_test_{state}") for state in STATES},
-            {state: printed(log, f"nf_out_{state}") for state in STATES})
+            {state: printed(log, f"nf_out_{state}") for state in STATES},
+            printed(log, "core_source_mv"))
+
+
+def source_states(header, netlist, folder):
+    """Ys at the core plane and Ga of each state on this run's bank, with the pad and wires of cells/blans.sp."""
+    sources = f".include {netlist}\n.include {ROOT}/cells/blans.sp\n"
+    return bank_select.states_from(Path(header).read_text(), sources, folder, "states")
 
 
 def main():
@@ -85,7 +105,15 @@ def main():
     except noise_grid.GridError as error:
         raise SystemExit(f"extract: the reference grid failed: {error}")
     reference_gamma = cmath.rect(reference["gamma_opt_mag"], math.radians(reference["gamma_opt_deg"]))
-    at_testout, at_rfout = tester_readings(header, netlist, folder / "states")
+    at_testout, at_rfout, core_source_mv = tester_readings(header, netlist, folder / "states")
+    # Under mismatch the two sessions must hold the same draw of the core. Test mode's supply drop alone
+    # moves the voltage on Ls by about 0.02%, and another draw by 0.5% or more.
+    core_shift = abs(core_source_mv / reference["core_source_mv"] - 1)
+    print(f"core_source_shift_pct = {100 * core_shift:.4f}")
+    if core_shift > CORE_SHIFT_MAX:
+        raise SystemExit(f"extract: the core's DC voltage on Ls differs by {100 * core_shift:.3f}% between the grid "
+                         "and the readings, so they do not see the same mismatch draw")
+    states = source_states(header, netlist, folder / "network")
 
     table = tables.read_tables(ROOT / "tables/typical.csv")
     bounds = tables.read_bounds(ROOT / "tables/bounds.toml")
@@ -102,6 +130,16 @@ def main():
         print(f"buffer_term_state{state} = {buffer_term:.5f}")
         print(f"buffer_table_state{state} = {table[state].df_buffer:.5f}")
 
+    # Where the states lie at this corner
+    gammas = [bank_select.gamma(states[state].ys) for state in STATES]
+    for state in STATES:
+        print(f"gamma_s_real_state{state} = {gammas[state].real:.5f}")
+        print(f"gamma_s_imag_state{state} = {gammas[state].imag:.5f}")
+    try:
+        hull_margin = hull.margin(gammas, reference_gamma)
+    except ValueError as error:
+        raise SystemExit(f"extract: no hull of the states: {error}")
+
     print(f"reference_fmin_db = {reference['fmin_db']:.5f}")
     print(f"reference_rn_ohm = {reference['rn_ohm']:.4f}")
     print(f"reference_gopt_ms = {reference['gopt_ms']:.4f}")
@@ -115,8 +153,20 @@ def main():
     print(f"extracted_gamma_opt_mag = {abs(result.gamma_opt):.5f}")
     print(f"extracted_gamma_opt_deg = {math.degrees(cmath.phase(result.gamma_opt)):.3f}")
     print(f"fit_residual_db = {result.residual_db:.5f}")
+    print(f"through_distance = {abs(gammas[0] - reference_gamma):.5f}")
+    print(f"hull_margin = {hull_margin:.5f}")
     print(f"fmin_error_db = {abs(result.fmin_db - reference['fmin_db']):.5f}")
     print(f"gamma_opt_error = {abs(result.gamma_opt - reference_gamma):.5f}")
+    print(f"rn_error_pct = {100 * abs(result.rn / reference['rn_ohm'] - 1):.3f}")
+
+    # Seeded scatter on the simulated readings, read with the default stated scatter
+    for scatter_db in SCATTERS_DB:
+        spread = scatter.errors(at_testout, temp_k, table, bounds, reference["fmin_db"], reference_gamma,
+                                scatter_db, draws=DRAWS, seed=SEED)
+        suffix = "" if scatter_db == fit.DEFAULT_SCATTER_DB else f"_{round(scatter_db * 1000):03d}"
+        print(f"rms_fmin_error_db{suffix} = {spread.rms_fmin_db:.5f}")
+        print(f"rms_gamma_opt_error{suffix} = {spread.rms_gamma:.5f}")
+        print(f"refused_pct{suffix} = {100 * spread.refused:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -22,16 +24,51 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
 # Grid in the Gamma plane, centred between Gamma_opt and the through state
-CENTRE = complex(0.05, -0.05)
+CENTRE = complex(-0.07, -0.29)
 SPACING = 0.12
 SIDE = 7
 
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 85),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -20),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", 1.32, -20),
-}
+LIMITS = ROOT / "signoff" / "blans.limits.toml"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    @property
+    def temp_k(self):
+        return self.temp + 273.15
+
+    def header(self):
+        """Model lines of the kit, .temp and .param vdd for this corner."""
+        models = KIT / "models"
+        return (f".lib {models}/cornerMOSlv.lib mos_{self.process}\n.lib {models}/cornerRES.lib res_{self.res}\n"
+                f".lib {models}/cornerCAP.lib cap_{self.cap}\n.temp {self.temp:g}\n.param vdd={self.vdd:g}\n")
+
+
+def read_corners(path=LIMITS):
+    """The locked corners, in the order of the limits file."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise GridError(f"cannot read the corners from {path}: {error}") from None
+    corners = {}
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ"))
+        except KeyError as error:
+            raise GridError(f"{path}: a corner has no {error.args[0]}") from None
+        corners[corner.name] = corner
+    if not corners:
+        raise GridError(f"{path} names no corner")
+    return corners
 
 
 class GridError(Exception):
@@ -71,9 +108,11 @@ Rsupply supply_lead vdd 0.2 noisy=0
 Ibias 0 ibias 100u
 Rbias ibias 0 1meg noisy=0
 
-* source at 290 K with an ideal series reactance, the C blocks DC
+* noiseless source with an ideal series reactance, the C blocks DC
+* ngspice 45 reads a resistor's temp as an offset from 27 C, so the source's 290 K noise is added
+* below instead: F = 1 + (input-referred noise of the rest)^2 / (4 k 290 K Rs).
 Vsource emf 0 dc 0 ac 1
-Rsource emf source_r 50 temp=16.85
+Rsource emf source_r 50 noisy=0
 Lseries source_r source_l {inductance:.9g}
 Cseries source_l plane 1p
 
@@ -86,6 +125,8 @@ set num_threads=1
 set resistances = ( {rlist} )
 set capacitances = ( {clist} )
 op
+let core_source_mv = v(xamplifier.source)*1e3
+print core_source_mv
 foreach point {indices}
   alter rsource = $resistances[$point]
   alter cseries = $capacitances[$point]
@@ -128,6 +169,9 @@ def simulate(header, netlist, folder, points):
            if re.search(r"(?i)^\s*(error|fatal)|timestep too small|simulation interrupted|no such vector|not available", line)]
     if bad:
         raise GridError(f"ngspice reported: {bad[0].strip()} (see {folder / 'noise_grid.log'})")
+    core = re.findall(r"(?m)^core_source_mv\s*=\s*(\S+)", log)
+    if len(core) != 1 or not math.isfinite(float(core[0])):
+        raise GridError(f"no core_source_mv in {folder / 'noise_grid.log'}")
     found = {}
     for match in re.finditer(r"(?m)^grid_point\s+(\d+)\s+(\S+)\s+(\S+)\s*$", log):
         found[int(match[1])] = (float(match[2]), float(match[3]))
@@ -140,13 +184,13 @@ def simulate(header, netlist, folder, points):
             raise GridError(f"grid point {n} gave input noise {density}")
         if abs(resistance - z.real) > 1e-4 * z.real:
             raise GridError(f"grid point {n} ran with {resistance} ohm instead of {z.real:.6g}")
-        factors.append(density ** 2 / (4 * BOLTZMANN * T0 * z.real))
+        factors.append(1 + density ** 2 / (4 * BOLTZMANN * T0 * z.real))
     admittances = [1 / (z.real + 1j * (OMEGA * inductance - 1 / (OMEGA * c))) for z, c in zip(impedances, capacitances)]
     with open(folder / "grid.csv", "w") as table:
         table.write("gs_ms,bs_ms,nf_db\n")
         for y, factor in zip(admittances, factors):
             table.write(f"{y.real * 1e3:.6f},{y.imag * 1e3:.6f},{10 * math.log10(factor):.6f}\n")
-    return admittances, factors
+    return admittances, factors, float(core[0])
 
 
 def fit(admittances, factors):
@@ -188,27 +232,30 @@ def fit(admittances, factors):
 
 
 def noise_parameters(header, netlist, folder, centre=CENTRE, spacing=SPACING):
-    """Run the grid and return Fmin, Rn, Gopt, Bopt and Gamma_opt (50 ohm)."""
+    """Run the grid and return Fmin, Rn, Gopt, Bopt and Gamma_opt (50 ohm), and the core's DC voltage on Ls."""
     points = grid(centre, spacing)
-    admittances, factors = simulate(header, netlist, Path(folder), points)
-    return fit(admittances, factors)
+    admittances, factors, core_source_mv = simulate(header, netlist, Path(folder), points)
+    result = fit(admittances, factors)
+    # The DC voltage on Ls, which tells whether another deck sees the same mismatch draw of the core
+    result["core_source_mv"] = core_source_mv
+    return result
 
 
-def corner_files(corner, folder, cells=ROOT / "cells"):
-    """Header and netlist for a named corner, straight from the kit's model files."""
-    if corner not in CORNERS:
-        raise GridError(f"unknown corner {corner}; known: {', '.join(CORNERS)}")
-    mos, res, cap, vdd, temp = CORNERS[corner]
-    models = KIT / "models"
+def corner_files(corner, folder, cells=ROOT / "cells", names=CELLS):
+    """Header and netlist for a named corner (or a Corner), straight from the kit's model files."""
+    if isinstance(corner, str):
+        corners = read_corners()
+        if corner not in corners:
+            raise GridError(f"unknown corner {corner}; known: {', '.join(corners)}")
+        corner = corners[corner]
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(f".lib {models}/cornerMOSlv.lib {mos}\n.lib {models}/cornerRES.lib {res}\n"
-                      f".lib {models}/cornerCAP.lib {cap}\n.temp {temp}\n.param vdd={vdd}\n")
+    header.write_text(corner.header())
     netlist = folder / "cells.spice"
-    missing = [name for name in CELLS if not (Path(cells) / f"{name}.sp").is_file()]
+    missing = [name for name in names if not (Path(cells) / f"{name}.sp").is_file()]
     if missing:
         raise GridError(f"cell {missing[0]} is missing from {cells}")
-    netlist.write_text("".join((Path(cells) / f"{name}.sp").read_text() for name in CELLS))
+    netlist.write_text("".join((Path(cells) / f"{name}.sp").read_text() for name in names))
     return header, netlist
 
 

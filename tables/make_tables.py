@@ -1,34 +1,75 @@
 #!/usr/bin/env python3
-"""Write the extractor's tables for the committed bank: typical.csv at tt and bounds.toml from the four corners."""
+"""Write the extractor's tables for cells/bank.sp: typical.csv at tt and bounds.toml from the corner runs."""
 
 import argparse
+import itertools
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells"))
 
 import bank_select  # noqa: E402
+from benches import noise_grid  # noqa: E402
+from extractor import ExtractionError, fit  # noqa: E402
+from extractor.tables import Bounds  # noqa: E402
 
-# Left above the worst corner residual for the tester's own reading scatter, in dB
-READING_SCATTER_DB = 0.03
-# Step window around the corner steps
-STEP_MARGIN_LOW = 0.9
-STEP_MARGIN_HIGH = 1.1
+# Allowance on the through state's window for the spread between parts, which the corner runs do not hold:
+# three times the spread of its reading over the extract bench's ten mismatch samples at tt (0.050 dB).
+THROUGH_MARGIN_DB = 0.15
+# Misread input must fall at least this far outside the honest window
+MISREAD_GAP_DB = 0.25
+
+
+def window_corners(corners):
+    """Slow and fast at both ends of the locked temperatures and supplies, with their passive corners."""
+    passives = {c.process: (c.res, c.cap) for c in corners if c.process != "tt"}
+    temps = sorted({min(c.temp for c in corners), max(c.temp for c in corners)})
+    supplies = sorted({min(c.vdd for c in corners), max(c.vdd for c in corners)})
+    runs = []
+    for (process, (res, cap)), temp, vdd in itertools.product(sorted(passives.items()), temps, supplies):
+        runs.append(noise_grid.Corner(f"{process}_{temp:g}C_{vdd:g}V", process, vdd, temp, res, cap))
+    return runs
+
+
+def run(corners, bank_text, folder):
+    """States, buffer terms and core parameters of the committed bank at each corner."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        states = {c.name: pool.submit(bank_select.bank_states, c, bank_text, "bank", folder / c.name) for c in corners}
+        grids = {c.name: pool.submit(bank_select.core_parameters, c, folder / c.name / "grid") for c in corners}
+        data = {name: job.result() for name, job in states.items()}
+        cores = {name: job.result() for name, job in grids.items()}
+    for c in corners:
+        holder = {"bank": data[c.name]}
+        bank_select.buffer_terms(c, holder, folder / c.name)
+    return data, cores
+
+
+def readings_csv(nf_db, temp_k, first_line):
+    lines = [first_line, "state,nf_db,temp_k"]
+    lines += [f"{state},{value:.6f},{temp_k:.2f}" for state, value in sorted(nf_db.items())]
+    return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=str(ROOT / "build/bank/tables"), help="run folder for decks and logs")
+    parser.add_argument("--test-cases", action="store_true",
+                        help="also write the corner readings, tables and bounds into tests/cases")
     args = parser.parse_args()
     folder = Path(args.folder)
 
-    banks = [bank_select.Bank("bank", 0)]
-    runs = {corner: bank_select.run_corner(corner, banks, folder) for corner in bank_select.CORNERS}
+    bank_text = (ROOT / "cells/bank.sp").read_text()
+    locked = list(noise_grid.read_corners().values())
+    extra = [c for c in window_corners(locked)
+             if (c.process, c.temp, c.vdd) not in {(k.process, k.temp, k.vdd) for k in locked}]
+    data, cores = run(locked + extra, bank_text, folder)
 
     # Typical table
-    typical = bank_select.table_rows(runs["tt"][0]["bank"])
+    typical = bank_select.table_rows(data["tt"])
     lines = ["# Generated at tt by tables/make_tables.py from schematic runs of cells/bank.sp and cells/test_buffer.sp.",
              "# Ys = gs_s + j bs_s at the core plane toward the 50 ohm port (S), ga linear, df_buffer linear F at the core plane.",
              "state,gs_s,bs_s,ga,df_buffer"]
@@ -37,42 +78,85 @@ def main():
             if not math.isfinite(value):
                 raise SystemExit(f"make_tables: state {state} has a value that is not finite")
         lines.append(f"{state},{row.gs:.6e},{row.bs:.6e},{row.ga:.6f},{row.df_buffer:.6f}")
-    (ROOT / "tables/typical.csv").write_text("\n".join(lines) + "\n")
+    typical_text = "\n".join(lines) + "\n"
 
-    # Corner scores of the committed bank
-    scores = {}
-    for corner, (data, core) in runs.items():
-        scores[corner] = bank_select.score(data["bank"], typical, core, bank_select.CORNERS[corner][4] + 273.15)
-        if not math.isfinite(scores[corner].residual_db):
-            raise SystemExit(f"make_tables: the extractor refused the synthetic readings at {corner}")
-    steps = [s.step_db for s in scores.values()]
-    step_min = STEP_MARGIN_LOW * min(steps)
-    step_max = STEP_MARGIN_HIGH * max(steps)
-    # Linear F read as dB must fall outside the window; say plainly at which corners it does not.
-    inside = [corner for corner, s in scores.items() if step_min <= s.misread_step_db <= step_max]
-    condition = bank_select.condition(typical)
-    residual = max(s.residual_db for s in scores.values())
-    worst = max(scores, key=lambda corner: scores[corner].residual_db)
+    # Corner residuals with the typical tables, no window and no residual bound
+    readings = {c.name: bank_select.readings(data[c.name], cores[c.name], c.temp_k) for c in locked + extra}
+    residuals = {}
+    for c in locked:
+        try:
+            result = fit.extract(readings[c.name], c.temp_k, typical, bank_select.open_bounds(math.inf))
+        except ExtractionError as error:
+            raise SystemExit(f"make_tables: the extractor refused the corner readings at {c.name}: {error}")
+        residuals[c.name] = result.residual_db
+        print(f"{c.name}: fmin_error_db = {result.fmin_db - 10 * math.log10(cores[c.name]['fmin']):+.4f}, "
+              f"gamma_opt_error = {abs(result.gamma_opt - bank_select.gamma(cores[c.name]['yopt'])):.4f}, "
+              f"rn_error = {100 * (result.rn / cores[c.name]['rn'] - 1):+.1f}%, residual_db = {result.residual_db:.5f}")
+    worst = max(residuals, key=residuals.get)
 
-    run = "tables/make_tables.py on the committed bank"
-    bounds = [
-        f"# twice the design-matrix condition number of tables/typical.csv ({condition:.2f}), {run}",
-        f"condition_max = {2 * condition:.2f}",
-        f"# worst corner residual ({residual:.4f} dB at {worst}) plus {READING_SCATTER_DB} dB of reading scatter, {run}",
-        f"residual_max_db = {residual + READING_SCATTER_DB:.4f}",
-        f"# {STEP_MARGIN_LOW} times the smallest corner step ({min(steps):.3f} dB), {run}",
-        f"step_min_db = {step_min:.4f}",
-        f"# {STEP_MARGIN_HIGH} times the largest corner step ({max(steps):.3f} dB), {run}",
-        f"step_max_db = {step_max:.4f}",
+    # Through-state window: honest range at the cold and hot ends over slow and fast at both supplies
+    temps = sorted({c.temp for c in extra + locked if c.process != "tt"})
+    cold, hot = temps[0], temps[-1]
+    through = {c.name: readings[c.name][0] for c in locked + extra}
+    ends = {}
+    for temp in (cold, hot):
+        values = [through[c.name] for c in locked + extra if c.temp == temp and c.process != "tt"]
+        ends[temp] = (min(values), max(values))
+    for c in locked + extra:
+        print(f"{c.name}: through-state reading {through[c.name]:.4f} dB")
+    window_temp_k = (cold + 273.15, hot + 273.15)
+    bounds = Bounds(condition_max=2 * fit.condition_number(typical), residual_corner_db=residuals[worst],
+                    window_temp_k=window_temp_k, through_low_db=(ends[cold][0], ends[hot][0]),
+                    through_high_db=(ends[cold][1], ends[hot][1]), through_margin_db=THROUGH_MARGIN_DB)
+
+    # Misread input against the window with the default scatter: linear F typed as dB, and dB read as linear F
+    gaps = []
+    for temp in (cold, hot):
+        low, high = fit.through_window_db(bounds, temp + 273.15, fit.DEFAULT_SCATTER_DB)
+        linear_as_db = 10 ** (ends[temp][1] / 10)
+        db_as_linear = 10 * math.log10(ends[temp][0])
+        gaps.append((temp, low - linear_as_db, db_as_linear - high))
+    for temp, below, above in gaps:
+        if below < MISREAD_GAP_DB or above < MISREAD_GAP_DB:
+            raise SystemExit(f"make_tables: at {temp:g} C misread input lies only {below:.3f} dB below or "
+                             f"{above:.3f} dB above the through-state window")
+
+    run_note = "tables/make_tables.py on cells/bank.sp, schematic"
+    text = [
+        f"# Generated by {run_note}.",
+        f"# Twice the design-matrix condition number of tables/typical.csv ({bounds.condition_max / 2:.2f})",
+        f"condition_max = {bounds.condition_max:.2f}",
+        f"# Worst corner residual with the typical tables ({residuals[worst]:.5f} dB RMS at {worst}); the extractor adds",
+        "# the stated reading scatter's share.",
+        f"residual_corner_db = {residuals[worst]:.5f}",
+        "# Through-state reading of honest parts at the cold and hot ends (slow and fast, both supplies);",
+        f"# misread input lies at least {min(min(g[1], g[2]) for g in gaps):.2f} dB outside the window with 0.05 dB of scatter.",
+        f"window_temp_k = [{window_temp_k[0]:.2f}, {window_temp_k[1]:.2f}]",
+        f"through_low_db = [{ends[cold][0]:.4f}, {ends[hot][0]:.4f}]",
+        f"through_high_db = [{ends[cold][1]:.4f}, {ends[hot][1]:.4f}]",
+        "# Spread between parts beyond the corners, three times the mismatch samples' 0.050 dB at tt",
+        f"through_margin_db = {THROUGH_MARGIN_DB}",
     ]
-    if inside:
-        bounds.append(f"# Linear F read as dB falls inside the step window at {', '.join(inside)}, so the step check misses it there.")
-    (ROOT / "tables/bounds.toml").write_text("\n".join(bounds) + "\n")
+    bounds_text = "\n".join(text) + "\n"
+    (ROOT / "tables/typical.csv").write_text(typical_text)
+    (ROOT / "tables/bounds.toml").write_text(bounds_text)
+    print(typical_text + bounds_text, end="")
 
-    for corner, s in scores.items():
-        print(f"{corner}: fmin_error_db = {s.fmin_error_db:.4f}, gamma_opt_error = {s.gamma_error:.4f}, "
-              f"residual_db = {s.residual_db:.5f}, step_db = {s.step_db:.4f}, misread_step_db = {s.misread_step_db:.4f}")
-    print((ROOT / "tables/typical.csv").read_text() + (ROOT / "tables/bounds.toml").read_text(), end="")
+    if args.test_cases:
+        cases = ROOT / "tests" / "cases"
+        first = "# Generated by tables/make_tables.py --test-cases"
+        (cases / "corner_tables.csv").write_text(typical_text.replace(
+            "# Generated at tt by tables/make_tables.py", f"{first}, a copy of tables/typical.csv made", 1))
+        (cases / "corner_bounds.toml").write_text(bounds_text.replace(f"# Generated by {run_note}.",
+                                                                      f"{first}, a copy of tables/bounds.toml.", 1))
+        truth = [f"{first}: the core's noise parameters from each corner's grid", "corner,fmin_db,rn_ohm,gopt_s,bopt_s"]
+        for c in locked:
+            (cases / f"corner_readings_{c.name}.csv").write_text(readings_csv(
+                readings[c.name], c.temp_k, f"{first}: simulated readings without scatter at {c.name}"))
+            core = cores[c.name]
+            truth.append(f"{c.name},{10 * math.log10(core['fmin']):.6f},{core['rn']:.6f},"
+                         f"{core['yopt'].real:.6e},{core['yopt'].imag:.6e}")
+        (cases / "corner_truth.csv").write_text("\n".join(truth) + "\n")
 
 
 if __name__ == "__main__":
