@@ -87,3 +87,33 @@ Trapezoidal ringing when the buffer turns off
 ---------------------------------------------
 
 With trapezoidal integration the ``whole`` bench stopped at ff_cold with "timestep too small" on the supply lead, just as TEST_EN fell and the buffer's 14 mA stopped through the 1 nH package. Trapezoidal steps do not damp the ringing of such a step. The ``whole`` bench uses Gear integration again. Gear reads the gain at tt 0.3 to 0.5 dB lower than trapezoidal steps (19.65 against 20.12 dB in normal mode), which the 14 dB row can bear. The ``settle`` bench has no such step and keeps trapezoidal steps.
+
+Gamma_opt on the edge of the states
+-----------------------------------
+
+With M1 widened to 42 cells, Ropt at the core plane was 38 ohm at Lg of 2.4 nH, and a search of banks with the lumped bank model found none that held Gamma_opt 0.05 inside the hull of the states at the four corners. To put the through state on Gamma_opt's inductive side, Lg had to grow to 3 to 4 nH, and its loss and the series reactance raised Ropt to 42 to 45 ohm, where Gamma_opt lay on the edge that the pad arms trace. The cause was that Ropt must be low at the working Lg, not at the first one. We added a 0.49 pF gate-source MIM to the core, which brings Ropt to 31 ohm at Lg of 3.13 nH for 0.28 dB of Fmin and 0.75 dB of gain at tt. M1 widened to 56 cells at the same current gave about 0.2 dB more Fmin than the MIM for the same Ropt (`noise_grid.py --corner tt`).
+
+Lossless arms in too narrow a wedge
+-----------------------------------
+
+Lossless arms behind Cdc placed the states in a wedge of 42 degrees at the through state, and Gamma_opt lay 0.023 outside their hull at tt (``rc_none`` in ``cells/bank_select.txt``). An RC arm at omega RC of 0.3 opened the wedge to 54 degrees but left a hull margin of 0.009 at ff_cold and Rn off by 32%, because the mild arm moves little conductance and its rppd moves with the corner. The RC arm now has 80 ohm and 1.34 pF (omega RC 1.66), which opens the wedge to 87 degrees and leaves 0.070 or more at every corner, at an available gain of 0.63 in that state.
+
+Source resistor at 317 K
+------------------------
+
+With the source resistor at ``temp=16.85``, the extract bench gave 0.043 dB of Fmin error and 9% of Rn error at tt, where the typical tables are exact. ngspice 45 reads a resistor's temp as an offset from 27 C, so the source's noise was that of 317 K at every corner. The grid and the readings both carried the extra source noise, but the extractor's Friis step scales it by each state's available gain, so the lossy state read 0.08 dB low against the tables. The noise grid, the extract bench and the selection script now use a noiseless source and add its 290 K noise in F, and the tt errors fell to 0.002 dB and 0.3%. The ``noise`` bench still carries ``temp=16.85`` (see the pending list).
+
+Reference and readings on different mismatch draws
+--------------------------------------------------
+
+With ten mismatch samples at tt the Fmin error reached 0.151 dB in sample 2, against 0.1 dB. The grid session and the readings session took the core's mismatch draws in a different order, because the bank's 230 or so devices came first in the top level, so the reference described another die than the readings. The amplifier now comes first in ``blans``, and the extract bench fails unless the core's DC voltage on Ls agrees within 0.2% between the two sessions (it agrees within 0.02%, and another draw moves it by 0.8% or more). The worst sample's Fmin error is then 0.0075 dB.
+
+Through-state window in place of the NF step
+--------------------------------------------
+
+With states far from each other, the step from the through state to the lossiest state no longer separates linear F typed as dB from honest readings. The extractor now holds the through state's own reading to a window keyed to the die temperature, from slow and fast runs at both temperatures and supplies (``tables/make_tables.py``). Misread input lands at least 0.29 dB outside it with 0.05 dB of stated scatter.
+
+Refused share near its limit
+----------------------------
+
+With each statistical refusal designed to turn away 0.5% of honest parts, the extract bench refused 3 of 400 draws (0.75%) at ss_hot against the 1% row, while 4000 draws gave 0.2%. The design share is now 0.2% for the residual bound and for the through-state window, and the bench refuses 0.25% or less at every corner.
