@@ -1,63 +1,89 @@
 * Cascode LNA core with source degeneration and a damped LC tank
 .subckt lna_core gate source drain vbias vcas vdd vss
 
-* Input device, 1210 um in 42 RF cells of 9 fingers, 6.3 mA
-* The width brings Ropt at the core plane to about 38 ohm, below the 55 ohm that the bank's states can reach.
-* The kit's RF model (rfmode=1) gives each instance about 40 ohm of gate resistance, so the device is split
-* into 42 cells to bring it to 1 ohm. The cells are identical and are drawn as one array.
-XM1_01 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_02 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_03 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_04 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_05 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_06 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_07 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_08 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_09 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_10 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_11 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_12 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_13 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_14 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_15 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_16 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_17 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_18 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_19 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_20 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_21 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_22 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_23 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_24 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_25 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_26 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_27 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_28 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_29 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_30 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_31 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_32 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_33 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_34 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_35 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_36 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_37 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_38 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_39 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_40 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_41 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
-XM1_42 middle gate source vss sg13_lv_nmos w=28.8u l=0.13u ng=9 rfmode=1 as=5.952p ad=5.952p ps=35.72u pd=35.72u
+* Input device, 1210 um in 60 single RF fingers of 20.16 um, 6.0 mA
+* The width brings Ropt at the core plane near 35 ohm, below the 55 ohm that the bank's states can reach.
+* The extraction gives every finger its own RF instance (ng=1), so the schematic does the same and both
+* see the same model. Wide fingers keep the extracted core to 76 instances, which ngspice's .noise needs
+* for its run time, and their gate resistance is 0.7 ohm in all.
+XM1_01 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_02 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_03 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_04 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_05 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_06 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_07 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_08 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_09 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_10 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_11 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_12 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_13 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_14 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_15 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_16 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_17 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_18 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_19 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_20 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_21 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_22 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_23 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_24 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_25 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_26 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_27 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_28 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_29 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_30 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_31 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_32 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_33 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_34 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_35 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_36 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_37 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_38 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_39 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_40 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_41 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_42 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_43 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_44 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_45 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_46 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_47 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_48 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_49 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_50 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_51 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_52 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_53 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_54 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_55 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_56 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_57 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_58 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_59 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_60 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
 
-* Cascode, 220 um in 9 RF cells of 7 fingers, at the density of the replica in the bias (1 of 63 fingers)
-XM2_1 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
-XM2_2 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
-XM2_3 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
-XM2_4 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
-XM2_5 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
-XM2_6 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
-XM2_7 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
-XM2_8 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
-XM2_9 drain cascode_gate middle vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 as=5.18p ad=5.18p ps=30.96u pd=30.96u
+* Cascode, 220 um in 16 RF fingers of 13.78 um, at the density of the replica in the bias
+XM2_01 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_02 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_03 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_04 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_05 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_06 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_07 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_08 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_09 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_10 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_11 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_12 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_13 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_14 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_15 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_16 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
 
 * Gate-source MIM, 0.49 pF
 * It lowers Ropt at the core plane from 40 to 31 ohm at tt without more current, so that Gamma_opt sits
@@ -82,10 +108,20 @@ Xdamping drain vdd vss rppd w=4u l=38u
 Xsnubber_resistor drain snubber vss rppd w=8u l=1.4u
 Xsnubber_cap snubber vss cap_cmim w=14u l=14u
 
-* Supply decoupling, 2 x 10 pF
-* Each half has 14 ohm in series, so the 20 pF and the 1 nH supply lead ring at 1.1 GHz with a Q near 1.
-Xsupply_a vdd supply_a cap_cmim w=81.6u l=81.6u
+* Supply decoupling, 2 x 10 pF damped and 40 pF undamped
+* Each damped half has 14 ohm in series, so the 20 pF and the 1 nH supply lead ring at 1.1 GHz with a Q near 1.
+* Each 10 pF is drawn as two MIMs, because rule MIM.g allows 5625 um2 a device.
+Xsupply_a1 vdd supply_a cap_cmim w=81.6u l=40.8u
+Xsupply_a2 vdd supply_a cap_cmim w=81.6u l=40.8u
 Xsupply_damping_a supply_a vss vss rppd w=20u l=1u
-Xsupply_b vdd supply_b cap_cmim w=81.6u l=81.6u
+Xsupply_b1 vdd supply_b cap_cmim w=81.6u l=40.8u
+Xsupply_b2 vdd supply_b cap_cmim w=81.6u l=40.8u
 Xsupply_damping_b supply_b vss vss rppd w=20u l=1u
+* The undamped 40 pF holds VDD near 1.6 ohm at 2.44 GHz, where the lead and the damped branches left 6.6 ohm,
+* which cost gain and let the test buffer's current move VDD against RFOUT. Five MIMs of 8 pF.
+Xsupply_c1 vdd vss cap_cmim w=73u l=73u
+Xsupply_c2 vdd vss cap_cmim w=73u l=73u
+Xsupply_c3 vdd vss cap_cmim w=73u l=73u
+Xsupply_c4 vdd vss cap_cmim w=73u l=73u
+Xsupply_c5 vdd vss cap_cmim w=73u l=73u
 .ends lna_core
