@@ -6,14 +6,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 from drawing import Drawing, Placed, snap  # noqa: E402
 
-# M1 and M2 as the kit's RF cells
-M1_CELLS = 42
-M1_FINGER_WIDTH = 3.2
-M1_FINGERS = 9
-M1_DUMMIES = 1          # at each end of M1's row
-M2_CELLS = 9
-M2_FINGER_WIDTH = 3.5
-M2_FINGERS = 7
+# M1 and M2 as the kit's RF cells, every finger one instance after extraction
+M1_CELLS = 3            # stacked, sharing guard bars
+M1_FINGERS = 20         # in each cell
+M1_FINGER_WIDTH = 20.16
+DUMMY_FINGERS = 1       # in the dummy cell at each end of M1's stack
+M2_FINGERS = 16
+M2_FINGER_WIDTH = 13.78
 GATE_LENGTH = 0.13
 
 # passives, w and l in um
@@ -26,12 +25,17 @@ CASCODE_CAP = 36.5
 GATE_SOURCE_CAP = 18.0
 SNUBBER_CAP = 14.0
 TANK_CAP = 4.0
-# Each 81.6 um supply capacitor is drawn as two halves in parallel, because MIM.g allows 5625 um2 a device.
-SUPPLY_CAP = (81.6, 40.8)
+# Each damped 10 pF is two halves, because MIM.g allows 5625 um2 a device.
+SUPPLY_HALF = (81.6, 40.8)
+SUPPLY_SQUARE = 73.0
+SQUARES = 5
 
-STRIPE_GAP = 0.3
-BUS_GAP = 1.5
-VSS_SPINE = (-3.0, -1.0)
+# Sources and drains are taken up at opposite ends of the fingers by buses of this width, and the kit's
+# Metal2 over every strip is left out, which halves the extracted capacitance from the middle node to the source.
+BUS_WIDTH = 5.0
+RING_GAP = 0.4
+CAP_GAP = 4.0
+VDD_BAR = 8.0
 
 
 def um(value):
@@ -43,48 +47,66 @@ class RadioCell:
 
     def __init__(self, drawing, finger_width, fingers):
         self.drawing = drawing
-        params = {"w": um(finger_width * fingers), "ws": um(finger_width), "l": um(GATE_LENGTH), "ng": str(fingers)}
+        params = {"w": um(finger_width * fingers), "ws": um(finger_width), "l": um(GATE_LENGTH), "ng": str(fingers),
+                  "Met2Cont": "No"}
         self.cell = drawing.pcell("rfnmos", params)
         probe = Placed(drawing, self.cell, db.DTrans())
         guard = next(polygon for polygon in probe.shapes("Activ") if polygon.holes())
         ring = min(point.x for point in guard.each_point_hole(0)) - guard.bbox().left
+        # pitches at which two cells share a guard bar, side by side and stacked
         self.pitch = snap(guard.bbox().width() - ring)
+        self.rise = snap(guard.bbox().height() - ring)
         self.width, self.height = probe.outline().width(), probe.outline().height()
 
-    def row(self, count, x, y):
-        return [Transistor(self.drawing.device(self.cell, None, x + self.pitch * i, y)) for i in range(count)]
+    def place(self, x, y):
+        return Transistor(self.drawing.device(self.cell, None, x, y))
 
 
 class Transistor:
-    """A placed RF cell: its strips, the source and drain columns over them, and its rings."""
+    """A placed RF cell: its Metal1 strips, the source and drain buses at their ends, and its rings."""
 
     def __init__(self, placed):
         self.placed = placed
         self.outline = placed.outline()
-        self.strips = [polygon.bbox() for polygon in placed.shapes("Metal2")]
-        rings = sorted((polygon for polygon in placed.shapes("Metal1") if polygon.holes()), key=lambda p: p.bbox().area())
+        metal = placed.shapes("Metal1")
+        self.strips = [polygon.bbox() for polygon in metal if not polygon.holes()]
+        rings = sorted((polygon for polygon in metal if polygon.holes()), key=lambda p: p.bbox().area())
         self.gate_ring, self.guard_ring = rings[0].bbox(), rings[1].bbox()
         strip = self.strips[0]
-        width = snap((strip.width() - STRIPE_GAP) / 2)
-        self.source_columns = (strip.left, strip.left + width)
-        self.drain_columns = (strip.right - width, strip.right)
+        self.source_side = (strip.left + 0.05, strip.left + 0.05 + BUS_WIDTH)
+        self.drain_side = (strip.right - 0.05 - BUS_WIDTH, strip.right - 0.05)
 
-    def top_source(self):
-        return self.strips[(len(self.strips) - 1) // 2 * 2]
-
-    def tap(self, drawing, columns, parity):
-        """Via2s from the chosen strips to Metal3 over columns."""
-        for strip in self.strips[parity::2]:
+    def tap(self, drawing, side, parity):
+        """Via1s from the sources (parity 0) or drains (1) to Metal2 over side; returns the strips' span."""
+        strips = self.strips[parity::2]
+        for strip in strips:
             box = strip.dup()
-            box.left, box.right = columns
-            drawing.cuts("Via2", box, 0.22, 0.05, 0.005)
+            box.left, box.right = side
+            drawing.cuts("Via1", box, 0.22, 0.05, 0.045)
+        return strips[0].bottom, strips[-1].top
+
+    def gate_straps(self, drawing):
+        """Metal2 on both upright bars of the gate ring; returns the left and right strap."""
+        ring, bar = self.gate_ring, 0.3
+        straps = []
+        for left in (ring.left, ring.right - bar):
+            strap = drawing.box("Metal2", left + 0.05, ring.bottom, left + bar - 0.05, ring.top)
+            drawing.cuts("Via1", db.DBox(strap.left, ring.bottom + bar, strap.right, ring.top - bar), 0.22, 0.005, 0.05)
+            straps.append(strap)
+        return straps
 
     def gate_pad(self, drawing, side):
-        ring, thickness = self.gate_ring, 0.3
-        bottom = ring.bottom if side == "bottom" else ring.top - thickness
-        pad = drawing.box("Metal2", ring.left, bottom, ring.right, bottom + thickness)
-        drawing.cuts("Via1", pad, 0.22, 0.05, 0.055)
+        """Metal2 over the bottom or top bar of the gate ring."""
+        ring, bar = self.gate_ring, 0.3
+        bottom = ring.bottom if side == "bottom" else ring.top - bar
+        pad = drawing.box("Metal2", ring.left, bottom, ring.right, bottom + bar)
+        drawing.cuts("Via1", pad, 0.22, 0.5, 0.055)
         return pad
+
+    def tie_off(self, drawing):
+        """Metal1 from the guard ring over the gate ring and the strips' left ends, for a dummy."""
+        guard = self.guard_ring
+        drawing.box("Metal1", guard.left, guard.bottom, self.strips[0].left + 0.3, guard.top)
 
 
 def resistor(drawing, size, x, y, horizontal=True):
@@ -111,163 +133,199 @@ def main():
     drawing = Drawing("lna_core")
     box, stack, label = drawing.box, drawing.stack, drawing.label
     m1_cell = RadioCell(drawing, M1_FINGER_WIDTH, M1_FINGERS)
+    dummy_cell = RadioCell(drawing, M1_FINGER_WIDTH, DUMMY_FINGERS)
     m2_cell = RadioCell(drawing, M2_FINGER_WIDTH, M2_FINGERS)
 
-    # rows and buses, from the bottom
-    source_bus = (-5.0, -1.0)
-    gate_bus = (-9.0, -6.0)
-    m1 = m1_cell.row(M1_CELLS + 2 * M1_DUMMIES, 0, 0)
-    active, dummies = m1[M1_DUMMIES:-M1_DUMMIES], m1[:M1_DUMMIES] + m1[-M1_DUMMIES:]
-    middle_bus = (m1_cell.height + BUS_GAP, m1_cell.height + BUS_GAP + 3.0)
-    m2_y = middle_bus[1] + BUS_GAP
-    m2_width = (M2_CELLS - 1) * m2_cell.pitch + m2_cell.width
-    m2_x = snap((m1[0].outline.left + m1[-1].outline.right - m2_width) / 2)
-    m2 = m2_cell.row(M2_CELLS, m2_x, m2_y)
-    drain_bus = (m2_y + m2_cell.height + BUS_GAP, m2_y + m2_cell.height + BUS_GAP + 3.0)
-    cascode_bus = (drain_bus[1] + 1.0, drain_bus[1] + 3.0)
+    # M1's stack from the bottom: dummy, cells, dummy
+    bottom_dummy = dummy_cell.place(0, 0)
+    m1, y = [], dummy_cell.rise
+    for _ in range(M1_CELLS):
+        m1.append(m1_cell.place(0, y))
+        y += m1_cell.rise
+    top_dummy = dummy_cell.place(0, y)
+    for dummy in (bottom_dummy, top_dummy):
+        dummy.tie_off(drawing)
 
-    # M1: sources down, drains up, gates down on Metal2
-    for cell in active:
-        (sx0, sx1), (dx0, dx1) = cell.source_columns, cell.drain_columns
-        box("Metal3", sx0, source_bus[1] - 0.5, sx1, cell.top_source().top)
-        cell.tap(drawing, cell.source_columns, 0)
-        box("Metal3", dx0, cell.strips[1].bottom, dx1, middle_bus[0] + 0.5)
-        cell.tap(drawing, cell.drain_columns, 1)
-        pad = cell.gate_pad(drawing, "bottom")
-        box("Metal2", pad.left, gate_bus[1] - 0.5, pad.left + 0.4, pad.top)
+    # M2 beside the middle of M1, its guard ring joined to M1's on Metal1
+    centre = (m1[0].outline.bottom + m1[-1].outline.top) / 2
+    m2 = m2_cell.place(m1[0].outline.right + RING_GAP, snap(centre - m2_cell.height / 2))
+    for y in (m2.guard_ring.bottom, m2.guard_ring.top - 0.32):
+        box("Metal1", m1[0].guard_ring.right - 0.32, y, m2.guard_ring.left + 0.32, y + 0.32)
 
-    # M1 dummies: every terminal on the guard ring
-    for cell in dummies:
-        columns = (cell.source_columns[0], cell.drain_columns[1])
-        guard, gate = cell.guard_ring, cell.gate_ring
-        box("Metal3", columns[0], cell.strips[0].bottom, columns[1], guard.top)
-        cell.tap(drawing, columns, 0)
-        cell.tap(drawing, columns, 1)
-        stack("Metal1", "Metal3", columns[0], guard.top - 0.32, columns[1], guard.top)
-        box("Metal1", guard.left, gate.center().y - 0.5, gate.left + 0.1, gate.center().y + 0.5)
+    # source: M1's left ends on Metal2 and Metal3, down to a bus under the stack
+    source_bus = (-4.0, -1.0)
+    columns = m1[0].source_side
+    spans = [cell.tap(drawing, columns, 0) for cell in m1]
+    stack("Metal2", "Metal3", columns[0], spans[0][0], columns[1], spans[-1][1])
+    box("Metal3", columns[0], source_bus[1] - 0.5, columns[1], spans[-1][1])
 
-    # M2: sources down, drains up, gates up on Metal2
-    for cell in m2:
-        (sx0, sx1), (dx0, dx1) = cell.source_columns, cell.drain_columns
-        box("Metal3", sx0, middle_bus[1] - 0.5, sx1, cell.top_source().top)
-        cell.tap(drawing, cell.source_columns, 0)
-        box("Metal3", dx0, cell.strips[1].bottom, dx1, drain_bus[0] + 0.5)
-        cell.tap(drawing, cell.drain_columns, 1)
-        pad = cell.gate_pad(drawing, "top")
-        box("Metal2", pad.left, pad.bottom, pad.left + 0.4, cascode_bus[0] + 0.5)
+    # middle: M1's right ends, bridged on Metal3 to M2's left ends
+    side = m1[0].drain_side
+    spans = [cell.tap(drawing, side, 1) for cell in m1]
+    stack("Metal2", "Metal3", side[0], spans[0][0], side[1], spans[-1][1])
+    low, high = m2.tap(drawing, m2.source_side, 0)
+    stack("Metal2", "Metal3", m2.source_side[0], low, m2.source_side[1], high)
+    box("Metal3", side[0], low, m2.source_side[1], high)
 
-    source = box("Metal3", active[0].source_columns[0], source_bus[0], active[-1].source_columns[1], source_bus[1])
-    gate = box("Metal2", active[0].gate_ring.left, gate_bus[0], active[-1].gate_ring.left + 0.4, gate_bus[1])
-    box("Metal3", min(active[0].drain_columns[0], m2[0].source_columns[0]), middle_bus[0],
-        max(active[-1].drain_columns[1], m2[-1].source_columns[1]), middle_bus[1])
+    # drain: M2's right ends up to the drain bus
+    drain_bus = (m1[-1].outline.bottom, m1[-1].outline.bottom + 3.0)
+    low, high = m2.tap(drawing, m2.drain_side, 1)
+    stack("Metal2", "Metal3", m2.drain_side[0], low, m2.drain_side[1], high)
+    box("Metal3", m2.drain_side[0], low, m2.drain_side[1], drain_bus[1])
 
-    # guard rings to VSS: M2's row through M1's, M1's to the Metal4 spine
-    top_guard = m1[0].guard_ring.top
-    for x in (m2[0].guard_ring.left - 1.0, m2[-1].guard_ring.right - 0.32):
-        box("Metal1", x, top_guard - 0.32, x + 1.32, m2[0].guard_ring.bottom + 0.32)
-    guard = m1[0].guard_ring
-    box("Metal1", VSS_SPINE[0], guard.bottom + 0.5, guard.left + 0.32, guard.top - 0.5)
-    stack("Metal1", "Metal4", VSS_SPINE[0], guard.bottom + 0.5, VSS_SPINE[1], guard.top - 0.5)
+    # gate: Metal2 on every gate ring, joined on the left
+    straps = [cell.gate_straps(drawing) for cell in m1]
+    gate_left = -3.0
+    gate = box("Metal2", gate_left, straps[0][0].bottom, straps[0][0].right, straps[-1][0].top)
+    box("Metal2", straps[0][1].left, straps[0][1].bottom, straps[0][1].right, straps[-1][1].top)
 
-    # gate feed below the gate bus: vbias on the left, gate on the right
-    ends = resistor(drawing, FEED, m1[1].outline.left, gate_bus[0] - 4.0)
-    end = ends[1]
-    box("Metal1", end.left, end.bottom, end.left + 1.0, gate_bus[0] + 1.0)
-    stack("Metal1", "Metal2", end.left, gate_bus[0], end.left + 1.0, gate_bus[0] + 1.0)
-    end = ends[0]
-    box("Metal1", end.left - 2.0, end.bottom, end.right, end.top)
-    vbias = stack("Metal1", "Metal2", end.left - 2.0, end.bottom, end.left - 0.5, end.top)
+    # cascode gate: M2's ring and a pad on its bottom bar, down to the cascode node
+    m2.gate_straps(drawing)
+    pad = m2.gate_pad(drawing, "bottom")
+    cascode_x = snap(pad.center().x - 1.5)
+    cascode_node = (cascode_x, m1[0].outline.bottom + 1.0, cascode_x + 3.0, m1[0].outline.bottom + 4.0)
+    box("Metal2", cascode_x, cascode_node[1], cascode_x + 3.0, pad.top)
 
-    # gate-source capacitor below the feed, centred on M1: gate on its top plate, source below
-    centre = snap((m1[0].outline.left + m1[-1].outline.right) / 2)
-    extra_plate, extra_bottom = capacitor(drawing, GATE_SOURCE_CAP, GATE_SOURCE_CAP, centre - GATE_SOURCE_CAP / 2,
-                                          gate_bus[0] - 4.0 - GATE_SOURCE_CAP)
-    strap = (centre - GATE_SOURCE_CAP / 2 + 1.0, centre - GATE_SOURCE_CAP / 2 + 4.0)
-    plate_contact(drawing, extra_plate, strap[0], extra_plate.top - 4.0, strap[1], gate_bus[1])
-    stack("Metal2", "TopMetal2", strap[0], gate_bus[0], strap[1], gate_bus[1])
-    rise = (centre + GATE_SOURCE_CAP / 2 - 4.0, centre + GATE_SOURCE_CAP / 2 - 1.0)
-    box("Metal5", rise[0], extra_bottom.top - 1.0, rise[1], source_bus[1])
+    # VSS: the guard rings up to a Metal4 rail over the top dummy
+    guard = top_dummy.guard_ring
+    rail = (guard.top + 0.5, guard.top + 3.0)
+    box("Metal1", guard.left + 2.0, guard.top - 0.32, guard.right - 2.0, rail[1])
+    stack("Metal1", "Metal4", guard.left + 2.0, rail[0], guard.right - 2.0, rail[1])
+
+    # gate-source capacitor below left: gate on its top plate, source on its bottom plate
+    cex_right, cex_top = gate_left - 4.0, source_bus[0] - 3.0
+    cex_plate, cex_bottom = capacitor(drawing, GATE_SOURCE_CAP, GATE_SOURCE_CAP, cex_right - GATE_SOURCE_CAP,
+                                      cex_top - GATE_SOURCE_CAP)
+    rise = (cex_right - 4.0, cex_right - 1.0)
+    box("Metal5", rise[0], cex_bottom.top - 1.0, rise[1], source_bus[1])
     stack("Metal3", "Metal5", rise[0], source_bus[0], rise[1], source_bus[1])
+    source = box("Metal3", rise[0], source_bus[0], columns[1], source_bus[1])
+    gate_via = (gate.bottom, gate.bottom + 3.0)
+    strap = (cex_plate.left + 1.0, cex_plate.left + 4.0)
+    plate_contact(drawing, cex_plate, strap[0], cex_plate.top - 4.0, strap[1], gate_via[1])
+    box("TopMetal2", strap[0], gate_via[0], gate_left, gate_via[1])
+    stack("Metal2", "TopMetal2", gate_left - 3.0, gate_via[0], gate_left, gate_via[1])
 
-    # cascode capacitor left of everything: cascode gate on top, VSS below
-    cascode_left = VSS_SPINE[0] - 5.0 - 0.6 - CASCODE_CAP
-    cascode_plate, cascode_bottom = capacitor(drawing, CASCODE_CAP, CASCODE_CAP, cascode_left, cascode_bus[1] - 0.5 - CASCODE_CAP)
-    box("Metal2", cascode_bottom.right + 0.5, cascode_bus[0], m2[-1].outline.right, cascode_bus[1])
-    stack("Metal2", "TopMetal2", cascode_bottom.right + 1.5, cascode_bus[0] - 0.5, cascode_bottom.right + 4.0, cascode_bus[1] + 0.5)
-    plate_contact(drawing, cascode_plate, cascode_plate.left + 1.0, cascode_bus[0] - 3.0, cascode_bottom.right + 4.0, cascode_bus[1] + 0.5)
-    box("Metal5", cascode_bottom.right - 1.0, cascode_bottom.bottom, VSS_SPINE[1], cascode_bottom.bottom + 18.0)
-    stack("Metal4", "Metal5", VSS_SPINE[0], cascode_bottom.bottom, VSS_SPINE[1], cascode_bottom.bottom + 18.0)
-
-    # cascode feed above the cascode bus: cascode gate on the left, vcas on the right
-    ends = resistor(drawing, CASCODE_FEED, m2[2].outline.left, cascode_bus[1] + 1.5)
+    # gate feed left of the gate: gate at its bottom, vbias at its top
+    feed_x = gate_left - 7.0
+    ends = resistor(drawing, FEED, feed_x, gate_via[1] + 3.0, horizontal=False)
     end = ends[0]
-    box("Metal1", end.right - 1.0, cascode_bus[0] + 0.5, end.right, end.top)
-    stack("Metal1", "Metal2", end.right - 1.0, cascode_bus[0] + 0.5, end.right, cascode_bus[1] - 0.5)
+    box("Metal1", end.left, end.bottom, gate_left + 1.0, end.top + 0.7)
+    stack("Metal1", "Metal2", gate_left, end.bottom, gate_left + 1.0, end.top + 0.7)
+    end = ends[1]
+    box("Metal1", end.left, end.bottom - 0.7, end.right, end.top)
+    vbias = stack("Metal1", "Metal2", end.left, end.bottom - 0.7, end.right, end.top)
+
+    # cascode capacitor under M2: cascode gate on its top plate, VSS below
+    cascode_left = m1_cell.pitch + 2.0
+    cascode_plate, cascode_bottom = capacitor(drawing, CASCODE_CAP, CASCODE_CAP, cascode_left,
+                                              cascode_node[1] - 3.0 - CASCODE_CAP)
+    stack("Metal2", "TopMetal2", *cascode_node)
+    plate_contact(drawing, cascode_plate, cascode_x, cascode_plate.top - 4.0, cascode_x + 3.0, cascode_node[3])
+
+    # cascode feed right of the cascode node: cascode gate on the left, vcas on the right
+    ends = resistor(drawing, CASCODE_FEED, cascode_x + 6.0, cascode_node[1] + 0.5)
+    end = ends[0]
+    box("Metal1", cascode_x + 3.5, end.bottom, end.right, end.top)
+    box("Metal2", cascode_x, end.bottom, cascode_x + 4.5, end.top)
+    stack("Metal1", "Metal2", cascode_x + 3.5, end.bottom, cascode_x + 4.5, end.top)
     end = ends[1]
     box("Metal1", end.left, end.bottom, end.right + 2.0, end.top)
     vcas = stack("Metal1", "Metal2", end.right + 0.5, end.bottom, end.right + 2.0, end.top)
 
-    # snubber left of M2: capacitor, then resistor with drain on its right
-    snubber_plate, snubber_bottom = capacitor(drawing, SNUBBER_CAP, SNUBBER_CAP, 2.0, m2_y)
-    box("Metal5", VSS_SPINE[0], snubber_bottom.bottom, snubber_bottom.left, snubber_bottom.bottom + 7.0)
-    stack("Metal4", "Metal5", VSS_SPINE[0], snubber_bottom.bottom, VSS_SPINE[1], snubber_bottom.bottom + 7.0)
-    ends = resistor(drawing, SNUBBER_RESISTOR, snubber_bottom.right + 4.5, m2_y)
+    # snubber below the drain bus: resistor from the drain, its capacitor on the cascode capacitor's VSS
+    snubber_x = m2.outline.right + 3.0
+    snubber_plate, snubber_bottom = capacitor(drawing, SNUBBER_CAP, SNUBBER_CAP, snubber_x, cascode_plate.top + 2.0)
+    ends = resistor(drawing, SNUBBER_RESISTOR, snubber_x, snubber_plate.top + 2.0)
     end = ends[0]
-    box("Metal1", end.left - 2.2, end.bottom, end.right, end.top)
-    stack("Metal1", "TopMetal2", end.left - 2.2, end.bottom, end.left, end.top)
-    plate_contact(drawing, snubber_plate, snubber_plate.left + 1.0, end.bottom, end.left, end.top)
-    end = ends[1]
-    box("Metal1", end.left, end.bottom, end.right + 2.0, end.top)
-    stack("Metal1", "Metal3", end.right, end.bottom, end.right + 2.0, end.top)
-    box("Metal3", end.right, end.top - 1.0, end.right + 2.0, drain_bus[1])
-    drain_left = end.right
-
-    # damping right of M2: drain on its left, vdd on its right
-    ends = resistor(drawing, DAMPING, m2[-1].outline.right + 4.0, m2_y)
-    end = ends[0]
-    box("Metal1", end.left - 2.0, end.bottom, end.right, end.top)
-    stack("Metal1", "Metal3", end.left - 2.0, end.bottom, end.left, end.top)
-    box("Metal3", end.left - 2.0, end.top - 1.0, end.left, drain_bus[1])
-    drain = box("Metal3", drain_left, drain_bus[0], end.left + 12.0, drain_bus[1])
+    box("Metal1", end.left, end.bottom, end.right, drain_bus[1])
+    stack("Metal1", "Metal3", end.left, drain_bus[0], end.right, drain_bus[1])
     end = ends[1]
     box("Metal1", end.left, end.bottom, end.right + 2.5, end.top)
-    damping_vdd = stack("Metal1", "TopMetal2", end.right, end.bottom, end.right + 2.5, end.top)
+    stack("Metal1", "TopMetal2", end.right, end.bottom, end.right + 2.5, end.top)
+    plate_contact(drawing, snubber_plate, end.right, snubber_plate.top - 4.0, end.right + 2.5, end.top)
+    box("Metal5", snubber_bottom.left, cascode_bottom.top - 1.0, snubber_bottom.right, snubber_bottom.bottom + 1.0)
+    tank_x = end.right + 6.5
 
-    # tank capacitor above the drain bus: drain on its top plate, vdd below
-    vdd_spine = (damping_vdd.right + 1.0, damping_vdd.right + 7.0)
-    tank_plate, tank_bottom = capacitor(drawing, TANK_CAP, TANK_CAP, drain.right - 4.0, cascode_bus[1] + 1.0)
-    strap = plate_contact(drawing, tank_plate, drain.right - 9.0, tank_plate.bottom, tank_plate.right, tank_plate.top)
-    stack("Metal3", "TopMetal2", drain.right - 9.0, drain_bus[0], drain.right - 6.0, drain_bus[1])
-    box("TopMetal2", drain.right - 9.0, drain_bus[0], drain.right - 6.0, strap.top)
-    box("Metal5", tank_bottom.left, tank_bottom.bottom, tank_bottom.right + 4.5, tank_bottom.top)
-    stack("Metal5", "TopMetal2", tank_bottom.right + 2.0, tank_bottom.bottom, tank_bottom.right + 4.5, tank_bottom.top)
-    box("TopMetal2", tank_bottom.right + 2.0, tank_bottom.bottom, vdd_spine[1], tank_bottom.top)
-    box("TopMetal2", damping_vdd.left, damping_vdd.bottom, vdd_spine[1], damping_vdd.top)
+    # damping above the drain bus: drain on its left, VDD on its right
+    ends = resistor(drawing, DAMPING, m2.drain_side[0], drain_bus[1] + 3.0)
+    end = ends[0]
+    box("Metal1", end.left, drain_bus[0], end.right, end.top)
+    stack("Metal1", "Metal3", end.left, drain_bus[0], end.right, drain_bus[1])
+    damping_end = ends[1]
 
-    # VSS spine and rail under the supply capacitors
-    rail = (cascode_bus[1] + 6.0, cascode_bus[1] + 8.5)
-    box("Metal4", VSS_SPINE[0], gate_bus[0] - 4.0, VSS_SPINE[1], rail[1])
+    # tank capacitor at the drain bus's end: drain on its top plate, VDD on its bottom plate
+    tank_plate, tank_bottom = capacitor(drawing, TANK_CAP, TANK_CAP, tank_x, snubber_plate.top + 2.5)
+    drain = box("Metal3", m2.drain_side[0], drain_bus[0], tank_x + TANK_CAP, drain_bus[1])
+    stack("Metal3", "TopMetal2", tank_x, drain_bus[0], tank_x + TANK_CAP, drain_bus[1])
+    plate_contact(drawing, tank_plate, tank_x, tank_plate.bottom, tank_x + TANK_CAP, drain_bus[1])
 
-    # supply capacitors, two halves each, with their damping resistors below
-    supply_y = rail[1] + 5.5
-    supply_right = 0.0
-    for x in (0.0, SUPPLY_CAP[0] + 4.0):
-        plates = []
-        for half in range(2):
-            plate, bottom = capacitor(drawing, SUPPLY_CAP[0], SUPPLY_CAP[1], x, supply_y + half * (SUPPLY_CAP[1] + 2.0))
-            plates.append(plate)
-        bottom = box("Metal5", x - 0.6, supply_y - 0.6, x + SUPPLY_CAP[0] + 0.6, supply_y + 2 * SUPPLY_CAP[1] + 2.6)
-        ends = resistor(drawing, SUPPLY_DAMPING, x + 10.0, rail[1] + 1.0, horizontal=False)
-        low, high = ends[0], ends[1]
-        box("Metal1", low.left, rail[0], low.right, low.top)
-        stack("Metal1", "Metal4", low.left, rail[0], low.right, rail[1])
-        box("Metal1", high.left, high.bottom, high.right, bottom.bottom + 0.5)
-        stack("Metal1", "Metal5", high.left, high.top, high.right, bottom.bottom + 0.5)
-        for plate in plates:
-            plate_contact(drawing, plate, plate.left + 1.0, plate.center().y - 3.0, vdd_spine[1], plate.center().y + 3.0)
-        supply_right = bottom.right
-    box("Metal4", VSS_SPINE[0], rail[0], supply_right, rail[1])
-    vdd = box("TopMetal2", vdd_spine[0], damping_vdd.bottom, vdd_spine[1], supply_y + 2 * SUPPLY_CAP[1])
+    # VDD drop right of the tank and the damping
+    drop = (max(tank_bottom.right + 2.5, damping_end.right + 0.5), 0.0)
+    drop = (drop[0], drop[0] + 3.0)
+    box("Metal5", tank_bottom.left, tank_bottom.bottom, drop[1], tank_bottom.top)
+    stack("Metal5", "TopMetal2", drop[0], tank_bottom.bottom, drop[1], tank_bottom.top)
+    box("Metal1", damping_end.left, damping_end.bottom, drop[1], damping_end.top)
+    stack("Metal1", "TopMetal2", drop[0], damping_end.bottom, drop[1], damping_end.top)
+
+    # the supply capacitors: three squares right of the circuit, the halves and two squares above
+    circuit = drawing.top.dbbox()
+    row0 = circuit.bottom + 0.6
+    squares = []
+    for index in range(3):
+        x = circuit.right + CAP_GAP + index * (SUPPLY_SQUARE + CAP_GAP)
+        squares.append(capacitor(drawing, SUPPLY_SQUARE, SUPPLY_SQUARE, x, row0))
+    first, second, third = (bottom for _, bottom in squares)
+    row1 = max(circuit.top, first.top) + 8.0
+    halves = []
+    for index in range(2):
+        x = circuit.left + 0.6 + index * (SUPPLY_HALF[0] + CAP_GAP)
+        halves.append([capacitor(drawing, *SUPPLY_HALF, x, row1 + half * (SUPPLY_HALF[1] + CAP_GAP))
+                       for half in range(2)])
+    for index in range(SQUARES - 3):
+        squares.append(capacitor(drawing, SUPPLY_SQUARE, SUPPLY_SQUARE, squares[1 + index][1].left + 0.6, row1))
+    fourth, fifth = (bottom for _, bottom in squares[3:])
+
+    # VSS: square bottom plates joined on Metal5, the cascode capacitor's too, a rail from the guard rings
+    for low, high in ((first, second), (second, third)):
+        box("Metal5", low.right - 1.0, low.bottom + 20.0, high.left + 1.0, low.top - 20.0)
+    for low, high in ((second, fourth), (third, fifth)):
+        box("Metal5", low.left + 20.0, low.top - 1.0, low.right - 20.0, high.bottom + 1.0)
+    box("Metal5", cascode_bottom.right - 1.0, cascode_bottom.bottom + 2.0, first.left + 1.0, cascode_bottom.top - 2.0)
+    damping_x = (guard.left + 1.0 - SUPPLY_DAMPING[0] - 0.5, first.left + 5.0)
+    vss = box("Metal4", damping_x[0], rail[0], first.left + 10.0, rail[1])
+    box("Metal5", first.left, first.top - 1.0, first.left + 10.0, rail[1])
+    drawing.cuts("Via4", db.DBox(first.left, rail[0], first.left + 10.0, rail[1]), 0.29, 0.05)
+
+    # damped halves: bottom plates joined, each pair's 14 ohm to VSS below it
+    for index, pair in enumerate(halves):
+        low, high = pair[0][1], pair[1][1]
+        box("Metal5", low.left + 20.0, low.top - 1.0, low.right - 20.0, high.bottom + 1.0)
+        ends = resistor(drawing, SUPPLY_DAMPING, damping_x[index], low.bottom - 5.0, horizontal=False)
+        end = ends[1]
+        box("Metal1", end.left, end.bottom, end.right, low.bottom + 1.5)
+        stack("Metal1", "Metal5", end.left, low.bottom, end.right, low.bottom + 1.5)
+        end = ends[0]
+        if index == 0:
+            box("Metal1", end.left, vss.bottom, end.right, end.top)
+            stack("Metal1", "Metal4", end.left, vss.bottom, end.right, vss.top)
+        else:
+            box("Metal1", end.left, first.top - 1.5, end.right, end.top)
+            stack("Metal1", "Metal5", end.left, first.top - 1.5, end.right, first.top)
+
+    # VDD: TopMetal2 bars across the rows, a spine on the right
+    spine_right = third.right + CAP_GAP + VDD_BAR
+    rows = [(first.center().y, squares[:3])]
+    rows += [(halves[0][half][1].center().y, [pair[half] for pair in halves] + squares[3:]) for half in range(2)]
+    bars = []
+    for centre_y, plates in rows:
+        left = drop[0] if not bars else halves[0][0][1].left
+        bar = box("TopMetal2", left, centre_y - VDD_BAR / 2, spine_right, centre_y + VDD_BAR / 2)
+        for plate, _ in plates:
+            drawing.cuts("TopVia2", bar & plate, 1.06, 0.5, size=0.9)
+        bars.append(bar)
+    vdd = box("TopMetal2", spine_right - VDD_BAR, bars[0].bottom, spine_right, bars[-1].top)
+    box("TopMetal2", drop[0], bars[0].bottom, drop[1], damping_end.top)
 
     # ports
     label("gate", "Metal2", gate)
@@ -276,7 +334,7 @@ def main():
     label("vbias", "Metal2", vbias)
     label("vcas", "Metal2", vcas)
     label("vdd", "TopMetal2", vdd)
-    label("vss", "Metal4", drawing.box("Metal4", VSS_SPINE[0], gate_bus[0] - 4.0, VSS_SPINE[1], gate_bus[0]))
+    label("vss", "Metal4", vss)
     return drawing
 
 
