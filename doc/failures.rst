@@ -206,3 +206,23 @@ Refused share near its limit
 ----------------------------
 
 With each statistical refusal designed to turn away 0.5% of honest parts, the extract bench refused 3 of 400 draws (0.75%) at ss_hot against the 1% row, while 4000 draws gave 0.2%. The design share is now 0.2% for the residual bound and for the through-state window, and the bench refuses 0.25% or less at every corner.
+
+Guard bar shared by cells of different heights
+----------------------------------------------
+
+The first layout of the single-finger core let M2's cell share M1's right guard bar, as M1's cells share theirs. The two cells are of different heights, so the contacts of M2's horizontal guard bars landed on the upright bar between M1's contacts and merged with them into contact bars (CntB.a1, CntB.b2). M2's cell now stands 0.4 um clear of M1's, and the two guard rings are joined on Metal1.
+
+Via arrays that meet
+--------------------
+
+In the same layout the Via1s on M2's gate ring met those of the pad on its bottom bar (V1.a, V1.b, M2.c1), and the VSS stack over M1's top dummy overlapped the stack of a supply damping resistor, so that their cuts merged (V1.a, V2.a, V3.a). A 10 by 2.5 um Via4 array at 0.22 um spacing failed V4.b1, which asks for 0.29 um in arrays of more than three rows and columns. The strap's vias now stop at the ring's horizontal bars, the pad's vias keep 0.5 um from its ends, the resistor sits clear of the VSS stack, and every larger array uses 0.29 um. The snubber capacitor's top plate also came within 1.64 um of the cascode capacitor's (TM1.b), and it is now placed 2 um above it.
+
+Middle node coupled to the source through the RF cells' strips
+--------------------------------------------------------------
+
+With the kit's Metal2 over every source and drain strip and Metal3 columns over half of every finger, the extracted capacitance from the middle node to the source was 388 fF, of which 366 fF remained with 1.5 um buses at the strip ends. The Metal2 strips beside each other over 1.2 mm of finger carry most of it. The cells are now drawn without the kit's Metal2 strips, with sources and drains taken up by 5 um buses at opposite ends of the Metal1 strips, which gave 198 fF. The drain node's capacitance to the middle node fell from 71 to 37 fF in the same step.
+
+Bank LVS with wire estimates in its schematic
+---------------------------------------------
+
+``signoff run signoff/bank.toml -j 2`` fails LVS on this branch, because ``cells/bank.sp`` holds six ``cparasitic`` wire estimates (``Xdc_plate`` and ``Xwire1`` to ``Xwire5``), which LVS refuses as ideal elements. With LVS failing on the clean copy, the planted resistor-length fault cannot turn it from pass to fail, so the ``faults`` check fails as well. The estimates are to leave ``cells/bank.sp`` now that the bank is drawn, and the layout's extracted capacitance stands in for them.

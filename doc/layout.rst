@@ -6,19 +6,21 @@ The core (``lna_core``) and the source-admittance bank (``bank``) are drawn by t
 The core
 --------
 
-M1 is one row of the kit's RF cells (``rfnmos``) in one orientation, with neighbouring guard rings shared and a dummy cell at each end whose every terminal is on VSS. M2's cells sit in a second row above it, in the same orientation and centred over M1. In every cell the sources and drains are picked up by two Metal3 columns, sources on the left and drains on the right, and the gate ring by a Metal2 pad. The rows share four buses, from the bottom:
+Every finger of M1 and M2 is one instance in ``cells/lna_core.sp`` (60 fingers of 20.16 um for M1, 16 of 13.78 um for M2), because the extraction gives every finger of an RF cell its own instance with ``rfmode=1``. M1 is drawn as a stack of three ``rfnmos`` cells of 20 fingers that share their guard bars, with a one-finger dummy cell at each end of the stack whose every terminal is on VSS. M2 is one cell of 16 fingers beside the middle of the stack, in the same orientation, with its guard ring joined to M1's on Metal1. The fingers run horizontally, so every source and drain strip is 20 um long.
 
-============  =======  ==========================================================
-bus           layer    joins
-============  =======  ==========================================================
-gate          Metal2   M1's gate pads, the 8 kohm gate feed and the gate-source MIM
-source        Metal3   M1's source columns, the gate-source MIM's bottom plate
-middle        Metal3   M1's drain columns and M2's source columns
-drain         Metal3   M2's drain columns, the snubber, damping and tank capacitor
-cascode gate  Metal2   M2's gate pads, the cascode feed and the 2 pF capacitor
-============  =======  ==========================================================
+The kit's Metal2 over every strip is left out (``Met2Cont`` off). Sources are taken up at the left ends of the strips and drains at the right ends, each by a 5 um Metal2 bus with Metal3 over it. With the kit's Metal2 strips and Metal3 columns over half of every finger, the middle node had 388 fF to the source, and most of it lay between the strips. Feeding the two nets from opposite ends also gives every finger the same path length from source to drain. The gate ring of every M1 cell has Metal2 on both upright bars, and the left bars are joined by a Metal2 plate that carries the gate. The nets are:
 
-The snubber sits left of M2 and the damping resistor and tank capacitor right of it. The cascode capacitor is at the far left, and the two supply capacitors, each drawn as two halves because one 81.6 um MIM exceeds MIM.g, lie above everything. Top plates are reached on TopMetal2, VDD runs on a TopMetal2 spine and VSS on a Metal4 spine and rail. The cell size and counts of M1 and M2 are constants at the top of the script.
+============  =======  ====================================================================
+net           layer    joins
+============  =======  ====================================================================
+gate          Metal2   the plate on M1's gate rings, the 8 kohm gate feed, the gate-source MIM (on TopMetal2)
+source        Metal3   M1's left buses down to a bus under the stack, the gate-source MIM's bottom plate
+middle        Metal3   M1's right buses, bridged to M2's left buses
+drain         Metal3   M2's right buses up to a bus that reaches the snubber, damping and tank capacitor
+cascode gate  Metal2   a pad on M2's gate ring, the cascode feed and the 2 pF capacitor below M2
+============  =======  ====================================================================
+
+The gate-source MIM sits below left of the stack and the cascode capacitor below M2, with the snubber capacitor on it. The three 73 um supply squares stand in a row right of the circuit, and the four damped halves and two more squares in a row above, each damped pair with its 14 ohm rppd below it. The squares' bottom plates are joined on Metal5 and reach the guard rings through a Metal4 rail over the stack. VDD runs on TopMetal2 bars across the rows of top plates to a spine on the right. The cell sizes and counts of M1 and M2 are constants at the top of the script.
 
 The bank
 --------
@@ -33,18 +35,19 @@ Rule measurement
 Results
 -------
 
-The figures below come from ``signoff run signoff/lna_core.toml -j 2``, ``signoff run signoff/bank.toml -j 2`` and ``make rules``, with the settled ``cells/lna_core.sp`` (M1 in 42 cells of nine fingers, M2 in 9 cells of seven, the 0.49 pF gate-source MIM) and the settled ``cells/bank.sp`` (7 um MIM units and 10 um switch units). The bank was matched with its ``cparasitic`` wire estimates taken out of ``cells/bank.sp``, since LVS refuses them as ideal elements and the layout now stands in for them.
+The figures below come from ``signoff run signoff/lna_core.toml -j 2``, ``signoff run signoff/bank.toml -j 2`` and ``make rules``, with the core of 60 single M1 fingers and 16 single M2 fingers and the 40 pF undamped supply decoupling, and with the bank of 7 um MIM units and 10 um switch units as ``cells/bank.sp`` has it on this branch. That ``cells/bank.sp`` still holds its ``cparasitic`` wire estimates, which LVS refuses as ideal elements, so the bank's LVS fails until they are taken out. With LVS failing on the clean copy, the planted resistor-length fault cannot turn it from pass to fail, and the ``faults`` check fails too.
 
 =============================  ======================  ======================
 figure                         lna_core                bank
 =============================  ======================  ======================
-area of the bounding box       42525 um2               50231 um2
+area of the bounding box       61320 um2               50231 um2
 DRC errors (kit deck)          0                       0
-LVS                            match                   match
-LU.b, worst (at most 20 um)    2.540 um, an M2 cell    6.240 um, arm 3's upper
-                                                       switch row
+LVS                            match                   fails on the ``cparasitic``
+                                                       estimates
+LU.b, worst (at most 20 um)    6.250 um, mid-finger    6.240 um, arm 3's upper
+                               in M1's lowest cell     switch row
 M1.e, worst (at least 0.22)    0.360 um                none within 0.44 um
-M3.e, worst (at least 0.24)    0.300 um                none within 0.48 um
+M2.e, worst (at least 0.24)    0.250 um                none within 0.48 um
 other wide-line rules          none within twice       none within twice
                                the rule                the rule
 =============================  ======================  ======================
@@ -52,8 +55,32 @@ other wide-line rules          none within twice       none within twice
 ============================================================  =======  ========  ========  ========
 row (extracted layout)                                        tt       ss_hot    ss_cold   ff_cold
 ============================================================  =======  ========  ========  ========
-core gain at 2.44 GHz, at least 14 dB (``core_gain``)         17.89    17.61     18.38     17.92
-bank through-state available gain, at least -3 dB             -0.169   -0.185    -0.181    -0.157
+core gain at 2.44 GHz, at least 14 dB (``core_gain``)         19.81    19.68     20.31     19.70
+bank through-state available gain, at least -0.3 dB           -0.169   -0.185    -0.181    -0.157
 ============================================================  =======  ========  ========  ========
 
-On the schematic the core's gain at tt reads 16.95 dB (``signoff sim signoff/lna_core.toml core_gain --corner tt --schematic``). The extraction lists every finger of an RF cell as its own RF instance. The extracted deck of that run with its wiring capacitors deleted by hand reads 18.59 dB, and the 1.29 pF of extracted wiring capacitance brings it back to 17.89 dB. The largest wiring terms are 0.40 pF from the middle node to the source, 0.20 pF from the gate to VSS and 0.12 pF from the gate to the source.
+The through state's loss adds straight to the normal-mode NF, so its row holds the bank to -0.3 dB rather than the -3 dB that the plan allows every state.
+
+Extracted wiring capacitance
+----------------------------
+
+The extraction of the core (``signoff extract signoff/lna_core.toml lna_core``) gives 0.76 pF of wiring capacitance in all. The nodes that load the input match carry:
+
+============  =========  ==============================================================
+node          total      largest terms
+============  =========  ==============================================================
+gate          121 fF     58 fF to VSS, 41 fF to the source, 21 fF to the middle node
+source        250 fF     198 fF to the middle node, 41 fF to the gate, 11 fF to VSS
+middle        270 fF     198 fF to the source, 37 fF to the drain, 21 fF to the gate
+drain         52 fF      37 fF to the middle node, 7 fF to VSS
+cascode gate  41 fF      24 fF to VSS, 10 fF to the middle node
+============  =========  ==============================================================
+
+Most of the 198 fF from the middle node to the source lies between the interleaved source and drain strips of M1's fingers. M1's stack extracted alone with 1.5 um end buses gave 190 fF, and with the kit's Metal2 strips kept it gave 366 fF.
+
+On the schematic the core's gain at tt reads 17.83 dB (``signoff sim signoff/lna_core.toml core_gain --corner tt --schematic``), 2 dB under the extracted 19.81 dB. The schematic's transistors take the kit's default ``pre_layout=1``, which adds the model's own estimate of the layout's parasitics, while the extracted netlist sets ``pre_layout=0`` and carries the extracted capacitance instead. The schematic deck of that run with ``pre_layout=0`` on M1 and M2 read 20.06 dB, and the extracted deck with its wiring capacitors deleted read 19.72 dB. In this fixture the tank peaks near 2.8 GHz, because the test buffer and its wiring are not on RFOUT.
+
+Simulation time
+---------------
+
+We timed ngspice 45 on one thread at tt on the ``core_gain`` deck with the extracted core (78 MOS instances, 76 RF fingers and two dummies, with the bias, coils and fixture around it). Over three runs an operating point took 0.30 to 0.42 s of analysis time, a ``.noise`` run of one point, which makes its own operating point first, 0.41 to 0.51 s, and one of 101 points 0.60 to 0.76 s. A ``.noise`` point beyond the operating point therefore takes about 3 ms. Loading the deck and the models adds about 0.5 s a run. Direct Newton iteration does not converge on this deck, so every operating point goes through ngspice's dynamic gmin stepping, on the schematic deck as well.
