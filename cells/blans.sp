@@ -1,14 +1,15 @@
 * BLANS top level, with the pad and the wire loads between the blocks
-* The top level is not drawn, so the pad and the wires between the drawn core and bank and the coils stay
-* estimates here. The core and the bank carry their own wiring in their extracted netlists.
 
 * The core as the noise reference sees it: lna_core with its three coils and its bias.
 .subckt amplifier plane rfout ibias vref vdd vss
-XLg plane gate coil_q12 l=2.9n              $ puts Gamma_opt 0.15 to 0.2 below the through state, inside the bank's states
+XLg plane gate coil_q12 l=3.13n             $ puts Gamma_opt 0.15 to 0.2 below the through state, inside the bank's states
 Xcore gate source rfout vbias vcas vdd vss lna_core
 XLs source vss coil_q12 l=0.7n              $ input 21 + j28 ohm at the core plane, S11 near -10 dB
 XLd vdd rfout coil_q12 l=4.0n               $ centres the tank with the mixer and buffer loads
 Xbias ibias vbias vcas vref vdd vss lna_bias
+* Wires between the blocks
+* The top level is not drawn, so these and the pad stay estimates. The drawn core and bank
+* bring their own wiring in their extracted netlists.
 Xwire_gate gate vss cparasitic c=10f       $ Lg to M1 gate, 50 um of Metal5
 Xwire_source source vss cparasitic c=10f   $ M1 source to Ls, 50 um of Metal5
 Xwire_out rfout vss cparasitic c=20f       $ tank node to the RFOUT pin and the buffer
