@@ -41,8 +41,11 @@ signoff: rtl layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-tables:
-	$(PYTHON) tables/make_tables.py
+# the tables come from the extracted core and bank
+tables: layout
+	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/bank.toml bank
+	$(PYTHON) tables/make_tables.py --extracted
 
 select:
 	$(PYTHON) cells/bank_select.py

@@ -16,6 +16,9 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CELLS = ("coil_q12", "lna_core", "lna_bias")
+# Drawn blocks and where `signoff extract` writes their extracted netlists
+DRAWN = ("lna_core", "bank")
+EXTRACTED = ROOT / "build" / "extracted"
 
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -241,7 +244,33 @@ def noise_parameters(header, netlist, folder, centre=CENTRE, spacing=SPACING):
     return result
 
 
-def corner_files(corner, folder, cells=ROOT / "cells", names=CELLS):
+def cell_files(names, cells=ROOT / "cells", extracted=(), extracted_folder=EXTRACTED):
+    """The netlist file of each named cell: the extraction for a drawn cell named in extracted, else the schematic."""
+    unknown = sorted(set(extracted) - set(DRAWN))
+    if unknown:
+        raise GridError(f"{unknown[0]} is not drawn; drawn cells: {', '.join(DRAWN)}")
+    files = []
+    for name in names:
+        if name in extracted:
+            path = Path(extracted_folder) / f"{name}.spice"
+            if not path.is_file():
+                raise GridError(f"{path} is missing; run signoff extract signoff/{name}.toml {name}")
+            schematic = Path(cells) / f"{name}.sp"
+            if schematic.is_file() and schematic.stat().st_mtime > path.stat().st_mtime:
+                raise GridError(f"{path} is older than {schematic}; run signoff extract signoff/{name}.toml {name}")
+        else:
+            path = Path(cells) / f"{name}.sp"
+            if not path.is_file():
+                raise GridError(f"cell {name} is missing from {cells}")
+        files.append(path)
+    return files
+
+
+def cells_text(names, cells=ROOT / "cells", extracted=()):
+    return "".join(path.read_text() + "\n" for path in cell_files(names, cells, extracted))
+
+
+def corner_files(corner, folder, cells=ROOT / "cells", names=CELLS, extracted=()):
     """Header and netlist for a named corner (or a Corner), straight from the kit's model files."""
     if isinstance(corner, str):
         corners = read_corners()
@@ -252,10 +281,7 @@ def corner_files(corner, folder, cells=ROOT / "cells", names=CELLS):
     header = folder / "header.spice"
     header.write_text(corner.header())
     netlist = folder / "cells.spice"
-    missing = [name for name in names if not (Path(cells) / f"{name}.sp").is_file()]
-    if missing:
-        raise GridError(f"cell {missing[0]} is missing from {cells}")
-    netlist.write_text("".join((Path(cells) / f"{name}.sp").read_text() for name in names))
+    netlist.write_text(cells_text(names, cells, extracted))
     return header, netlist
 
 
@@ -265,6 +291,8 @@ def main():
     parser.add_argument("--netlist", help="the cells' .subckt definitions (as $SIGNOFF_NETLIST)")
     parser.add_argument("--corner", help="run standalone at this corner with the kit's model files")
     parser.add_argument("--cells", default=ROOT / "cells", help="folder of the cells for --corner")
+    parser.add_argument("--extracted", action="store_true",
+                        help="with --corner, the core from build/extracted/lna_core.spice in place of its schematic")
     parser.add_argument("--folder", required=True, help="where the deck and log go")
     parser.add_argument("--centre", type=complex, default=CENTRE, help="grid centre in Gamma, for design studies")
     parser.add_argument("--spacing", type=float, default=SPACING, help="grid spacing in Gamma, for design studies")
@@ -272,7 +300,8 @@ def main():
     folder = Path(args.folder)
     try:
         if args.corner:
-            header, netlist = corner_files(args.corner, folder, args.cells)
+            extracted = ("lna_core",) if args.extracted else ()
+            header, netlist = corner_files(args.corner, folder, args.cells, extracted=extracted)
         elif args.header and args.netlist:
             header, netlist = args.header, args.netlist
         else:

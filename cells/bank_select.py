@@ -25,6 +25,7 @@ T0 = 290.0
 BOLTZMANN = 1.380649e-23
 STATES = range(6)
 ALL_CELLS = ("coil_q12", "lna_core", "lna_bias", "powerdown", "test_buffer")
+DRAWN_BANK = noise_grid.EXTRACTED / "bank.spice"
 
 # One MIM unit and one switch unit for every arm, so that the layout can draw the bank as one matched array
 MIM_UNIT = 7.0  # um, 74.6 fF at typical
@@ -37,6 +38,14 @@ GATE_RESISTOR = 20e3
 # rppd of the kit: sheet resistance and the resistance of both contacts, at typical
 RPPD_SHEET = 260.0
 RPPD_ENDS = 70e-6  # ohm m
+# Wire loads of a bank that is not drawn, read from the first drawn bank's extraction: each arm's switch-side
+# node to VSS (per MIM unit and per arm) and to the node of its MIMs, and the pad and plane buses.
+BOTTOM_UNIT_F = 2.6e-15
+BOTTOM_ARM_F = 4e-15
+BOTTOM_NODE_UNIT_F = 1.0e-15
+PAD_F = 79e-15
+PLANE_F = 49e-15
+PAD_PLANE_F = 12e-15
 
 # Row limits that the ranking divides by
 FMIN_ROW_DB = 0.1
@@ -108,8 +117,8 @@ class Bank:
             parts.append(text)
         return ", ".join(parts)
 
-    def netlist(self):
-        """The bank and its driver as SPICE, one line a device."""
+    def netlist(self, estimates=False):
+        """The bank and its driver as SPICE, one line a device, with the wire-load estimates if asked."""
         lines = [
             "* One arm's driver: two inverters and a gate resistor",
             "* The gate resistor lets the switch gate float at RF. Without it Cgd loses signal into the driver.",
@@ -126,8 +135,10 @@ class Bank:
             f"* Cdc, {self.dc_block_pf:.2f} pF in one plate of its own rather than units. It sets only the through state",
             "* and the wedge, and it moves with the units at every MIM corner, with less edge and wiring than units.",
             f"Xdc plane pad cap_cmim w={self.dc_side:g}u l={self.dc_side:g}u",
-            "Xdc_plate pad vss cparasitic c=12f                        $ Cdc bottom plate estimate",
         ]
+        if estimates:
+            lines += [f"Xwire_pad pad vss cparasitic c={PAD_F:.3g}", f"Xwire_plane plane vss cparasitic c={PLANE_F:.3g}",
+                      f"Xwire_dc pad plane cparasitic c={PAD_PLANE_F:.3g}"]
         for index, a in enumerate(self.arms, start=1):
             node = "pad" if a.place == "pad" else "plane"
             what = f"{a.units} units ({a.capacitance * 1e12:.2f} pF) at the {a.place}, {a.switches} switch units"
@@ -145,9 +156,9 @@ class Bank:
                       for u in range(1, a.units + 1)]
             lines += [f"XMswitch{index}_{u:02d} bottom{index} gate{index} vss vss {SWITCH_UNIT}"
                       for u in range(1, a.switches + 1)]
-            wire = 0.01 * MIM_UNIT**2 * a.units + 5
-            lines.append(f"Xwire{index} bottom{index} vss cparasitic c={wire:.3g}f"
-                         f"   $ bottom plates, about 1% of the MIM, and 5 fF of wire")
+            if estimates:
+                lines += [f"Xwire_bottom{index} bottom{index} vss cparasitic c={BOTTOM_UNIT_F * a.units + BOTTOM_ARM_F:.3g}",
+                          f"Xwire_node{index} bottom{index} {top} cparasitic c={BOTTOM_NODE_UNIT_F * a.units:.3g}"]
             lines.append(f"Xdrive{index} arm{index} gate{index} vdd vss bank_driver")
         lines.append(".ends bank")
         return "\n".join(lines) + "\n"
@@ -228,8 +239,11 @@ def printed(log, names):
     return values
 
 
-def cells_text(names=ALL_CELLS):
-    return "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in names)
+def cells_text(names=ALL_CELLS, extracted=()):
+    try:
+        return noise_grid.cells_text(names, extracted=extracted)
+    except noise_grid.GridError as error:
+        raise SystemExit(f"bank_select: {error}")
 
 
 def network_deck(header, sources):
@@ -272,13 +286,13 @@ class StateData:
     df_buffer: float = float("nan")
 
 
-def source_text(bank_text):
-    return bank_text + cells_text() + (ROOT / "cells/blans.sp").read_text()
+def source_text(bank_text, extracted=()):
+    return bank_text + cells_text(extracted=extracted) + (ROOT / "cells/blans.sp").read_text()
 
 
-def bank_states(corner, bank_text, name, folder):
+def bank_states(corner, bank_text, name, folder, extracted=()):
     """Ys at the core plane and Ga of each state for the bank in bank_text, at one corner."""
-    return states_from(corner.header(), source_text(bank_text), folder, f"states_{name}_{corner.name}")
+    return states_from(corner.header(), source_text(bank_text, extracted), folder, f"states_{name}_{corner.name}")
 
 
 def states_from(header, sources, folder, name):
@@ -291,14 +305,15 @@ def states_from(header, sources, folder, name):
     return states
 
 
-def buffer_deck(header, zs_list):
+def buffer_deck(header, zs_list, extracted=()):
     """F at TESTOUT and at RFOUT for each source impedance at the core plane, in one session.
 
     The source is a noiseless resistor with an ideal series L and C, as in the core's own grid, with its
     290 K noise added in F, and the difference of the two is the buffer's added noise at the core plane.
     """
     inductance = (max(z.imag for z in zs_list) + Z0) / OMEGA
-    lines = ["* buffer term at the core plane", header, cells_text(), (ROOT / "cells/blans.sp").read_text()]
+    lines = ["* buffer term at the core plane", header, cells_text(extracted=extracted),
+             (ROOT / "cells/blans.sp").read_text()]
     lines.append(f"""Vsupply supply 0 {{vdd}}
 Lsupply supply supply_lead 1n
 Rsupply supply_lead vdd 0.2 noisy=0
@@ -330,32 +345,44 @@ op""")
     return "\n".join(lines) + "\n", names
 
 
-def buffer_terms(corner, data, folder):
+def buffer_terms(corner, data, folder, extracted=()):
     """Fill df_buffer of every bank and state at one corner."""
     keys = [(name, state) for name in data for state in STATES]
-    deck, names = buffer_deck(corner.header(), [1 / data[name][state].ys for name, state in keys])
+    deck, names = buffer_deck(corner.header(), [1 / data[name][state].ys for name, state in keys], extracted)
     values = printed(run_ngspice(deck, folder, f"buffer_{corner.name}"), names)
     for n, (name, state) in enumerate(keys):
         data[name][state].df_buffer = values[f"ftest_{n}"] - values[f"fout_{n}"]
 
 
-def core_parameters(corner, folder):
-    header, netlist = noise_grid.corner_files(corner, folder)
-    result = noise_grid.noise_parameters(header, netlist, folder)
+def core_parameters(corner, folder, extracted=()):
+    try:
+        header, netlist = noise_grid.corner_files(corner, folder, extracted=extracted)
+        result = noise_grid.noise_parameters(header, netlist, folder)
+    except noise_grid.GridError as error:
+        raise SystemExit(f"bank_select: the core's grid at {corner.name} failed: {error}")
     return {"fmin": 10 ** (result["fmin_db"] / 10), "rn": result["rn_ohm"],
             "yopt": complex(result["gopt_ms"], result["bopt_ms"]) * 1e-3}
 
 
-def run_corners(corners, banks, folder, workers=2):
+def bank_text(bank, drawn, extracted):
+    """The drawn bank's extraction where asked for, else the candidate's schematic with wire-load estimates."""
+    if "bank" in extracted and bank is drawn:
+        return cells_text(("bank",), extracted)
+    return bank.netlist(estimates=True)
+
+
+def run_corners(corners, banks, folder, drawn=None, extracted=(), workers=2):
     """Bank states, buffer terms and core noise parameters at each corner."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {(c.name, b.name): pool.submit(bank_states, c, b.netlist(), b.name, folder / c.name)
+        jobs = {(c.name, b.name): pool.submit(bank_states, c, bank_text(b, drawn, extracted), b.name, folder / c.name,
+                                              extracted)
                 for c in corners for b in banks}
-        grids = {c.name: pool.submit(core_parameters, c, folder / c.name / "grid") for c in corners}
+        grids = {c.name: pool.submit(core_parameters, c, folder / c.name / "grid", extracted) for c in corners}
         data = {c.name: {b.name: jobs[c.name, b.name].result() for b in banks} for c in corners}
+        buffers = [pool.submit(buffer_terms, c, data[c.name], folder / c.name, extracted) for c in corners]
         cores = {name: job.result() for name, job in grids.items()}
-    for c in corners:
-        buffer_terms(c, data[c.name], folder / c.name)
+        for job in buffers:
+            job.result()
     return data, cores
 
 
@@ -392,8 +419,8 @@ def wedge_deg(points):
 def open_bounds(residual_corner_db):
     """Bounds for scoring: no window, the condition number left free, the residual bound from the corners."""
     return Bounds(condition_max=math.inf, residual_corner_db=residual_corner_db,
-                  window_temp_k=(243.0, 368.0), through_low_db=(-1e9, -1e9), through_high_db=(1e9, 1e9),
-                  through_margin_db=0.0)
+                  window_state=0, window_temp_k=(243.0, 368.0), window_low_db=(-1e9, -1e9), window_high_db=(1e9, 1e9),
+                  window_margin_db=0.0)
 
 
 @dataclass
@@ -467,7 +494,13 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build/bank/select"), help="run folder for decks and logs")
     parser.add_argument("--output", default=str(ROOT / "cells/bank_select.txt"))
     parser.add_argument("--write", metavar="NAME", help="type out cells/bank.sp for this candidate and stop")
+    parser.add_argument("--extracted", nargs="*", choices=noise_grid.DRAWN, metavar="CELL",
+                        help="simulate these drawn cells (default: lna_core and bank) from build/extracted; "
+                             "the bank's extraction stands for the committed candidate only")
     args = parser.parse_args()
+    if args.extracted == []:
+        args.extracted = list(noise_grid.DRAWN)
+    args.extracted = args.extracted or []
 
     banks = candidates()
     if args.write:
@@ -478,11 +511,16 @@ def main():
         return
     chosen = committed(banks)
     corners = list(noise_grid.read_corners().values())
-    data, cores = run_corners(corners, banks, Path(args.folder))
+    extracted = tuple(args.extracted)
+    data, cores = run_corners(corners, banks, Path(args.folder), chosen, extracted)
     scores = {b.name: score(b, data, cores, corners) for b in banks}
 
     names = [c.name for c in corners]
-    lines = [f"# Generated by cells/bank_select.py from schematic runs at {', '.join(names)} (signoff/blans.limits.toml).",
+    drawn = " and ".join(f"the extracted {name}" for name in extracted) or "the schematics"
+    lines = [f"# Generated by cells/bank_select.py{' --extracted ' + ' '.join(extracted) if extracted else ''} "
+             f"at {', '.join(names)} (signoff/blans.limits.toml).",
+             f"# The committed bank and the core come from {drawn}; other candidates are schematics with the wire-load"
+             " estimates.",
              "# Readings come from each corner's 7 by 7 grid of the core, the bank's .ac states and the buffer term;",
              "# the extractor reads them with the typical tables. wedge: the angle at the through state that the states span, tt.",
              "# through: distance of the through state from Gamma_opt at tt. fan: distances of the other states from it.",

@@ -17,9 +17,9 @@ from benches import noise_grid  # noqa: E402
 from extractor import ExtractionError, fit  # noqa: E402
 from extractor.tables import Bounds  # noqa: E402
 
-# Allowance on the through state's window for the spread between parts, which the corner runs do not hold:
-# three times the spread of its reading over the extract bench's ten mismatch samples at tt (0.050 dB).
-THROUGH_MARGIN_DB = 0.15
+# Allowance on the reading window for the spread between parts, which the corner runs do not hold:
+# three times the widest spread of a state's reading over the extract bench's ten mismatch samples at tt.
+WINDOW_MARGIN_DB = 0.15
 # Misread input must fall at least this far outside the honest window
 MISREAD_GAP_DB = 0.25
 
@@ -35,16 +35,19 @@ def window_corners(corners):
     return runs
 
 
-def run(corners, bank_text, folder):
+def run(corners, bank_text, folder, extracted):
     """States, buffer terms and core parameters of the committed bank at each corner."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        states = {c.name: pool.submit(bank_select.bank_states, c, bank_text, "bank", folder / c.name) for c in corners}
-        grids = {c.name: pool.submit(bank_select.core_parameters, c, folder / c.name / "grid") for c in corners}
+        states = {c.name: pool.submit(bank_select.bank_states, c, bank_text, "bank", folder / c.name, extracted)
+                  for c in corners}
+        grids = {c.name: pool.submit(bank_select.core_parameters, c, folder / c.name / "grid", extracted)
+                 for c in corners}
         data = {name: job.result() for name, job in states.items()}
+        buffers = [pool.submit(bank_select.buffer_terms, c, {"bank": data[c.name]}, folder / c.name, extracted)
+                   for c in corners]
         cores = {name: job.result() for name, job in grids.items()}
-    for c in corners:
-        holder = {"bank": data[c.name]}
-        bank_select.buffer_terms(c, holder, folder / c.name)
+        for job in buffers:
+            job.result()
     return data, cores
 
 
@@ -59,18 +62,28 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build/bank/tables"), help="run folder for decks and logs")
     parser.add_argument("--test-cases", action="store_true",
                         help="also write the corner readings, tables and bounds into tests/cases")
+    parser.add_argument("--extracted", nargs="*", choices=noise_grid.DRAWN, metavar="CELL",
+                        help="simulate these drawn cells (default: lna_core and bank) from build/extracted")
     args = parser.parse_args()
     folder = Path(args.folder)
+    extracted = tuple(noise_grid.DRAWN if args.extracted == [] else args.extracted or ())
 
-    bank_text = (ROOT / "cells/bank.sp").read_text()
+    # The drawn bank, or the committed candidate with its wire-load estimates
+    if "bank" in extracted:
+        bank_text = bank_select.cells_text(("bank",), extracted)
+    else:
+        bank_text = bank_select.committed(bank_select.candidates()).netlist(estimates=True)
+    source = (" and ".join(f"build/extracted/{name}.spice" for name in extracted) + " (extracted layout)"
+              if extracted else "schematics with wire-load estimates")
     locked = list(noise_grid.read_corners().values())
     extra = [c for c in window_corners(locked)
              if (c.process, c.temp, c.vdd) not in {(k.process, k.temp, k.vdd) for k in locked}]
-    data, cores = run(locked + extra, bank_text, folder)
+    data, cores = run(locked + extra, bank_text, folder, extracted)
 
     # Typical table
     typical = bank_select.table_rows(data["tt"])
-    lines = ["# Generated at tt by tables/make_tables.py from schematic runs of cells/bank.sp and cells/test_buffer.sp.",
+    command = "tables/make_tables.py" + (" --extracted " + " ".join(extracted) if extracted else "")
+    lines = [f"# Generated at tt by {command} from {source}, with the other cells' schematics.",
              "# Ys = gs_s + j bs_s at the core plane toward the 50 ohm port (S), ga linear, df_buffer linear F at the core plane.",
              "state,gs_s,bs_s,ga,df_buffer"]
     for state, row in typical.items():
@@ -94,48 +107,53 @@ def main():
               f"rn_error = {100 * (result.rn / cores[c.name]['rn'] - 1):+.1f}%, residual_db = {result.residual_db:.5f}")
     worst = max(residuals, key=residuals.get)
 
-    # Through-state window: honest range at the cold and hot ends over slow and fast at both supplies
+    # Reading window: honest range at the cold and hot ends over slow and fast at both supplies, for each state
     temps = sorted({c.temp for c in extra + locked if c.process != "tt"})
     cold, hot = temps[0], temps[-1]
-    through = {c.name: readings[c.name][0] for c in locked + extra}
-    ends = {}
-    for temp in (cold, hot):
-        values = [through[c.name] for c in locked + extra if c.temp == temp and c.process != "tt"]
-        ends[temp] = (min(values), max(values))
-    for c in locked + extra:
-        print(f"{c.name}: through-state reading {through[c.name]:.4f} dB")
     window_temp_k = (cold + 273.15, hot + 273.15)
-    bounds = Bounds(condition_max=2 * fit.condition_number(typical), residual_corner_db=residuals[worst],
-                    window_temp_k=window_temp_k, through_low_db=(ends[cold][0], ends[hot][0]),
-                    through_high_db=(ends[cold][1], ends[hot][1]), through_margin_db=THROUGH_MARGIN_DB)
+    condition_max = 2 * fit.condition_number(typical)
+    for c in locked + extra:
+        print(f"{c.name}: readings " + " ".join(f"{readings[c.name][s]:.4f}" for s in sorted(readings[c.name])) + " dB")
+    choices = {}
+    for state in sorted(typical):
+        ends = {}
+        for temp in (cold, hot):
+            values = [readings[c.name][state] for c in locked + extra if c.temp == temp and c.process != "tt"]
+            ends[temp] = (min(values), max(values))
+        bounds = Bounds(condition_max=condition_max, residual_corner_db=residuals[worst], window_state=state,
+                        window_temp_k=window_temp_k, window_low_db=(ends[cold][0], ends[hot][0]),
+                        window_high_db=(ends[cold][1], ends[hot][1]), window_margin_db=WINDOW_MARGIN_DB)
 
-    # Misread input against the window with the default scatter: linear F typed as dB, and dB read as linear F
-    gaps = []
-    for temp in (cold, hot):
-        low, high = fit.through_window_db(bounds, temp + 273.15, fit.DEFAULT_SCATTER_DB)
-        linear_as_db = 10 ** (ends[temp][1] / 10)
-        db_as_linear = 10 * math.log10(ends[temp][0])
-        gaps.append((temp, low - linear_as_db, db_as_linear - high))
-    for temp, below, above in gaps:
-        if below < MISREAD_GAP_DB or above < MISREAD_GAP_DB:
-            raise SystemExit(f"make_tables: at {temp:g} C misread input lies only {below:.3f} dB below or "
-                             f"{above:.3f} dB above the through-state window")
+        # Misread input with the default scatter: linear F typed as dB, and dB read as linear F
+        gaps = []
+        for temp in (cold, hot):
+            low, high = fit.window_db(bounds, temp + 273.15, fit.DEFAULT_SCATTER_DB)
+            gaps += [low - 10 ** (ends[temp][1] / 10), 10 * math.log10(ends[temp][0]) - high]
+        choices[state] = (min(gaps), bounds)
+        print(f"state {state}: misread input lies {min(gaps):.3f} dB or more outside its window")
 
-    run_note = "tables/make_tables.py on cells/bank.sp, schematic"
+    # The window goes on the state that keeps misread input furthest outside it.
+    state = max(choices, key=lambda s: choices[s][0])
+    gap, bounds = choices[state]
+    if gap < MISREAD_GAP_DB:
+        raise SystemExit(f"make_tables: misread input lies only {gap:.3f} dB outside the best window, of state {state}")
+
+    run_note = f"{command} from {source}"
     text = [
         f"# Generated by {run_note}.",
-        f"# Twice the design-matrix condition number of tables/typical.csv ({bounds.condition_max / 2:.2f})",
-        f"condition_max = {bounds.condition_max:.2f}",
+        f"# Twice the design-matrix condition number of tables/typical.csv ({condition_max / 2:.2f})",
+        f"condition_max = {condition_max:.2f}",
         f"# Worst corner residual with the typical tables ({residuals[worst]:.5f} dB RMS at {worst}); the extractor adds",
         "# the stated reading scatter's share.",
         f"residual_corner_db = {residuals[worst]:.5f}",
-        "# Through-state reading of honest parts at the cold and hot ends (slow and fast, both supplies);",
-        f"# misread input lies at least {min(min(g[1], g[2]) for g in gaps):.2f} dB outside the window with 0.05 dB of scatter.",
+        "# Honest reading of the window state at the cold and hot ends (slow and fast, both supplies), on the state",
+        f"# that keeps misread input furthest outside, {gap:.2f} dB or more with 0.05 dB of scatter.",
+        f"window_state = {state}",
         f"window_temp_k = [{window_temp_k[0]:.2f}, {window_temp_k[1]:.2f}]",
-        f"through_low_db = [{ends[cold][0]:.4f}, {ends[hot][0]:.4f}]",
-        f"through_high_db = [{ends[cold][1]:.4f}, {ends[hot][1]:.4f}]",
-        "# Spread between parts beyond the corners, three times the mismatch samples' 0.050 dB at tt",
-        f"through_margin_db = {THROUGH_MARGIN_DB}",
+        f"window_low_db = [{bounds.window_low_db[0]:.4f}, {bounds.window_low_db[1]:.4f}]",
+        f"window_high_db = [{bounds.window_high_db[0]:.4f}, {bounds.window_high_db[1]:.4f}]",
+        "# Spread between parts beyond the corners",
+        f"window_margin_db = {WINDOW_MARGIN_DB}",
     ]
     bounds_text = "\n".join(text) + "\n"
     (ROOT / "tables/typical.csv").write_text(typical_text)
