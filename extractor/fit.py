@@ -99,12 +99,12 @@ def residual_bound_db(states, residual_corner_db, scatter_db):
     return residual_corner_db + scatter_db * math.sqrt(chi_square_quantile(states - MIN_STATES, REFUSAL_SHARE) / states)
 
 
-def through_window_db(bounds, temp_k, scatter_db):
-    """Window for the through state's reading: the corner runs' range, the part margin and the scatter's tails."""
-    low, high = bounds.through_window(temp_k)
+def window_db(bounds, temp_k, scatter_db):
+    """Window for the window state's reading: the corner runs' range, the part margin and the scatter's tails."""
+    low, high = bounds.window(temp_k)
     # two-sided normal quantile for REFUSAL_SHARE
     z = math.sqrt(chi_square_quantile(1, REFUSAL_SHARE))
-    widen = bounds.through_margin_db + z * scatter_db
+    widen = bounds.window_margin_db + z * scatter_db
     return low - widen, high + widen
 
 
@@ -126,7 +126,7 @@ def extract(nf_db_by_state, temp_k, tables, bounds, scatter_db=DEFAULT_SCATTER_D
     """Return NoiseParameters from {state: NF in dB} at die temperature temp_k, or raise ExtractionError.
 
     scatter_db is the tester's RMS reading scatter, which sets the residual bound and widens the window
-    on the through state's reading.
+    on the window state's reading.
     """
     if not (is_finite_number(scatter_db) and 0 <= scatter_db <= MAX_SCATTER_DB):
         raise ExtractionError(f"reading scatter {scatter_db!r} dB outside 0 to {MAX_SCATTER_DB:g} dB")
@@ -152,14 +152,15 @@ def extract(nf_db_by_state, temp_k, tables, bounds, scatter_db=DEFAULT_SCATTER_D
     if not condition <= bounds.condition_max:
         raise ExtractionError(f"design matrix condition number {condition:.3g} above {bounds.condition_max:g}")
 
-    # Through state's own reading, against the corner runs at this die temperature
-    if 0 not in nf_db_by_state:
-        raise ExtractionError("state 0 is needed for the through-state window and was not read")
-    low, high = through_window_db(bounds, temp_k, scatter_db)
-    if not low <= nf_db_by_state[0] <= high:
+    # One state's own reading, against the corner runs at this die temperature
+    state = bounds.window_state
+    if state not in nf_db_by_state:
+        raise ExtractionError(f"state {state} is needed for the reading window and was not read")
+    low, high = window_db(bounds, temp_k, scatter_db)
+    if not low <= nf_db_by_state[state] <= high:
         raise ExtractionError(
-            f"through-state reading {nf_db_by_state[0]:.3f} dB outside {low:.3f} to {high:.3f} dB at {temp_k:g} K "
-            "(is the NF really in dB, and the temperature the die's?)"
+            f"state {state} reads {nf_db_by_state[state]:.3f} dB, outside its window of {low:.3f} to {high:.3f} dB "
+            f"at {temp_k:g} K (is the NF really in dB, and the temperature the die's?)"
         )
 
     # Core-plane noise factor

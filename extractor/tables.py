@@ -8,9 +8,9 @@ from extractor.csvfile import parse_number, parse_state, read_rows
 from extractor.errors import ExtractionError
 
 TABLE_COLUMNS = ("state", "gs_s", "bs_s", "ga", "df_buffer")
-BOUND_KEYS = ("condition_max", "residual_corner_db", "window_temp_k", "through_low_db", "through_high_db",
-              "through_margin_db")
-PAIR_KEYS = ("window_temp_k", "through_low_db", "through_high_db")
+BOUND_KEYS = ("condition_max", "residual_corner_db", "window_state", "window_temp_k", "window_low_db",
+              "window_high_db", "window_margin_db")
+PAIR_KEYS = ("window_temp_k", "window_low_db", "window_high_db")
 
 
 @dataclass(frozen=True)
@@ -27,21 +27,22 @@ class SourceState:
 class Bounds:
     """Limits set from the corner runs.
 
-    The through state's honest reading lies between through_low_db and through_high_db, given at the two
-    die temperatures of window_temp_k and taken as linear in between. through_margin_db widens that window
+    The honest reading of state window_state lies between window_low_db and window_high_db, given at the two
+    die temperatures of window_temp_k and taken as linear in between. window_margin_db widens that window
     for the spread between parts that the corners do not cover.
     """
 
     condition_max: float
     residual_corner_db: float
+    window_state: int
     window_temp_k: tuple
-    through_low_db: tuple
-    through_high_db: tuple
-    through_margin_db: float
+    window_low_db: tuple
+    window_high_db: tuple
+    window_margin_db: float
 
-    def through_window(self, temp_k):
-        """Lowest and highest honest reading of the through state at this die temperature, before margins."""
-        (cold, hot), (low_cold, low_hot), (high_cold, high_hot) = self.window_temp_k, self.through_low_db, self.through_high_db
+    def window(self, temp_k):
+        """Lowest and highest honest reading of the window state at this die temperature, before margins."""
+        (cold, hot), (low_cold, low_hot), (high_cold, high_hot) = self.window_temp_k, self.window_low_db, self.window_high_db
         share = (temp_k - cold) / (hot - cold)
         return low_cold + share * (low_hot - low_cold), high_cold + share * (high_hot - high_cold)
 
@@ -86,6 +87,11 @@ def read_bounds(path):
         if key not in data:
             raise ExtractionError(f"{path}: missing key '{key}'")
         value = data[key]
+        if key == "window_state":
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise ExtractionError(f"{path}: 'window_state' must be a state number")
+            values[key] = value
+            continue
         items = value if key in PAIR_KEYS else [value]
         if key in PAIR_KEYS and not (isinstance(value, list) and len(value) == 2):
             raise ExtractionError(f"{path}: '{key}' must be a list of two numbers")
@@ -100,9 +106,9 @@ def read_bounds(path):
     bounds = Bounds(**values)
     if not bounds.window_temp_k[0] < bounds.window_temp_k[1]:
         raise ExtractionError(f"{path}: window_temp_k must rise")
-    if not all(low < high for low, high in zip(bounds.through_low_db, bounds.through_high_db)):
-        raise ExtractionError(f"{path}: through_low_db must lie below through_high_db")
-    if not (bounds.condition_max > 1 and bounds.residual_corner_db >= 0 and bounds.through_margin_db >= 0):
-        raise ExtractionError(f"{path}: condition_max must exceed 1, and residual_corner_db and through_margin_db "
+    if not all(low < high for low, high in zip(bounds.window_low_db, bounds.window_high_db)):
+        raise ExtractionError(f"{path}: window_low_db must lie below window_high_db")
+    if not (bounds.condition_max > 1 and bounds.residual_corner_db >= 0 and bounds.window_margin_db >= 0):
+        raise ExtractionError(f"{path}: condition_max must exceed 1, and residual_corner_db and window_margin_db "
                               "must not be negative")
     return bounds

@@ -38,7 +38,7 @@ def test_corner_readings_accepted(corner):
 def test_corner_linear_given_as_db_refused(corner):
     readings = read_readings(CASES / f"corner_readings_{corner}.csv")
     linear = {state: 10 ** (value / 10) for state, value in readings.nf_db_by_state.items()}
-    with pytest.raises(ExtractionError, match="through-state reading"):
+    with pytest.raises(ExtractionError, match="outside its window"):
         extract(linear, readings.temp_k, TABLES, BOUNDS)
 
 
@@ -46,7 +46,7 @@ def test_corner_linear_given_as_db_refused(corner):
 def test_corner_db_given_as_linear_refused(corner):
     readings = read_readings(CASES / f"corner_readings_{corner}.csv")
     twice = {state: 10 * math.log10(value) for state, value in readings.nf_db_by_state.items()}
-    with pytest.raises(ExtractionError, match="through-state reading"):
+    with pytest.raises(ExtractionError, match="outside its window"):
         extract(twice, readings.temp_k, TABLES, BOUNDS)
 
 
@@ -55,5 +55,5 @@ def test_corner_readings_at_the_wrong_end_refused(corner):
     # A cold part filed as hot, or a hot one as cold, leaves the window too.
     readings = read_readings(CASES / f"corner_readings_{corner}.csv")
     other = 358.15 if readings.temp_k < 300 else 253.15
-    with pytest.raises(ExtractionError, match="through-state reading"):
+    with pytest.raises(ExtractionError, match="outside its window"):
         extract(readings.nf_db_by_state, other, TABLES, BOUNDS)

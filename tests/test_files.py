@@ -55,7 +55,7 @@ REFUSED = {
     "readings_three.csv": "at least 4",
     "readings_celsius.csv": "die temperature",
     "readings_mixed_temp.csv": "temp_k differs",
-    "readings_linear_as_db.csv": "through-state reading",
+    "readings_linear_as_db.csv": "outside its window",
     "absent.csv": "cannot read",
 }
 
@@ -86,8 +86,8 @@ def test_readers():
     assert sorted(tables) == [0, 1, 2, 3, 4, 5]
     assert tables[5].gs == 0.0307 and tables[5].bs == -0.0283 and tables[5].ga == 0.56
     bounds = read_bounds(CASES / "bounds.toml")
-    assert bounds.window_temp_k == (253.0, 358.0) and bounds.through_low_db == (1.75, 1.82)
-    assert bounds.through_window(305.5) == pytest.approx((1.785, 1.915))
+    assert bounds.window_temp_k == (253.0, 358.0) and bounds.window_low_db == (1.75, 1.82)
+    assert bounds.window(305.5) == pytest.approx((1.785, 1.915))
     nf_db_by_state, temp_k = read_readings(CASES / "readings_typical.csv")
     assert temp_k == 300.0 and sorted(nf_db_by_state) == [0, 1, 2, 3, 4, 5]
 
@@ -111,23 +111,26 @@ def test_garbled_tables_refused(tmp_path, text, message):
         read_tables(path)
 
 
-BOUNDS_TEXT = ("condition_max = 100.0\nresidual_corner_db = 0.02\nwindow_temp_k = [253.0, 358.0]\n"
-               "through_low_db = [1.75, 1.82]\nthrough_high_db = [1.87, 1.96]\nthrough_margin_db = 0.03\n")
+BOUNDS_TEXT = ("condition_max = 100.0\nresidual_corner_db = 0.02\nwindow_state = 0\nwindow_temp_k = [253.0, 358.0]\n"
+               "window_low_db = [1.75, 1.82]\nwindow_high_db = [1.87, 1.96]\nwindow_margin_db = 0.03\n")
 
 
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("through_margin_db = 0.03\n", "", "missing key 'through_margin_db'"),
+        ("window_margin_db = 0.03\n", "", "missing key 'window_margin_db'"),
         ("residual_corner_db = 0.02", "residual_corner_db = 'x'", "finite"),
         ("residual_corner_db = 0.02", "residual_corner_db = nan", "finite"),
-        ("through_low_db = [1.75, 1.82]", "through_low_db = [1.95, 1.82]", "below"),
+        ("window_low_db = [1.75, 1.82]", "window_low_db = [1.95, 1.82]", "below"),
         ("window_temp_k = [253.0, 358.0]", "window_temp_k = [358.0, 253.0]", "rise"),
         ("window_temp_k = [253.0, 358.0]", "window_temp_k = [253.0]", "two numbers"),
-        ("through_high_db = [1.87, 1.96]", "through_high_db = 1.9", "two numbers"),
+        ("window_high_db = [1.87, 1.96]", "window_high_db = 1.9", "two numbers"),
         ("residual_corner_db", "residual_max_db", "residual_corner_db"),
         ("condition_max = 100.0", "condition_max = = 1", "bounds.toml"),
-        ("through_margin_db = 0.03", "through_margin_db = -0.03", "negative"),
+        ("window_state = 0", "window_state = 0.5", "state number"),
+        ("window_state = 0", "window_state = -1", "state number"),
+        ("window_state = 0\n", "", "missing key 'window_state'"),
+        ("window_margin_db = 0.03", "window_margin_db = -0.03", "negative"),
     ],
 )
 def test_garbled_bounds_refused(tmp_path, old, new, message):

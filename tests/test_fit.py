@@ -14,8 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 TABLES = read_tables(CASES / "typical.csv")
 BOUNDS = read_bounds(CASES / "bounds.toml")
 
-# The variants are other devices, so the through-state window of the test bank does not hold for them.
-OPEN_WINDOW = dataclasses.replace(BOUNDS, through_low_db=(-100.0, -100.0), through_high_db=(100.0, 100.0))
+# The variants are other devices, so the reading window of the test bank does not hold for them.
+OPEN_WINDOW = dataclasses.replace(BOUNDS, window_low_db=(-100.0, -100.0), window_high_db=(100.0, 100.0))
 OPEN_RESIDUAL = dataclasses.replace(BOUNDS, residual_corner_db=100.0)
 
 # Corner-like banks: susceptance and gain moved away from the typical tables, die temperature in kelvin
@@ -91,7 +91,7 @@ def test_linear_given_as_db_is_refused_by_window(name):
     assert wrong.residual_db <= BOUNDS.residual_corner_db
     assert abs(wrong.fmin_db - TRUTH.fmin_db) > 0.2
 
-    with pytest.raises(ExtractionError, match="through-state reading"):
+    with pytest.raises(ExtractionError, match="outside its window"):
         extract(linear, temp_k, TABLES, BOUNDS)
 
 
@@ -99,7 +99,7 @@ def test_linear_given_as_db_is_refused_by_window(name):
 def test_db_given_as_linear_is_refused(name):
     values, temp_k = corner_readings(name)
     twice = {state: 10 * math.log10(value) for state, value in values.items()}
-    with pytest.raises(ExtractionError, match="through-state reading"):
+    with pytest.raises(ExtractionError, match="outside its window"):
         extract(twice, temp_k, TABLES, BOUNDS)
 
     # The residual refuses it as well, because the map is not affine in F.
@@ -112,11 +112,11 @@ def test_window_follows_die_temperature():
     hot = readings(TRUTH, TABLES, 358.0, 1.08, 0.98)
     assert extract(hot, 358.0, TABLES, BOUNDS)
     shifted = {state: value + 0.3 for state, value in hot.items()}
-    with pytest.raises(ExtractionError, match="through-state reading"):
+    with pytest.raises(ExtractionError, match="outside its window"):
         extract(shifted, 253.0, TABLES, BOUNDS)
 
 
-def test_window_needs_the_through_state():
+def test_window_needs_its_state():
     values = readings(TRUTH, TABLES, 300.0)
     with pytest.raises(ExtractionError, match="state 0"):
         extract({state: values[state] for state in (1, 2, 3, 4, 5)}, 300.0, TABLES, BOUNDS)
@@ -124,9 +124,9 @@ def test_window_needs_the_through_state():
 
 def test_window_widens_with_stated_scatter():
     values = readings(TRUTH, TABLES, 300.0)
-    low, high = fit.through_window_db(BOUNDS, 300.0, 0.05)
+    low, high = fit.window_db(BOUNDS, 300.0, 0.05)
     values[0] = high + 0.05
-    with pytest.raises(ExtractionError, match="through-state reading"):
+    with pytest.raises(ExtractionError, match="outside its window"):
         extract(values, 300.0, TABLES, OPEN_RESIDUAL, scatter_db=0.05)
     assert extract(values, 300.0, TABLES, OPEN_RESIDUAL, scatter_db=0.1)
 

@@ -62,11 +62,11 @@ The extractor reads the readings as a CSV file with the columns `state,nf_db,tem
 - fewer than four states, or a design matrix whose condition number is above the bound in `tables/bounds.toml`;
 - garbled or repeated readings, an unknown state, or a column without its unit;
 - a die temperature outside 243 to 368 K, or a stated scatter outside 0 to 1 dB;
-- a through-state reading outside the window that the corner runs allow at the stated die temperature;
+- a reading of the window state (named in `tables/bounds.toml`) outside the window that the corner runs allow at the stated die temperature;
 - a fit residual above its bound;
 - any result that is not finite and positive, F at the core plane below 1, or C/B - Bopt^2 not positive.
 
-The window on the through state comes from slow and fast runs at -20 and 85 C and at both supplies (`tables/make_tables.py`), widened by 0.15 dB for the spread between parts and by 3.1 times the stated scatter. Linear F typed as dB, or dB read as linear F, lands at least 0.29 dB outside it. The residual bound is the worst corner residual with the typical tables plus the stated scatter's share at a chi-square quantile with two degrees of freedom for six readings. Each of these two refusals turns away under 0.2% of honest parts. Any affine map of F fits the model exactly, so the residual alone cannot catch linear F typed as dB, and the window does.
+The reading window comes from slow and fast runs at -20 and 85 C and at both supplies (`tables/make_tables.py`), widened by 0.15 dB for the spread between parts and by 3.1 times the stated scatter. `tables/make_tables.py` puts it on the state whose window keeps misread input furthest outside. That is the RC arm's state 5, the lossiest, because a reading of 2 dB typed as linear F lies only 0.4 dB below itself, while one of 4.4 dB lies 1.7 dB below. Linear F typed as dB, or dB read as linear F, lands at least 1.2 dB outside it. The residual bound is the worst corner residual with the typical tables plus the stated scatter's share at a chi-square quantile with two degrees of freedom for six readings. Each of these two refusals turns away under 0.2% of honest parts. Any affine map of F fits the model exactly, so the residual alone cannot catch linear F typed as dB, and the window does.
 
 ## Results
 
