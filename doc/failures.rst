@@ -226,3 +226,23 @@ Bank LVS with wire estimates in its schematic
 ---------------------------------------------
 
 ``signoff run signoff/bank.toml -j 2`` fails LVS on this branch, because ``cells/bank.sp`` holds six ``cparasitic`` wire estimates (``Xdc_plate`` and ``Xwire1`` to ``Xwire5``), which LVS refuses as ideal elements. With LVS failing on the clean copy, the planted resistor-length fault cannot turn it from pass to fail, so the ``faults`` check fails as well. The estimates are to leave ``cells/bank.sp`` now that the bank is drawn, and the layout's extracted capacitance stands in for them.
+
+Through state moved by the drawn bank's wiring
+----------------------------------------------
+
+The first drawn bank's extraction carries 79 fF from the pad to VSS, 49 fF from the core plane to VSS and 27 to 80 fF from each arm's switch-side node to VSS, where the schematic's estimates had 12 fF and 9 to 19 fF. Those loads lowered the through state's resistance at the core plane from 45 to 38 ohm and moved it from +0.034-0.281j to +0.002-0.368j at tt. With the core of the time (0.49 pF gate-source MIM, Lg of 3.13 nH, schematic) Gamma_opt lay only 0.086 from the through state and 0.020 inside the hull of the states (``cells/bank_select.py --extracted bank``). Moving Gamma_opt with Lg alone brings it nearer the through state or out across the edge that the RC arm's state draws, so the through state and the hull margin cannot both be met that way. We lowered Ropt at the core plane with a larger gate-source MIM instead and kept the drawn bank.
+
+Core input tuned on the schematic
+---------------------------------
+
+A gate-source MIM of 0.87 pF with Lg of 2.9 nH met every extraction row on the schematic core with the drawn bank, with the through state 0.153 from Gamma_opt and a hull margin of 0.064 or more. The extracted core put Gamma_opt at -0.178-0.312j with the same values, 0.015 inside the hull, and its Fmin was 0.5 dB lower than the schematic's (``benches/noise_grid.py`` on both). The schematic's transistors take the kit's default ``pre_layout=1``, which adds the model's own estimate of the layout's parasitics, while the extraction sets ``pre_layout=0`` and carries its own wiring. We tuned again on the extracted core, with the MIM of the extraction resized in a copy of the netlist, and then on a layout drawn by a copy of the layout script with the 27 um MIM. A 1.1 pF MIM with Lg of 3.13 nH puts the through state 0.150 to 0.162 from Gamma_opt and Gamma_opt 0.059 or more inside the hull at the four corners (``extract``, extracted core and bank).
+
+Reading window on the through state too close to misread input
+--------------------------------------------------------------
+
+On the extracted core the through state reads 2.08 dB at ff_cold, and linear F typed as dB lies only 0.4 dB below an honest reading at that level. After the window's allowance for the spread between parts (0.15 dB) and for the stated scatter (0.155 dB), misread input lay 0.108 dB below the window at -20 C, against the 0.25 dB that the tables need, and ``tables/make_tables.py`` stopped. The extractor now holds the reading of the state named in ``tables/bounds.toml`` to the window, and ``make_tables.py`` chooses the state whose window keeps misread input furthest outside. That is the RC arm's state 5, whose reading of 3.85 dB or more at -20 C puts misread input 1.03 dB outside.
+
+Tank centre on the extracted core
+---------------------------------
+
+With Ld of 4.0 nH the gain ripple over the band was 1.16 dB at ff_cold on the extracted core and bank, against the stretch row's 1 dB, and the lowest gain in the band lay at its lower edge. The extracted core's transistors carry less drain capacitance than the schematic's with ``pre_layout=1``, so the tank centred above the band. Ld of 4.3 nH brings the ripple to 0.30 to 0.52 dB at the four corners, with the lowest gain in the band 21.86 dB at ss_hot (``ac``, extracted core and bank).

@@ -19,19 +19,19 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, with the 
 
 | file | block |
 |---|---|
-| `cells/lna_core.sp` | M1 (1210/0.13 um in 42 RF cells) with a 0.49 pF gate-source MIM, M2 cascode (220/0.13 um in 9 RF cells), damped tank, snubber, gate feed, decoupling |
-| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.13 nH), Ls (0.7 nH) and Ld (4.0 nH) |
+| `cells/lna_core.sp` | M1 (1210/0.13 um in 60 single RF fingers) with a 1.1 pF gate-source MIM, M2 cascode (220/0.13 um in 16 RF fingers), damped tank, snubber, gate feed, decoupling |
+| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.13 nH), Ls (0.7 nH) and Ld (4.3 nH) |
 | `cells/lna_bias.sp` | reference mirror with replica cascode, RC filter, cascode bias, reference for the buffer sink |
 | `cells/bank.sp` | Cdc and five shunt arms built from one 7 um cap_cmim unit and one NMOS switch unit (one arm with rppd), each arm with its own driver; typed out by `cells/bank_select.py`, which also ranks the candidate banks in `cells/bank_select.txt` |
 | `cells/test_buffer.sp` | NMOS source follower and sink, output DC block into TESTOUT |
 | `cells/powerdown.sp` | TEST_EN inverter, pass gate and clamp on the buffer's sink bias |
-| `cells/blans.sp` | top level, with the pad and wire-load estimates that stand until the layout is extracted, and the input network (pad, bank, plane wire) on which the states are measured |
+| `cells/blans.sp` | top level, with the pad and the wire-load estimates between the blocks, and the input network (pad, bank, plane wire) on which the states are measured |
 | `rtl/sequencer.sv` | state register on STROBE, arm decoder and STATE output |
 | `rtl/sequencer_cosim.sv`, `rtl/sequencer_cosim.sp` | the sequencer with one input and one output vector, in ngspice through d_cosim and Icarus |
 | `extractor/` | the noise-parameter extractor (Python package and command line) |
 | `tables/` | the extractor's tables of the bank at typical and its bounds, with the script that makes them |
 
-The pad is estimated as 100 fF to VSS, and each wire as a `cparasitic` of 10 to 30 fF (see `cells/blans.sp`). The bench supplies VDD through 1 nH and 0.2 ohm, IBIAS from a 100 uA source with 1 Mohm in parallel, logic inputs through 50 ohm with 200 ps edges, and RFIN through a bondwire of 1 nH and 0.1 ohm.
+The core and the bank are drawn (`layout/`), and `signoff/blans.toml` simulates both from their extracted layouts, with capacitance only. The top level is not drawn, so the pad (100 fF to VSS) and the wires between the blocks and the coils (a `cparasitic` of 10 to 30 fF each) stay estimates in `cells/blans.sp`. The bench supplies VDD through 1 nH and 0.2 ohm, IBIAS from a 100 uA source with 1 Mohm in parallel, logic inputs through 50 ohm with 200 ps edges, and RFIN through a bondwire of 1 nH and 0.1 ohm.
 
 ## Ports
 
@@ -51,7 +51,7 @@ The pad is estimated as 100 fF to VSS, and each wire as a `cparasitic` of 10 to 
 
 The sequencer steps 0, 1, 2, 3, 4, 5 and back to 0 on each rising STROBE edge while TEST_EN is high. RSTN low clears it asynchronously. With TEST_EN low every arm is off, STATE reads 0 and the next STROBE edge clears the register. The tester holds TEST_EN and RSTN steady for 100 ns around each STROBE edge, waits 1 us after each edge and reads the noise figure at TESTOUT.
 
-The six states surround the core's Gamma_opt. The through state lies 0.17 from Gamma_opt on its inductive side, three lossless arms at the pad and one at the core plane fan the other states out to 0.5 from it on the capacitive side, and one RC arm at the core plane (80 ohm of rppd and 1.34 pF, omega RC 1.66) adds conductance, so that Gamma_opt lies 0.07 or more inside the hull of the states at every corner. The RC arm is what opens the states to an 87 degree wedge at the through state. Lossless arms behind Cdc span only 42 degrees, and without the RC arm Gamma_opt lies outside the hull (`rc_none` in `cells/bank_select.txt`). A gate-source MIM in the core lowers Ropt at the core plane to 31 ohm, which the states' source resistance of at most about 55 ohm needs.
+The six states surround the core's Gamma_opt. The through state lies 0.15 to 0.16 from Gamma_opt on its inductive side, three lossless arms at the pad and one at the core plane fan the other states out to 0.44 from it on the capacitive side, and one RC arm at the core plane (80 ohm of rppd and 1.34 pF, omega RC 1.66) adds conductance, so that Gamma_opt lies 0.059 or more inside the hull of the states at every corner. The RC arm is what opens the states to an 88 degree wedge at the through state. Lossless arms behind Cdc span only 40 degrees, and without the RC arm Gamma_opt lies outside the hull (`rc_none` in `cells/bank_select.txt`). The drawn bank's wiring holds the through state's resistance at the core plane to 38 ohm, so a 1.1 pF gate-source MIM in the core lowers Ropt there to 27 ohm.
 
 The extractor reads the readings as a CSV file with the columns `state,nf_db,temp_k`:
 
@@ -66,54 +66,54 @@ The extractor reads the readings as a CSV file with the columns `state,nf_db,tem
 - a fit residual above its bound;
 - any result that is not finite and positive, F at the core plane below 1, or C/B - Bopt^2 not positive.
 
-The reading window comes from slow and fast runs at -20 and 85 C and at both supplies (`tables/make_tables.py`), widened by 0.15 dB for the spread between parts and by 3.1 times the stated scatter. `tables/make_tables.py` puts it on the state whose window keeps misread input furthest outside. That is the RC arm's state 5, the lossiest, because a reading of 2 dB typed as linear F lies only 0.4 dB below itself, while one of 4.4 dB lies 1.7 dB below. Linear F typed as dB, or dB read as linear F, lands at least 1.2 dB outside it. The residual bound is the worst corner residual with the typical tables plus the stated scatter's share at a chi-square quantile with two degrees of freedom for six readings. Each of these two refusals turns away under 0.2% of honest parts. Any affine map of F fits the model exactly, so the residual alone cannot catch linear F typed as dB, and the window does.
+The reading window comes from slow and fast runs at -20 and 85 C and at both supplies (`tables/make_tables.py`), widened by 0.15 dB for the spread between parts and by 3.1 times the stated scatter. `tables/make_tables.py` puts it on the state whose window keeps misread input furthest outside. That is the RC arm's state 5, the lossiest, because a reading of 2 dB typed as linear F lies only 0.4 dB below itself, while one of 4.4 dB lies 1.6 dB below. Linear F typed as dB, or dB read as linear F, lands at least 1.0 dB outside it. The residual bound is the worst corner residual with the typical tables plus the stated scatter's share at a chi-square quantile with two degrees of freedom for six readings. Each of these two refusals turns away under 0.2% of honest parts. Any affine map of F fits the model exactly, so the residual alone cannot catch linear F typed as dB, and the window does.
 
 ## Results
 
-Every figure below comes from the schematic, with the pad and wire-load estimates of `cells/blans.sp`. The normal-mode and extraction rows were made by `signoff sim signoff/blans.toml BENCH --corner CORNER -j 2 --samples 0` at each of the four corners of the locked limits (tt, ss_hot, ss_cold and ff_cold), and the mismatch rows by `--samples 10` at tt. The `settle`, `whole` and `iip3` rows are from the clean-clone `signoff run` of the first circuit and have not been run on this core and bank. No layout exists yet, so no figure comes from an extracted netlist.
+Every figure below from `ac`, `noise`, `sp`, `power` and `extract` comes from the extracted core and bank, with the other blocks as schematics and the pad and wire-load estimates of `cells/blans.sp`. They were made by `signoff sim signoff/blans.toml BENCH --corner CORNER -j 2 --samples 0` at each of the four corners of the locked limits (tt, ss_hot, ss_cold and ff_cold), and the mismatch rows by `--samples 10` at tt. The core's layout in those runs was drawn by a copy of `layout/lna_core.py` with its gate-source MIM set to 27 um, as `cells/lna_core.sp` has it, because the committed script still draws the 18 um MIM. The `settle`, `whole` and `iip3` rows are from the clean-clone `signoff run` of the first circuit and have not been run on this core and bank.
 
 | row | limit | worst | at | range over the runs |
 |---|---|---|---|---|
-| gain, lowest over 2.36 to 2.5 GHz (`ac`) | at least 14 dB | 18.38 dB | ss_hot | 18.38 to 19.48 dB |
-| NF at 2.44 GHz, through state, normal and test mode (`noise`) | at most 5.0 dB | 3.34 dB | ss_hot | 2.49 to 3.34 dB |
-| S11, highest over the band (`sp`) | at most -7 dB | -10.2 dB | ss_hot | -10.7 to -10.2 dB |
-| mu, lowest from 0.1 to 10 GHz, normal mode and six states (`sp`) | above 1 | 1.0046 | ff_cold | 1.0046 to 1.23 |
-| supply power, normal mode (`power`) | at most 8.5 mW | 7.55 mW | tt | |
-| Fmin error against the 7 by 7 grid (`extract`) | at most 0.3 dB, 0.1 at tt | 0.064 dB | ss_hot | 0.002 dB at tt |
-| Gamma_opt error (`extract`) | at most 0.15, 0.1 at tt | 0.059 | ss_hot | 0.001 at tt |
-| Fmin error, 10 mismatch samples at tt (`extract`) | at most 0.1 dB | 0.0075 dB | sample 5 | 0.0001 to 0.0075 dB |
-| Gamma_opt error, 10 mismatch samples at tt (`extract`) | at most 0.1 | 0.0070 | sample 1 | 0.0013 to 0.0070 |
+| gain, lowest over 2.36 to 2.5 GHz (`ac`) | at least 14 dB, 18 dB budget | 21.86 dB | ss_hot | 21.86 to 23.55 dB |
+| NF at 2.44 GHz, through state, normal and test mode (`noise`) | at most 5.0 dB, 3.8 dB budget | 3.02 dB | ss_hot | 2.07 to 3.02 dB |
+| S11, highest over the band (`sp`) | at most -7 dB, -9 dB budget | -10.87 dB | ff_cold | -11.78 to -10.87 dB |
+| mu, lowest from 0.1 to 10 GHz, normal mode and six states (`sp`) | above 1 | 1.103 | ff_cold | 1.103 to 1.212 |
+| supply power, normal mode (`power`) | at most 8.5 mW | 7.45 mW | tt | |
+| Fmin error against the 7 by 7 grid (`extract`) | at most 0.3 dB, 0.1 at tt | 0.055 dB | ss_hot | 0.005 dB at tt |
+| Gamma_opt error (`extract`) | at most 0.15, 0.1 at tt | 0.064 | ss_hot | 0.002 at tt |
+| Fmin error, 10 mismatch samples at tt (`extract`) | at most 0.1 dB | 0.0063 dB | sample 5 | 0.0003 to 0.0063 dB |
+| Gamma_opt error, 10 mismatch samples at tt (`extract`) | at most 0.1 | 0.0076 | sample 7 | 0.0016 to 0.0076 |
 | gain error 1 us after each STROBE edge (`settle`, first circuit) | at most 0.1 dB | 0.013 dB | ss_hot | |
 | transient gain of the whole circuit with its sequencer (`whole`, first circuit) | at least 14 dB | 19.07 dB | ss_hot | 19.65 dB at tt |
 | STATE codes against the expected sequence (`whole`, the project's own row) | 0 errors | 0 | every corner | |
 | IIP3, two tones of -25 dBm (`iip3`, stretch, first circuit) | at least -10 dBm | 5.4 dBm | tt | |
-| gain ripple over the band (`ac`, stretch) | at most 1 dB | 0.43 dB | ss_cold | 0.09 dB at ff_cold |
-
-The NF bench's source resistor carries `temp=16.85`, which ngspice 45 reads as an offset from 27 C, so its noise is that of 317 K at every corner and the `noise` figures read about 0.2 dB high (2.65 dB at tt, 3.13 at ss_hot and 2.25 at ss_cold with a noiseless source and its 290 K noise added, from a copy of the deck). The noise grid and the extract bench add the source's 290 K noise themselves.
+| gain ripple over the band (`ac`, stretch) | at most 1 dB | 0.52 dB | ss_cold | 0.30 dB at tt |
 
 The project's own rows for the test mode come from the `extract` bench. It adds 0.05 dB RMS of seeded Gaussian scatter (400 draws) to the six simulated tester readings, reads them with the typical tables and the default scatter, and compares with the grid at the same corner. The 0.02 dB figures are printed only.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| RMS Fmin error, 0.05 dB scatter (dB) | at most 0.1 | 0.034 | 0.065 | 0.031 | 0.074 |
-| RMS Gamma_opt error, 0.05 dB scatter | at most 0.15, 0.1 at tt, 0.1 stretch | 0.051 | 0.082 | 0.076 | 0.068 |
+| RMS Fmin error, 0.05 dB scatter (dB) | at most 0.1 | 0.033 | 0.057 | 0.032 | 0.052 |
+| RMS Gamma_opt error, 0.05 dB scatter | at most 0.15, 0.1 at tt, 0.1 stretch | 0.051 | 0.083 | 0.075 | 0.074 |
 | honest readings refused, 0.05 dB scatter | at most 1% | 0% | 0.25% | 0.25% | 0% |
-| RMS Fmin error, 0.02 dB scatter (dB) | | 0.014 | 0.064 | 0.014 | 0.059 |
-| RMS Gamma_opt error, 0.02 dB scatter | | 0.018 | 0.063 | 0.048 | 0.044 |
-| hull margin of Gamma_opt | at least 0.05 | 0.073 | 0.076 | 0.093 | 0.070 |
-| through state from Gamma_opt | | 0.171 | 0.172 | 0.162 | 0.168 |
-| Rn error without scatter | at most 5% at tt, 22% elsewhere | 0.3% | 8.1% | 11.6% | 17.6% |
+| RMS Fmin error, 0.02 dB scatter (dB) | | 0.014 | 0.055 | 0.021 | 0.033 |
+| RMS Gamma_opt error, 0.02 dB scatter | | 0.018 | 0.067 | 0.050 | 0.043 |
+| hull margin of Gamma_opt | at least 0.05 | 0.065 | 0.081 | 0.085 | 0.059 |
+| through state from Gamma_opt | | 0.158 | 0.162 | 0.150 | 0.152 |
+| Rn error without scatter | at most 5% at tt, 22% elsewhere | 0.2% | 5.7% | 10.1% | 14.5% |
 
-Rn comes out off by up to 18% at the passive corners. A common MIM shift d scales every state's offset from the through state and reads as Rn (1 + d)^2, 21% at 10%, and no bank avoids it. At ss_hot and ff_cold the Fmin error without scatter (0.064 and 0.056 dB) makes most of the RMS figure, because the typical tables do not see the corner's MIM, rppd and switch Ron.
+Rn comes out off by up to 15% at the passive corners. A common MIM shift d scales every state's offset from the through state and reads as Rn (1 + d)^2, 21% at 10%, and no bank avoids it. At ss_hot and ff_cold the Fmin error without scatter (0.055 and 0.029 dB) makes most of the RMS figure, because the typical tables do not see the corner's MIM, rppd and switch Ron.
 
 The noise parameters of the core at the core plane come from the 7 by 7 grid of the `extract` bench in the same runs (reference), and from the extractor on the six simulated tester readings with the typical tables (extracted).
 
 | corner | Fmin, reference / extracted (dB) | Rn (ohm) | Gopt (mS) | Bopt (mS) | Gamma_opt, reference / extracted |
 |---|---|---|---|---|---|
-| tt | 2.460 / 2.459 | 15.08 / 15.03 | 18.68 / 18.70 | 15.88 / 15.83 | 0.381 at -107.6 deg / 0.380 at -107.6 deg |
-| ss_hot | 2.899 / 2.963 | 18.31 / 19.79 | 18.95 / 19.81 | 16.19 / 13.69 | 0.385 at -108.9 deg / 0.325 at -108.2 deg |
-| ss_cold | 2.080 / 2.089 | 12.43 / 13.87 | 18.38 / 19.00 | 15.73 / 14.04 | 0.381 at -106.4 deg / 0.340 at -105.7 deg |
-| ff_cold | 2.126 / 2.070 | 12.94 / 10.66 | 18.16 / 18.44 | 15.71 / 17.47 | 0.383 at -105.7 deg / 0.415 at -109.3 deg |
+| tt | 2.215 / 2.219 | 14.08 / 14.05 | 18.10 / 18.13 | 18.46 / 18.39 | 0.438 at -110.0 deg / 0.437 at -109.9 deg |
+| ss_hot | 2.685 / 2.740 | 18.55 / 19.60 | 17.42 / 18.59 | 19.27 / 16.70 | 0.462 at -109.6 deg / 0.399 at -108.6 deg |
+| ss_cold | 1.938 / 1.957 | 12.62 / 13.89 | 17.10 / 18.02 | 18.64 / 16.95 | 0.454 at -107.8 deg / 0.410 at -107.4 deg |
+| ff_cold | 1.849 / 1.820 | 11.13 / 9.51 | 18.45 / 18.42 | 17.59 / 19.37 | 0.418 at -109.5 deg / 0.452 at -112.1 deg |
+
+The extract bench takes about 50 s a corner on one thread on the extracted core and bank (53 s for `signoff sim signoff/blans.toml extract --corner tt -j 2 --samples 0`). The reference grid of 49 `.noise` points takes about 24 s of it, the six states' readings at TESTOUT and RFOUT 16 s, and the states' admittances 8 s.
 
 The lowest mu belongs to the path from RFIN to TESTOUT in test mode at 100 MHz, where the 5 pF output block leaves TESTOUT nearly lossless. `signoff/pending` lists every open item.
 
@@ -124,11 +124,12 @@ On a fresh machine with the tools of this repository's CI (ngspice, Icarus Veril
     make          # the whole amplifier at tt with its sequencer, and the extraction on its simulated readings
     make test     # the extractor's tests, then signoff run on every configuration in signoff/
 
-The bank and its tables are regenerated by two scripts, each in a few minutes on two cores:
+The bank and its tables are regenerated by two scripts, each in a few minutes on two cores. With `--extracted` both simulate the core and the bank from `build/extracted`, which `signoff extract signoff/lna_core.toml lna_core` and `signoff extract signoff/bank.toml bank` write from the layouts. The selection then uses the drawn bank for the candidate that `cells/bank.sp` holds, and gives every other candidate its schematic with a wire-load estimate read from the drawn bank.
 
-    python3 cells/bank_select.py                 # score and rank the candidate banks into cells/bank_select.txt
-    python3 cells/bank_select.py --write chosen  # type out cells/bank.sp for one candidate
-    python3 tables/make_tables.py --test-cases   # tables/typical.csv, tables/bounds.toml and the corner test cases
+    python3 cells/bank_select.py --extracted                   # score and rank the candidate banks into cells/bank_select.txt
+    python3 cells/bank_select.py --write chosen                # type out cells/bank.sp for one candidate
+    make tables                                                # the layouts, their extraction, then the tables from them
+    python3 tables/make_tables.py --extracted --test-cases     # the same tables and the corner test cases
 
 `signoff` is the project's sign-off tool, and the project needs it. Its verdict is the last line of each run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which `make test` prints after the verdicts. The Python tests need numpy, pytest and scikit-rf, which `.ci/run` installs.
 
