@@ -85,11 +85,11 @@ XM2_14 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1
 XM2_15 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
 XM2_16 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
 
-* Gate-source MIM, 1.1 pF
-* It lowers Ropt at the core plane to 27 ohm at tt without more current, so that Gamma_opt sits inside
-* the drawn bank's states, whose wiring holds the through state's resistance to 38 ohm. It costs 0.4 dB
+* Gate-source MIM, 1.22 pF
+* It lowers Ropt at the core plane to 26 ohm at tt without more current, so that Gamma_opt sits inside
+* the drawn bank's states, whose wiring holds the through state's resistance to 38 ohm. It costs 0.5 dB
 * of Fmin against 0.49 pF (noise_grid.py at tt on the extracted core).
-Xcex gate source cap_cmim w=27u l=27u
+Xcex gate source cap_cmim w=28.5u l=28.5u
 
 * Gate feed, 8 kohm, keeps the slowest bias pole near 60 ns with Cdc, the plane arms and Cgs on the gate
 Xfeed vbias gate vss rppd w=1u l=30.6u
