@@ -235,7 +235,7 @@ The first drawn bank's extraction carries 79 fF from the pad to VSS, 49 fF from 
 Core input tuned on the schematic
 ---------------------------------
 
-A gate-source MIM of 0.87 pF with Lg of 2.9 nH met every extraction row on the schematic core with the drawn bank, with the through state 0.153 from Gamma_opt and a hull margin of 0.064 or more. The extracted core put Gamma_opt at -0.178-0.312j with the same values, 0.015 inside the hull, and its Fmin was 0.5 dB lower than the schematic's (``benches/noise_grid.py`` on both). The schematic's transistors take the kit's default ``pre_layout=1``, which adds the model's own estimate of the layout's parasitics, while the extraction sets ``pre_layout=0`` and carries its own wiring. We tuned again on the extracted core, with the MIM of the extraction resized in a copy of the netlist, and then on a layout drawn by a copy of the layout script with the 27 um MIM. A 1.1 pF MIM with Lg of 3.13 nH puts the through state 0.150 to 0.162 from Gamma_opt and Gamma_opt 0.059 or more inside the hull at the four corners (``extract``, extracted core and bank).
+A gate-source MIM of 0.87 pF with Lg of 2.9 nH met every extraction row on the schematic core with the drawn bank, with the through state 0.153 from Gamma_opt and a hull margin of 0.064 or more. The extracted core put Gamma_opt at -0.178-0.312j with the same values, 0.015 inside the hull, and its Fmin was 0.5 dB lower than the schematic's (``benches/noise_grid.py`` on both). The schematic's transistors take the kit's default ``pre_layout=1``, which adds the model's own estimate of the layout's parasitics, while the extraction sets ``pre_layout=0`` and carries its own wiring. We tuned again on the extracted core, with the MIM of the extraction resized in a copy of the netlist, and then on a layout drawn by a copy of the layout script with the 27 um MIM. A 1.1 pF MIM (27 um) with Lg of 3.13 nH put the through state 0.150 to 0.162 from Gamma_opt and Gamma_opt 0.059 or more inside the hull at the four corners (``extract``, extracted core and bank). The through state at ss_cold sat on the edge of its 0.15 to 0.25, so the MIM went to 1.22 pF (28.5 um), which moves Gamma_opt straight down the chart and gives 0.161 to 0.177 with the hull margin at 0.058 or more, for 0.09 dB of Fmin at tt.
 
 Reading window on the through state too close to misread input
 --------------------------------------------------------------

@@ -19,7 +19,7 @@ from extractor.tables import Bounds  # noqa: E402
 
 # Allowance on the reading window for the spread between parts, which the corner runs do not hold:
 # three times the widest spread of a state's reading over the extract bench's ten mismatch samples at tt
-# (0.040 dB RMS, state 5, extracted core and bank).
+# (0.045 dB RMS, state 5, extracted core and bank).
 WINDOW_MARGIN_DB = 0.15
 # Misread input must fall at least this far outside the honest window
 MISREAD_GAP_DB = 0.25

@@ -19,7 +19,7 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, with the 
 
 | file | block |
 |---|---|
-| `cells/lna_core.sp` | M1 (1210/0.13 um in 60 single RF fingers) with a 1.1 pF gate-source MIM, M2 cascode (220/0.13 um in 16 RF fingers), damped tank, snubber, gate feed, decoupling |
+| `cells/lna_core.sp` | M1 (1210/0.13 um in 60 single RF fingers) with a 1.22 pF gate-source MIM, M2 cascode (220/0.13 um in 16 RF fingers), damped tank, snubber, gate feed, decoupling |
 | `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.13 nH), Ls (0.7 nH) and Ld (4.3 nH) |
 | `cells/lna_bias.sp` | reference mirror with replica cascode, RC filter, cascode bias, reference for the buffer sink |
 | `cells/bank.sp` | Cdc and five shunt arms built from one 7 um cap_cmim unit and one NMOS switch unit (one arm with rppd), each arm with its own driver; typed out by `cells/bank_select.py`, which also ranks the candidate banks in `cells/bank_select.txt` |
@@ -51,7 +51,7 @@ The core and the bank are drawn (`layout/`), and `signoff/blans.toml` simulates 
 
 The sequencer steps 0, 1, 2, 3, 4, 5 and back to 0 on each rising STROBE edge while TEST_EN is high. RSTN low clears it asynchronously. With TEST_EN low every arm is off, STATE reads 0 and the next STROBE edge clears the register. The tester holds TEST_EN and RSTN steady for 100 ns around each STROBE edge, waits 1 us after each edge and reads the noise figure at TESTOUT.
 
-The six states surround the core's Gamma_opt. The through state lies 0.15 to 0.16 from Gamma_opt on its inductive side, three lossless arms at the pad and one at the core plane fan the other states out to 0.44 from it on the capacitive side, and one RC arm at the core plane (80 ohm of rppd and 1.34 pF, omega RC 1.66) adds conductance, so that Gamma_opt lies 0.059 or more inside the hull of the states at every corner. The RC arm is what opens the states to an 88 degree wedge at the through state. Lossless arms behind Cdc span only 40 degrees, and without the RC arm Gamma_opt lies outside the hull (`rc_none` in `cells/bank_select.txt`). The drawn bank's wiring holds the through state's resistance at the core plane to 38 ohm, so a 1.1 pF gate-source MIM in the core lowers Ropt there to 27 ohm.
+The six states surround the core's Gamma_opt. The through state lies 0.16 to 0.18 from Gamma_opt on its inductive side, three lossless arms at the pad and one at the core plane fan the other states out to 0.44 from it on the capacitive side, and one RC arm at the core plane (80 ohm of rppd and 1.34 pF, omega RC 1.66) adds conductance, so that Gamma_opt lies 0.058 or more inside the hull of the states at every corner. The RC arm is what opens the states to an 88 degree wedge at the through state. Lossless arms behind Cdc span only 40 degrees, and without the RC arm Gamma_opt lies outside the hull (`rc_none` in `cells/bank_select.txt`). The drawn bank's wiring holds the through state's resistance at the core plane to 38 ohm, so a 1.22 pF gate-source MIM in the core lowers Ropt there to 26 ohm.
 
 The extractor reads the readings as a CSV file with the columns `state,nf_db,temp_k`:
 
@@ -70,50 +70,50 @@ The reading window comes from slow and fast runs at -20 and 85 C and at both sup
 
 ## Results
 
-Every figure below from `ac`, `noise`, `sp`, `power` and `extract` comes from the extracted core and bank, with the other blocks as schematics and the pad and wire-load estimates of `cells/blans.sp`. They were made by `signoff sim signoff/blans.toml BENCH --corner CORNER -j 2 --samples 0` at each of the four corners of the locked limits (tt, ss_hot, ss_cold and ff_cold), and the mismatch rows by `--samples 10` at tt. The core's layout in those runs was drawn by a copy of `layout/lna_core.py` with its gate-source MIM set to 27 um, as `cells/lna_core.sp` has it, because the committed script still draws the 18 um MIM. The `settle`, `whole` and `iip3` rows are from the clean-clone `signoff run` of the first circuit and have not been run on this core and bank.
+Every figure below from `ac`, `noise`, `sp`, `power` and `extract` comes from the extracted core and bank, with the other blocks as schematics and the pad and wire-load estimates of `cells/blans.sp`. They were made by `signoff sim signoff/blans.toml BENCH --corner CORNER -j 2 --samples 0` at each of the four corners of the locked limits (tt, ss_hot, ss_cold and ff_cold), and the mismatch rows by `--samples 10` at tt. The core's layout in those runs was drawn by a copy of `layout/lna_core.py` with its gate-source MIM set to 28.5 um, as `cells/lna_core.sp` has it, because the committed script still draws the 18 um MIM. The `settle`, `whole` and `iip3` rows are from the clean-clone `signoff run` of the first circuit and have not been run on this core and bank.
 
 | row | limit | worst | at | range over the runs |
 |---|---|---|---|---|
-| gain, lowest over 2.36 to 2.5 GHz (`ac`) | at least 14 dB, 18 dB budget | 21.86 dB | ss_hot | 21.86 to 23.55 dB |
-| NF at 2.44 GHz, through state, normal and test mode (`noise`) | at most 5.0 dB, 3.8 dB budget | 3.02 dB | ss_hot | 2.07 to 3.02 dB |
-| S11, highest over the band (`sp`) | at most -7 dB, -9 dB budget | -10.87 dB | ff_cold | -11.78 to -10.87 dB |
+| gain, lowest over 2.36 to 2.5 GHz (`ac`) | at least 14 dB, 18 dB budget | 21.65 dB | ss_hot | 21.65 to 23.39 dB |
+| NF at 2.44 GHz, through state, normal and test mode (`noise`) | at most 5.0 dB, 3.8 dB budget | 3.15 dB | ss_hot | 2.15 to 3.15 dB |
+| S11, highest over the band (`sp`) | at most -7 dB, -9 dB budget | -10.96 dB | ff_cold | -11.82 to -10.96 dB |
 | mu, lowest from 0.1 to 10 GHz, normal mode and six states (`sp`) | above 1 | 1.103 | ff_cold | 1.103 to 1.212 |
 | supply power, normal mode (`power`) | at most 8.5 mW | 7.45 mW | tt | |
-| Fmin error against the 7 by 7 grid (`extract`) | at most 0.3 dB, 0.1 at tt | 0.055 dB | ss_hot | 0.005 dB at tt |
-| Gamma_opt error (`extract`) | at most 0.15, 0.1 at tt | 0.064 | ss_hot | 0.002 at tt |
-| Fmin error, 10 mismatch samples at tt (`extract`) | at most 0.1 dB | 0.0063 dB | sample 5 | 0.0003 to 0.0063 dB |
-| Gamma_opt error, 10 mismatch samples at tt (`extract`) | at most 0.1 | 0.0076 | sample 7 | 0.0016 to 0.0076 |
+| Fmin error against the 7 by 7 grid (`extract`) | at most 0.3 dB, 0.1 at tt | 0.073 dB | ss_hot | 0.005 dB at tt |
+| Gamma_opt error (`extract`) | at most 0.15, 0.1 at tt | 0.062 | ss_hot | 0.001 at tt |
+| Fmin error, 10 mismatch samples at tt (`extract`) | at most 0.1 dB | 0.0062 dB | sample 5 | 0.0010 to 0.0062 dB |
+| Gamma_opt error, 10 mismatch samples at tt (`extract`) | at most 0.1 | 0.0071 | sample 7 | 0.0015 to 0.0071 |
 | gain error 1 us after each STROBE edge (`settle`, first circuit) | at most 0.1 dB | 0.013 dB | ss_hot | |
 | transient gain of the whole circuit with its sequencer (`whole`, first circuit) | at least 14 dB | 19.07 dB | ss_hot | 19.65 dB at tt |
 | STATE codes against the expected sequence (`whole`, the project's own row) | 0 errors | 0 | every corner | |
 | IIP3, two tones of -25 dBm (`iip3`, stretch, first circuit) | at least -10 dBm | 5.4 dBm | tt | |
-| gain ripple over the band (`ac`, stretch) | at most 1 dB | 0.52 dB | ss_cold | 0.30 dB at tt |
+| gain ripple over the band (`ac`, stretch) | at most 1 dB | 0.53 dB | ss_cold | 0.30 dB at tt |
 
 The project's own rows for the test mode come from the `extract` bench. It adds 0.05 dB RMS of seeded Gaussian scatter (400 draws) to the six simulated tester readings, reads them with the typical tables and the default scatter, and compares with the grid at the same corner. The 0.02 dB figures are printed only.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| RMS Fmin error, 0.05 dB scatter (dB) | at most 0.1 | 0.033 | 0.057 | 0.032 | 0.052 |
-| RMS Gamma_opt error, 0.05 dB scatter | at most 0.15, 0.1 at tt, 0.1 stretch | 0.051 | 0.083 | 0.075 | 0.074 |
+| RMS Fmin error, 0.05 dB scatter (dB) | at most 0.1 | 0.033 | 0.073 | 0.036 | 0.056 |
+| RMS Gamma_opt error, 0.05 dB scatter | at most 0.15, 0.1 at tt, 0.1 stretch | 0.045 | 0.077 | 0.069 | 0.066 |
 | honest readings refused, 0.05 dB scatter | at most 1% | 0% | 0.25% | 0.25% | 0% |
-| RMS Fmin error, 0.02 dB scatter (dB) | | 0.014 | 0.055 | 0.021 | 0.033 |
-| RMS Gamma_opt error, 0.02 dB scatter | | 0.018 | 0.067 | 0.050 | 0.043 |
-| hull margin of Gamma_opt | at least 0.05 | 0.065 | 0.081 | 0.085 | 0.059 |
-| through state from Gamma_opt | | 0.158 | 0.162 | 0.150 | 0.152 |
-| Rn error without scatter | at most 5% at tt, 22% elsewhere | 0.2% | 5.7% | 10.1% | 14.5% |
+| RMS Fmin error, 0.02 dB scatter (dB) | | 0.014 | 0.073 | 0.030 | 0.039 |
+| RMS Gamma_opt error, 0.02 dB scatter | | 0.016 | 0.065 | 0.049 | 0.043 |
+| hull margin of Gamma_opt | at least 0.05 | 0.071 | 0.080 | 0.071 | 0.059 |
+| through state from Gamma_opt | | 0.170 | 0.177 | 0.166 | 0.161 |
+| Rn error without scatter | at most 5% at tt, 22% elsewhere | 0.2% | 6.8% | 10.9% | 14.9% |
 
-Rn comes out off by up to 15% at the passive corners. A common MIM shift d scales every state's offset from the through state and reads as Rn (1 + d)^2, 21% at 10%, and no bank avoids it. At ss_hot and ff_cold the Fmin error without scatter (0.055 and 0.029 dB) makes most of the RMS figure, because the typical tables do not see the corner's MIM, rppd and switch Ron.
+Rn comes out off by up to 15% at the passive corners. A common MIM shift d scales every state's offset from the through state and reads as Rn (1 + d)^2, 21% at 10%, and no bank avoids it. At ss_hot and ff_cold the Fmin error without scatter (0.073 and 0.035 dB) makes most of the RMS figure, because the typical tables do not see the corner's MIM, rppd and switch Ron.
 
 The noise parameters of the core at the core plane come from the 7 by 7 grid of the `extract` bench in the same runs (reference), and from the extractor on the six simulated tester readings with the typical tables (extracted).
 
 | corner | Fmin, reference / extracted (dB) | Rn (ohm) | Gopt (mS) | Bopt (mS) | Gamma_opt, reference / extracted |
 |---|---|---|---|---|---|
-| tt | 2.215 / 2.219 | 14.08 / 14.05 | 18.10 / 18.13 | 18.46 / 18.39 | 0.438 at -110.0 deg / 0.437 at -109.9 deg |
-| ss_hot | 2.685 / 2.740 | 18.55 / 19.60 | 17.42 / 18.59 | 19.27 / 16.70 | 0.462 at -109.6 deg / 0.399 at -108.6 deg |
-| ss_cold | 1.938 / 1.957 | 12.62 / 13.89 | 17.10 / 18.02 | 18.64 / 16.95 | 0.454 at -107.8 deg / 0.410 at -107.4 deg |
-| ff_cold | 1.849 / 1.820 | 11.13 / 9.51 | 18.45 / 18.42 | 17.59 / 19.37 | 0.418 at -109.5 deg / 0.452 at -112.1 deg |
+| tt | 2.301 / 2.306 | 15.61 / 15.58 | 17.06 / 17.09 | 19.29 / 19.23 | 0.467 at -108.8 deg / 0.466 at -108.8 deg |
+| ss_hot | 2.793 / 2.866 | 20.85 / 22.28 | 16.26 / 17.44 | 20.00 / 17.60 | 0.491 at -108.3 deg / 0.430 at -106.9 deg |
+| ss_cold | 2.022 / 2.051 | 14.09 / 15.63 | 16.05 / 17.01 | 19.38 / 17.76 | 0.483 at -106.7 deg / 0.439 at -106.1 deg |
+| ff_cold | 1.915 / 1.880 | 12.14 / 10.33 | 17.58 / 17.50 | 18.45 / 20.24 | 0.445 at -108.7 deg / 0.479 at -111.3 deg |
 
-The extract bench takes about 50 s a corner on one thread on the extracted core and bank (53 s for `signoff sim signoff/blans.toml extract --corner tt -j 2 --samples 0`). The reference grid of 49 `.noise` points takes about 24 s of it, the six states' readings at TESTOUT and RFOUT 16 s, and the states' admittances 8 s.
+The extract bench takes under a minute a corner on one thread on the extracted core and bank (47 s for `signoff sim signoff/blans.toml extract --corner tt -j 2 --samples 0`). The reference grid of 49 `.noise` points takes about 20 s of it, the six states' readings at TESTOUT and RFOUT 16 s, the states' admittances on the extracted bank 8 s, and the extraction of the two layouts 3 s.
 
 The lowest mu belongs to the path from RFIN to TESTOUT in test mode at 100 MHz, where the 5 pF output block leaves TESTOUT nearly lossless. `signoff/pending` lists every open item.
 
