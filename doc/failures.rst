@@ -206,3 +206,24 @@ Refused share near its limit
 ----------------------------
 
 With each statistical refusal designed to turn away 0.5% of honest parts, the extract bench refused 3 of 400 draws (0.75%) at ss_hot against the 1% row, while 4000 draws gave 0.2%. The design share is now 0.2% for the residual bound and for the through-state window, and the bench refuses 0.25% or less at every corner.
+
+Buffer noise with the core's supply decoupling
+----------------------------------------------
+
+With the undamped 40 pF in the core, the first circuit's test buffer (255 um follower, 33 ohm sink, 12 mA) gave a term of 0.0059 to 0.0067 in F at tt (``extract``, schematic), still above the plan's 0.005. We ran the buffer alone at tt with an ideal supply and its gate fed from a noiseless 100 ohm. It has 16.6 to 18.5 ohm of input-referred noise for any sink current from 12 to 45 mA. The follower's channel makes 45% of it, the sink resistor 25% and the gate resistance of the RF cells 15%. The sink's share does not fall with more current, because a resistor at a fixed headroom V adds 4kT/(R gm^2), which stays near 4kT/(2 k V) as R falls and gm rises with it (k is the follower's current factor). The follower's own share falls only with the square root of its current, so only width helps both, and width loads RFOUT in normal mode.
+
+In the whole circuit the supply lowers the term. The follower draws its RF current from VDD, and that current returns to RFOUT through the supply's impedance and Ld, which raises test-mode gain at RFOUT (2.2 dB at tt with the committed buffer). The same path rings with the lead near 1.2 GHz and lowers mu of the RFOUT path in test mode as the follower's current grows.
+
+We made five attempts. The first, third and fifth were run at tt and ss_hot as ``.noise`` and ``.ac`` of the whole circuit in test mode, as the ``extract`` bench runs it, with the candidate in place of ``cells/test_buffer.sp``, and mu was taken from an S-parameter sweep of 10 points a decade at ff_cold. The second and fourth were run through ``signoff sim signoff/blans.toml extract sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0``.
+
+=========================================================================================  ================  ================  ===========================================================================================
+attempt                                                                                    term at tt        term at ss_hot    what stopped it
+=========================================================================================  ================  ================  ===========================================================================================
+255 um follower, 16 ohm sink with 36 switch cells, 21 mA                                   0.0046 to 0.0054  0.0100 to 0.0125  misses both
+300 um follower, 6 ohm sink, 41 mA                                                         0.0025 to 0.0030  0.0069 to 0.0090  mu of the RFOUT path in test mode 0.938 at ff_cold and 0.999 at tt, at 1.26 GHz (``sp``)
+the same with the follower's drain fed through 8 ohm and 30 pF of local MIM, 1 kohm shunt  0.0074 to 0.0088  0.0147 to 0.0193  mu rose to 1.08, but without the supply's share the buffer's own noise doubled the term
+300 um follower, 16 ohm sink, 22 mA (committed)                                            0.0039 to 0.0045  0.0089 to 0.0115  state 3 at ss_hot
+300 um follower, 12 ohm sink                                                               0.0034 to 0.0040  0.0081 to 0.0106  state 3 at ss_hot, and mu of 1.055 at ff_cold leaves no room for the extracted layout
+=========================================================================================  ================  ================  ===========================================================================================
+
+The committed buffer gives 0.0044 to 0.0057 at ss_cold and 0.0021 to 0.0025 at ff_cold, so only state 3 at ss_hot is over its target. The ``sp`` bench gives a lowest mu of 1.068 at ff_cold and 1.095 at tt over every path and state. The ``ac`` bench gives 20.19 dB or more in band and 0.18 to 0.62 dB of ripple at the four corners, against 20.45 dB and 0.21 to 0.46 dB with the first circuit's buffer on the same core. Normal-mode power at tt stays 7.45 mW (``power``). The follower puts 285 fF on RFOUT in normal mode, 45 fF more than before. ``buffer_term`` stays pending with 0.0115 at ss_hot.
