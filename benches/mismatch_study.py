@@ -16,7 +16,7 @@ CELLS = ("lna_core", "coil_q12", "lna_bias", "bank", "test_buffer", "powerdown")
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT_DEVICES = MOS + ("cap_cmim", "rppd")
-BANK = ("bank", "bank_arm", "bank_arm_rc")
+BANK = ("bank", "bank_driver")
 
 # Each group names the subcircuits and the kit devices in them whose mismatch it keeps.
 GROUPS = {
@@ -52,6 +52,7 @@ def instance_model(line):
 
 def freeze(netlist, keep):
     """Add mm_ok=0 to every kit device except those that keep names as (subcircuit, device) pairs."""
+    grouped = {subckt for subckts, _ in GROUPS.values() for subckt in subckts}
     lines = netlist.splitlines()
     out = []
     subckt = None
@@ -72,6 +73,9 @@ def freeze(netlist, keep):
                     raise StudyError(f"an instance already sets mm_ok: {stripped}")
                 if subckt is None:
                     raise StudyError(f"a kit device stands outside every subcircuit: {stripped}")
+                # A renamed block would otherwise lose its mismatch in every configuration.
+                if subckt not in grouped:
+                    raise StudyError(f"subcircuit {subckt} holds kit devices but belongs to no group")
                 if (subckt, model) not in keep:
                     body, dollar, comment = line.partition("$")
                     line = body.rstrip() + " mm_ok=0" + (" " + dollar + comment if dollar else "")

@@ -20,7 +20,7 @@ def line_of(lines, name):
 
 
 def test_freeze_all_but_the_kept_devices():
-    lines = frozen_lines({("bank_arm", "cap_cmim")})
+    lines = frozen_lines({("bank", "cap_cmim")})
 
     # Kept: the bank's MIM, and its comment stays a comment
     assert "mm_ok" not in line_of(lines, "Xcap")
@@ -58,6 +58,11 @@ def test_unknown_configuration_fails():
 def test_freeze_refuses_a_flag_already_set():
     with pytest.raises(study.StudyError):
         study.freeze(".subckt a x y\nXc x y cap_cmim w=4u l=4u mm_ok=1\n.ends a\n", set())
+
+
+def test_freeze_refuses_a_block_in_no_group():
+    with pytest.raises(study.StudyError):
+        study.freeze(".subckt bank_arm x y\nXc x y cap_cmim w=4u l=4u\n.ends bank_arm\n", set())
 
 
 def test_freeze_refuses_an_unreadable_instance():
