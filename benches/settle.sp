@@ -16,15 +16,22 @@ Cstate1 state1 0 50f
 Cstate2 state2 0 50f
 
 * The tone is on only in a window ending 1 us after each edge and one ending 20 ns before the next,
-* because a carrier through the whole run costs about 100 times the steps.
+* because a carrier through the whole run costs about 100 times the steps. Each window turns on over 2 ns,
+* settles for 4 ns and is read over the last 22 periods (9 ns).
 Vgate gate 0 pwl(
-+ 0 0 2.969u 0 2.971u 1 3.000u 1 3.002u 0 4.949u 0 4.951u 1 4.980u 1
-+ 4.982u 0 5.969u 0 5.971u 1 6.000u 1 6.002u 0 7.949u 0 7.951u 1 7.980u 1
-+ 7.982u 0 8.969u 0 8.971u 1 9.000u 1 9.002u 0 10.949u 0 10.951u 1 10.980u 1
-+ 10.982u 0 11.969u 0 11.971u 1 12.000u 1 12.002u 0 13.949u 0 13.951u 1 13.980u 1
-+ 13.982u 0 14.969u 0 14.971u 1 15.000u 1 15.002u 0 16.949u 0 16.951u 1 16.980u 1
-+ 16.982u 0 17.969u 0 17.971u 1 18.000u 1 18.002u 0 19.949u 0 19.951u 1 19.980u 1
-+ 19.982u 0)
++ 0 0
++ 2.98498u 0 2.98698u 1 3.000u 1 3.002u 0
++ 4.96498u 0 4.96698u 1 4.980u 1 4.982u 0
++ 5.98498u 0 5.98698u 1 6.000u 1 6.002u 0
++ 7.96498u 0 7.96698u 1 7.980u 1 7.982u 0
++ 8.98498u 0 8.98698u 1 9.000u 1 9.002u 0
++ 10.96498u 0 10.96698u 1 10.980u 1 10.982u 0
++ 11.98498u 0 11.98698u 1 12.000u 1 12.002u 0
++ 13.96498u 0 13.96698u 1 13.980u 1 13.982u 0
++ 14.98498u 0 14.98698u 1 15.000u 1 15.002u 0
++ 16.96498u 0 16.96698u 1 16.980u 1 16.982u 0
++ 17.98498u 0 17.98698u 1 18.000u 1 18.002u 0
++ 19.96498u 0 19.96698u 1 19.980u 1 19.982u 0)
 Btone tone 0 v = 2m*v(gate)*sin(2*3.141592653589793*2.44e9*time)
 Rsource tone package 50
 Rtester testout 0 50 noisy=0
@@ -32,14 +39,15 @@ Rtester testout 0 50 noisy=0
 * Step pacer, on with the tone
 * ngspice sizes its step from each charge's truncation error relative to that charge, and the amplifier's
 * charges are mostly bias, so steps grew to 40 ps in the windows and test mode read 0.35 dB high.
-* This capacitor's charge is all signal at the tone's fourth harmonic, which holds the step near 9 ps.
+* This capacitor's charge is all signal at the tone's fourth harmonic, which holds the step near 7 ps.
 Bpacer pacer 0 v = v(gate)*sin(2*3.141592653589793*9.76e9*time)
 Cpacer pacer 0 1p
 
 * Gear damps the carrier by an amount that follows its steps, so we integrate by the trapezoidal rule.
-.options method=trap
+* KLU reads the same gains as Sparse within 0.0001 dB here and runs a fifth faster.
+.options method=trap klu
 .control
-tran 10p 20.1u 0 1n
+tran 10p 20.1u 0 4n
 
 * Products with the carrier's cosine and sine, integrated below for the 2.44 GHz component alone.
 * RFOUT is read against ground, as in the ac bench, less its own mean over each window.
@@ -49,8 +57,8 @@ let in_sin = v(tone)*sin(carrier)
 let test_cos = v(testout)*cos(carrier)
 let test_sin = v(testout)*sin(carrier)
 
-* 61 periods of 2.44 GHz (exactly 25 ns), ending 1 us after the edge and 20 ns before the next edge
-let window = 25e-9
+* 22 periods of 2.44 GHz, ending 1 us after the edge and 20 ns before the next edge
+let window = 22/2.44e9
 let edge = 2e-6
 let count = 0
 while count < 6

@@ -247,3 +247,45 @@ the same with the follower's drain fed through 8 ohm and 30 pF of local MIM, 1 k
 =========================================================================================  ================  ================  ===========================================================================================
 
 The committed buffer gives 0.0044 to 0.0057 at ss_cold and 0.0021 to 0.0025 at ff_cold, so only state 3 at ss_hot is over its target. The ``sp`` bench gives a lowest mu of 1.068 at ff_cold and 1.095 at tt over every path and state. The ``ac`` bench gives 20.19 dB or more in band and 0.18 to 0.62 dB of ripple at the four corners, against 20.45 dB and 0.21 to 0.46 dB with the first circuit's buffer on the same core. Normal-mode power at tt stays 7.45 mW (``power``). The follower puts 285 fF on RFOUT in normal mode, 45 fF more than before. ``buffer_term`` stays pending with 0.0115 at ss_hot.
+
+Transient benches too slow for the new core
+-------------------------------------------
+
+With M1 in 60 single RF fingers, M2 in 16 and the 300 um buffer, the ``settle`` bench did not finish within its 10 minutes at tt on the schematic (``signoff sim signoff/blans.toml settle whole --corner tt``), and ``whole`` took 223 s. A record of the accepted steps of ``settle`` up to 5 us held about 5,000 steps of 6.5 ps in each 33 ns tone window and 1 ns steps elsewhere, at 6.3 ms a step, so the twelve windows cost most of the run. We changed three things and checked each on a copy of the deck run to 5 us at tt, against the first window's readings with the bench's former settings.
+
+==============================================================================  ===============  ==============================
+deck, run to 5 us at tt, schematic                                              analysis time    change of the readings
+==============================================================================  ===============  ==============================
+former settings (Sparse, 25 ns reading windows, 1 ns largest step)              125 s
+KLU                                                                             97 s             0.00002 dB
+KLU, 4 ns largest step                                                          78 s             0.0008 dB
+KLU, 4 ns largest step, 22-period windows (9 ns) read 4 ns after the ramp       48 s             0.001 dB
+==============================================================================  ===============  ==============================
+
+A pacer at the tone's third harmonic in place of the fourth saved a further 12% but moved the readings by 0.004 dB, and we kept the fourth. The whole ``settle`` run with a 1 ns largest step gave the same gain errors within 0.0003 dB, so the longer steps between windows cost nothing. ``whole`` read the same gains with KLU and with Sparse within 0.00004 dB, in 74 s against 105 s at tt. Both benches now use KLU, a 4 ns largest step and windows of 22 periods. KLU stays out of every noise deck.
+
+The table gives the analysis time that each run printed. The extracted runs used a configuration outside ``signoff/`` that adds ``[[cell]]`` entries with ``parasitics = "c"`` for the bank alone, and then for the core and the bank, with the layouts that ``make layout`` writes. Two runs shared the two cores in every case.
+
+=============================  ======  ======  =======  =======
+bench and netlist              tt      ss_hot  ss_cold  ff_cold
+=============================  ======  ======  =======  =======
+``settle``, schematic          295 s   285 s   277 s    265 s
+``settle``, bank extracted     284 s   322 s   319 s    290 s
+``settle``, core and bank      275 s   286 s   288 s    275 s
+``whole``, schematic           64 s    66 s    64 s     76 s
+``whole``, bank extracted      83 s    76 s    83 s     87 s
+``whole``, core and bank       83 s    78 s    86 s     79 s
+=============================  ======  ======  =======  =======
+
+At tt the transient gains agree with ac analyses of the same netlist in the same mode and state, from the ``ac`` deck with test mode and each state set.
+
+================================================================  ================  ================
+reading at 2.44 GHz, tt, transient less ac                        schematic         core and bank
+================================================================  ================  ================
+``whole``, normal mode (``gain_db``)                              -0.022 dB         -0.002 dB
+``whole``, test mode, state 0 (``gain_db``)                       +0.003 dB         +0.041 dB
+``settle``, RFOUT at the end of each state (``out_gain_db``)      -0.010 to +0.014  +0.032 to +0.043
+``settle``, TESTOUT at the end of each state (``test_gain_db``)   -0.011 to +0.015  +0.032 to +0.043
+================================================================  ================  ================
+
+The ``settle`` row holds, but its gain error now grows with each edge, to 0.022 dB at tt and 0.035 dB at ff_cold on the schematic and to 0.036 and 0.055 dB with the core and bank extracted, in the windows after the fourth, fifth and sixth edges. A record of the bank's nodes at tt on the schematic showed the cause. When an arm's switch turns off, the charge of its channel drives the node between the arm's MIM and the switch to about -30 mV, and with no DC path that node creeps back towards 0 V over tens of microseconds (-30 mV at 1 us, -10 mV at 14 us), which moves the off arm's junction capacitance through each state that follows. Each arm that has turned off adds its own drift. A DC path from each of these nodes to VSS would end it.
