@@ -248,6 +248,8 @@ the same with the follower's drain fed through 8 ohm and 30 pF of local MIM, 1 k
 
 The committed buffer gives 0.0044 to 0.0057 at ss_cold and 0.0021 to 0.0025 at ff_cold, so only state 3 at ss_hot is over its target. The ``sp`` bench gives a lowest mu of 1.068 at ff_cold and 1.095 at tt over every path and state. The ``ac`` bench gives 20.19 dB or more in band and 0.18 to 0.62 dB of ripple at the four corners, against 20.45 dB and 0.21 to 0.46 dB with the first circuit's buffer on the same core. Normal-mode power at tt stays 7.45 mW (``power``). The follower puts 285 fF on RFOUT in normal mode, 45 fF more than before. ``buffer_term`` stays pending with 0.0115 at ss_hot.
 
+With the core and bank extracted, the core's gain at 2.44 GHz is 2.4 dB higher than on the schematic (``ac`` at tt, 23.68 against 21.26 dB), and the term falls with it. The readings session of the ``extract`` bench on that netlist (``signoff sim`` with ``[[cell]]`` entries for both, at the four corners) gives 0.0022 to 0.0027 at tt, 0.0048 to 0.0066 at ss_hot, 0.0024 to 0.0033 at ss_cold and 0.0012 to 0.0015 at ff_cold, worked out from its log with the typical table's available gains as the bench does. The bench itself printed no term there, because the extractor refused the through-state reading (2.078 dB at tt) against the window that the schematic's tables set (2.379 to 3.041 dB).
+
 Transient benches too slow for the new core
 -------------------------------------------
 
