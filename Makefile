@@ -55,5 +55,7 @@ crossings: rtl
 	signoff sim crossings/blans.toml ac noise sp power extract whole --corner ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2 --out build/crossings
 
 # extraction error at tt with the kit's mismatch on in one group of devices at a time, outside CI
-mismatch:
-	$(PYTHON) benches/mismatch_study.py --seeds 10 -j 2
+# The tables come from the extracted core and bank, so the study runs on the netlist that signoff writes for them.
+mismatch: layout
+	signoff sim signoff/blans.toml extract --corner tt --samples 0 -j 1 --out build/mismatch_netlist
+	$(PYTHON) benches/mismatch_study.py --seeds 10 -j 2 --netlist build/mismatch_netlist/spec/extract/tt/cells.spice

@@ -123,12 +123,14 @@ def main():
         raise SystemExit(f"extract: the extractor refused the readings: {error}")
 
     # The buffer's term at the core plane, with the typical table's gain, against what .noise gives.
+    buffer_terms = []
     for state in STATES:
         gain = table[state].ga
-        buffer_term = (10 ** (at_testout[state] / 10) - 10 ** (at_rfout[state] / 10)) * gain
+        buffer_terms.append((10 ** (at_testout[state] / 10) - 10 ** (at_rfout[state] / 10)) * gain)
         print(f"nf_db_state{state} = {at_testout[state]:.5f}")
-        print(f"buffer_term_state{state} = {buffer_term:.5f}")
+        print(f"buffer_term_state{state} = {buffer_terms[-1]:.5f}")
         print(f"buffer_table_state{state} = {table[state].df_buffer:.5f}")
+    print(f"buffer_term_max = {max(buffer_terms):.5f}")
 
     # Where the states lie at this corner
     gammas = [bank_select.gamma(states[state].ys) for state in STATES]

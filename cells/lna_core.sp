@@ -98,7 +98,7 @@ Xfeed vbias gate vss rppd w=1u l=30.6u
 Xcascode_feed vcas cascode_gate vss rppd w=1u l=3.7u
 Xcascode_cap cascode_gate vss cap_cmim w=36.5u l=36.5u
 
-* Tank capacitor, 24 fF, trims the centre with Ld = 4.0 nH
+* Tank capacitor, 24 fF, trims the centre with Ld = 4.1 nH
 Xtank_cap drain vdd cap_cmim w=4u l=4u
 * Tank damping, 2.5 kohm, the device and coil losses already hold the loaded Q near 2.3
 Xdamping drain vdd vss rppd w=4u l=38u

@@ -27,24 +27,32 @@ bench        blocks that it exercises
 Results
 -------
 
-The figures come from ``make crossings`` on the schematic, with the estimated pad and wire loads of ``cells/blans.sp``, the test buffer with its 30 pF output block and the bank and tables as committed. Every row that the sign-off holds at every corner is met at the three crossings.
+The figures come from ``make crossings`` with the core and the bank simulated from their extracted layouts (``make layout``, capacitance only), the other blocks as schematics with the estimated pad and wire loads of ``cells/blans.sp``, and the tables as committed. The run took 4 minutes 21 seconds on two cores.
 
-================================================  ===============  ===============  ===============  ==================
+================================================  ===============  ===============  ===============  ==============================
 row (bench)                                       ff_hot_low       ss_bcs           ff_wcs           limit
-================================================  ===============  ===============  ===============  ==================
-gain, lowest in band (``ac``)                     19.84 dB         20.29 dB         19.99 dB         at least 14 dB
-NF at 2.44 GHz, normal and test mode (``noise``)  2.52 to 2.53 dB  2.48 to 2.50 dB  1.91 to 1.92 dB  at most 5.0 dB
-S11, highest in band (``sp``)                     -11.96 dB        -11.60 dB        -12.92 dB        at most -7 dB
-mu, lowest over paths and states (``sp``)         1.132            1.151            1.141            at least 1.05
-Fmin error (``extract``)                          0.0029 dB        0.0102 dB        0.0085 dB        at most 0.3 dB
-Gamma_opt error (``extract``)                     0.030            0.064            0.026            at most 0.15
-transient gain, normal mode (``whole``)           20.06 dB         20.48 dB         20.37 dB         at least 14 dB
-transient gain, test mode (``whole``)             18.23 dB         18.58 dB         18.42 dB         at least 14 dB
+================================================  ===============  ===============  ===============  ==============================
+gain, lowest in band (``ac``)                     22.22 dB         22.31 dB         21.99 dB         at least 14 dB, 18 dB budget
+NF at 2.44 GHz, normal and test mode (``noise``)  2.92 dB          2.90 dB          2.36 dB          at most 5.0 dB, 3.8 dB budget
+S11, highest in band (``sp``)                     -10.27 dB        -10.54 dB        -11.45 dB        at most -7 dB, -9 dB budget
+mu, lowest over paths and states (``sp``)         1.087            1.100            1.093            at least 1.05
+Fmin error (``extract``)                          0.009 dB         0.026 dB         0.009 dB         at most 0.3 dB
+Gamma_opt error (``extract``)                     0.021            0.024            0.014            at most 0.15
+RMS Fmin error, 0.05 dB scatter (``extract``)     0.038 dB         0.040 dB         0.035 dB         at most 0.1 dB
+RMS Gamma_opt error, 0.05 dB scatter              0.056            0.069            0.040            at most 0.15, 0.1 stretch
+honest readings refused, 0.05 dB scatter          0%               0%               0.25%            at most 1%
+hull margin of Gamma_opt (``extract``)            **0.046**        0.051            0.078            at least 0.05
+Rn error without scatter (``extract``)            21.7%            **24.3%**        19.7%            at most 22% off typical
+buffer term, highest state (``extract``)          0.0037           0.0041           0.0025           at most 0.01
+transient gain, normal mode (``whole``)           22.56 dB         22.83 dB         22.40 dB         at least 14 dB
+transient gain, test mode (``whole``)             24.86 dB         24.89 dB         24.83 dB         at least 14 dB
 STATE code errors (``whole``)                     0                0                0                0
-ripple, stretch (``ac``)                          0.41 dB          0.30 dB          0.83 dB          at most 1 dB
-supply power in normal mode (``power``)           5.10 mW          4.98 mW          6.16 mW          8.5 mW, at tt only
-================================================  ===============  ===============  ===============  ==================
+ripple, stretch (``ac``)                          0.35 dB          0.57 dB          0.58 dB          at most 1 dB
+supply power in normal mode (``power``)           6.89 mW          6.68 mW          8.31 mW          8.5 mW, at tt only
+================================================  ===============  ===============  ===============  ==============================
 
-Two figures stand out against the locked corners. The Gamma_opt error at ss_bcs is 0.064, more than twice the 0.026 of ss_hot. This corner pairs fast MIMs, which move every source state, with slow transistors, which move Gamma_opt, and the typical tables follow neither. It stays well inside 0.15. The buffer's added noise at the core plane is 0.019 to 0.021 in F at ff_hot_low and 0.021 to 0.024 at ss_bcs (``extract``), near the 0.028 of ss_hot and above the plan's 0.01. That is the open ``buffer_term`` item of ``signoff/pending``. The extraction rows still hold there, with an Fmin error of 0.010 dB or less. The extractor accepted the readings at all three crossings, fast silicon at 85 C included.
+No block stopped working at a crossing, and every locked row is met at all three. Two of the project's own rows for the test mode are missed, and both stand in ``signoff/pending``.
 
-No block stopped working at a crossing, and no row was missed.
+The hull margin at ff_hot_low is 0.046 against 0.05. Fast transistors at 85 C and 1.08 V move Gamma_opt towards the edge of the hull that the RC arm's state draws, while fast passives move the states the other way. The extraction itself holds there, with 0.038 dB of RMS Fmin error under 0.05 dB of scatter and no refused reading, so we have not moved the states for it. A later bank would place Gamma_opt nearer the middle of the hull at this crossing.
+
+The Rn error at ss_bcs is 24.3% against 22%. The fast passives of this crossing shift every MIM together, which scales every state's offset from the through state and reads as Rn (1 + d)^2, and the slow transistors at 85 C add their own share. No bank avoids the first part. The datasheet gives Rn with this bound.

@@ -225,7 +225,7 @@ With the kit's Metal2 over every source and drain strip and Metal3 columns over 
 Bank LVS with wire estimates in its schematic
 ---------------------------------------------
 
-``signoff run signoff/bank.toml -j 2`` fails LVS on this branch, because ``cells/bank.sp`` holds six ``cparasitic`` wire estimates (``Xdc_plate`` and ``Xwire1`` to ``Xwire5``), which LVS refuses as ideal elements. With LVS failing on the clean copy, the planted resistor-length fault cannot turn it from pass to fail, so the ``faults`` check fails as well. The estimates are to leave ``cells/bank.sp`` now that the bank is drawn, and the layout's extracted capacitance stands in for them.
+``signoff run signoff/bank.toml -j 2`` fails LVS on this branch, because ``cells/bank.sp`` holds six ``cparasitic`` wire estimates (``Xdc_plate`` and ``Xwire1`` to ``Xwire5``), which LVS refuses as ideal elements. With LVS failing on the clean copy, the planted resistor-length fault cannot turn it from pass to fail, so the ``faults`` check fails as well. The estimates have left ``cells/bank.sp``, and the layout's extracted capacitance stands in for them. The bank now passes LVS, and the planted fault turns it from pass to fail (``signoff run signoff/bank.toml``).
 
 Through state moved by the drawn bank's wiring
 ----------------------------------------------
@@ -246,6 +246,11 @@ Tank centre on the extracted core
 ---------------------------------
 
 With Ld of 4.0 nH the gain ripple over the band was 1.16 dB at ff_cold on the extracted core and bank, against the stretch row's 1 dB, and the lowest gain in the band lay at its lower edge. The extracted core's transistors carry less drain capacitance than the schematic's with ``pre_layout=1``, so the tank centred above the band. Ld of 4.3 nH brings the ripple to 0.30 to 0.52 dB at the four corners, with the lowest gain in the band 21.86 dB at ss_hot (``ac``, extracted core and bank).
+
+Tank centre after the larger buffer
+-----------------------------------
+
+With the 300 um follower's 285 fF on RFOUT and Ld of 4.3 nH, the ripple over the band was 1.02 dB at ss_cold on the extracted core and bank, against the stretch row's 1 dB, with the highest gain at 2.36 GHz and the lowest at 2.5 GHz (``ac`` at the four corners). The tank had moved below the band. Ld of 4.1 nH gives 0.24 to 0.43 dB of ripple, and 4.2 nH gave 0.25 to 0.71 dB. The tables were made again after the change, since the reference grid carries the amplifier with its load.
 
 Buffer noise with the core's supply decoupling
 ----------------------------------------------
@@ -268,7 +273,7 @@ the same with the follower's drain fed through 8 ohm and 30 pF of local MIM, 1 k
 
 The committed buffer gives 0.0044 to 0.0057 at ss_cold and 0.0021 to 0.0025 at ff_cold, so only state 3 at ss_hot is over its target. The ``sp`` bench gives a lowest mu of 1.068 at ff_cold and 1.095 at tt over every path and state. The ``ac`` bench gives 20.19 dB or more in band and 0.18 to 0.62 dB of ripple at the four corners, against 20.45 dB and 0.21 to 0.46 dB with the first circuit's buffer on the same core. Normal-mode power at tt stays 7.45 mW (``power``). The follower puts 285 fF on RFOUT in normal mode, 45 fF more than before. ``buffer_term`` stays pending with 0.0115 at ss_hot.
 
-With the core and bank extracted, the core's gain at 2.44 GHz is 2.4 dB higher than on the schematic (``ac`` at tt, 23.68 against 21.26 dB), and the term falls with it. The readings session of the ``extract`` bench on that netlist (``signoff sim`` with ``[[cell]]`` entries for both, at the four corners) gives 0.0022 to 0.0027 at tt, 0.0048 to 0.0066 at ss_hot, 0.0024 to 0.0033 at ss_cold and 0.0012 to 0.0015 at ff_cold, worked out from its log with the typical table's available gains as the bench does. The bench itself printed no term there, because the extractor refused the through-state reading (2.078 dB at tt) against the window that the schematic's tables set (2.379 to 3.041 dB).
+With the core and bank extracted, the core's gain at 2.44 GHz is 2.4 dB higher than on the schematic (``ac`` at tt, 23.68 against 21.26 dB), and the term falls with it. The readings session of the ``extract`` bench on that netlist (``signoff sim`` with ``[[cell]]`` entries for both, at the four corners) gives 0.0022 to 0.0027 at tt, 0.0048 to 0.0066 at ss_hot, 0.0024 to 0.0033 at ss_cold and 0.0012 to 0.0015 at ff_cold, worked out from its log with the typical table's available gains as the bench does. The bench itself printed no term there, because the extractor refused the through-state reading (2.078 dB at tt) against the window that the schematic's tables set (2.379 to 3.041 dB). With the tables made again from the extracted core and bank, the bench prints the term itself. Its highest state gives 0.0031 at tt and 0.0087 at ss_hot (``signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole -j 8``), and two project rows now hold it to 0.005 at tt and 0.01 at every corner.
 
 Transient benches too slow for the new core
 -------------------------------------------

@@ -35,15 +35,15 @@ Rule measurement
 Results
 -------
 
-The figures below come from ``signoff run signoff/lna_core.toml -j 2``, ``signoff run signoff/bank.toml -j 2`` and ``make rules``, with the core of 60 single M1 fingers and 16 single M2 fingers and the 40 pF undamped supply decoupling, and with the bank of 7 um MIM units and 10 um switch units as ``cells/bank.sp`` has it on this branch. That ``cells/bank.sp`` still holds its ``cparasitic`` wire estimates, which LVS refuses as ideal elements, so the bank's LVS fails until they are taken out. With LVS failing on the clean copy, the planted resistor-length fault cannot turn it from pass to fail, and the ``faults`` check fails too.
+The figures below come from ``signoff run signoff/lna_core.toml -j 4``, ``signoff run signoff/bank.toml -j 4`` and ``make rules``, with the core of 60 single M1 fingers and 16 single M2 fingers, its 1.22 pF gate-source MIM (28.5 um square) and the 40 pF undamped supply decoupling, and with the bank of 7 um MIM units and 10 um switch units as ``cells/bank.sp`` has it. Both configurations end in SIGNOFF PASS, and the bank's planted resistor-length fault fails its LVS.
 
 =============================  ======================  ======================
 figure                         lna_core                bank
 =============================  ======================  ======================
-area of the bounding box       61320 um2               50231 um2
+area of the bounding box       63190 um2               50231 um2
+extracted wiring capacitance   772 fF                  618 fF
 DRC errors (kit deck)          0                       0
-LVS                            match                   fails on the ``cparasitic``
-                                                       estimates
+LVS                            match                   match
 LU.b, worst (at most 20 um)    6.250 um, mid-finger    6.240 um, arm 3's upper
                                in M1's lowest cell     switch row
 M1.e, worst (at least 0.22)    0.360 um                none within 0.44 um
@@ -55,7 +55,7 @@ other wide-line rules          none within twice       none within twice
 ============================================================  =======  ========  ========  ========
 row (extracted layout)                                        tt       ss_hot    ss_cold   ff_cold
 ============================================================  =======  ========  ========  ========
-core gain at 2.44 GHz, at least 14 dB (``core_gain``)         19.81    19.68     20.31     19.70
+core gain at 2.44 GHz, at least 14 dB (``core_gain``)         19.26    18.88     19.67     19.38
 bank through-state available gain, at least -0.3 dB           -0.169   -0.185    -0.181    -0.157
 ============================================================  =======  ========  ========  ========
 
@@ -64,7 +64,7 @@ The through state's loss adds straight to the normal-mode NF, so its row holds t
 Extracted wiring capacitance
 ----------------------------
 
-The extraction of the core (``signoff extract signoff/lna_core.toml lna_core``) gives 0.76 pF of wiring capacitance in all. The nodes that load the input match carry:
+The extraction of the core (``signoff extract signoff/lna_core.toml lna_core``) with its former 18 um gate-source MIM gave 0.76 pF of wiring capacitance in all, and with the 28.5 um MIM it gives 772 fF. The node figures below come from the 18 um core and were not taken again. The nodes that load the input match carried:
 
 ============  =========  ==============================================================
 node          total      largest terms

@@ -22,7 +22,7 @@ DAMPING = (4.0, 38.0)
 SNUBBER_RESISTOR = (8.0, 1.4)
 SUPPLY_DAMPING = (20.0, 1.0)
 CASCODE_CAP = 36.5
-GATE_SOURCE_CAP = 18.0
+GATE_SOURCE_CAP = 28.5
 SNUBBER_CAP = 14.0
 TANK_CAP = 4.0
 # Each damped 10 pF is two halves, because MIM.g allows 5625 um2 a device.

@@ -8,7 +8,7 @@ BLANS is a 2.4 GHz low-noise amplifier for the radio of a wearable medical patch
                           lna_core: M1 (Ls to VSS), M2 cascode, tank Ld || MIM || rppd -- RFOUT -- mixer (250 fF)
                                                                                              |
                                                       test_buffer (source follower) -- Cout -- TESTOUT -- tester 50 ohm
- IBIAS 100 uA --> lna_bias: 1:63 mirror with replica cascode, RC-filtered gate feed, cascode bias, buffer reference
+ IBIAS 100 uA --> lna_bias: 1:60 mirror with replica cascode, RC-filtered gate feed, cascode bias, buffer reference
  TEST_EN, STROBE, RSTN --> sequencer (SystemVerilog) --> arm1..arm5 to the bank's drivers, STATE[2:0]
  TEST_EN --> powerdown: buffer sink off and its bias clamped in normal mode
 ```
@@ -20,7 +20,7 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, with the 
 | file | block |
 |---|---|
 | `cells/lna_core.sp` | M1 (1210/0.13 um in 60 single RF fingers) with a 1.22 pF gate-source MIM, M2 cascode (220/0.13 um in 16 RF fingers), damped tank, snubber, gate feed, decoupling |
-| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.13 nH), Ls (0.7 nH) and Ld (4.3 nH) |
+| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.13 nH), Ls (0.7 nH) and Ld (4.1 nH) |
 | `cells/lna_bias.sp` | reference mirror with replica cascode, RC filter, cascode bias, reference for the buffer sink |
 | `cells/bank.sp` | Cdc and five shunt arms built from one 7 um cap_cmim unit and one NMOS switch unit (one arm with rppd), each arm with its own driver; typed out by `cells/bank_select.py`, which also ranks the candidate banks in `cells/bank_select.txt` |
 | `cells/test_buffer.sp` | NMOS source follower and sink, output DC block into TESTOUT |
@@ -70,52 +70,57 @@ The reading window comes from slow and fast runs at -20 and 85 C and at both sup
 
 ## Results
 
-Every figure below from `ac`, `noise`, `sp`, `power` and `extract` comes from the extracted core and bank, with the other blocks as schematics and the pad and wire-load estimates of `cells/blans.sp`. They were made by `signoff sim signoff/blans.toml BENCH --corner CORNER -j 2 --samples 0` at each of the four corners of the locked limits (tt, ss_hot, ss_cold and ff_cold), and the mismatch rows by `--samples 10` at tt. The core's layout in those runs was drawn by a copy of `layout/lna_core.py` with its gate-source MIM set to 28.5 um, as `cells/lna_core.sp` has it, because the committed script still draws the 18 um MIM. The `settle`, `whole` and `iip3` rows are from the clean-clone `signoff run` of the first circuit and have not been run on this core and bank.
+Every figure below comes from the extracted core and bank (`make layout`, then extraction with capacitance only by `signoff`), with the other blocks as schematics and the pad and wire-load estimates of `cells/blans.sp`. The locked rows and the project's rows come from one run, `signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole -j 8`, which took 7 minutes 51 seconds and ran each row at its own corners, the mismatch rows with 10 samples at tt.
 
 | row | limit | worst | at | range over the runs |
 |---|---|---|---|---|
-| gain, lowest over 2.36 to 2.5 GHz (`ac`) | at least 14 dB, 18 dB budget | 21.65 dB | ss_hot | 21.65 to 23.39 dB |
-| NF at 2.44 GHz, through state, normal and test mode (`noise`) | at most 5.0 dB, 3.8 dB budget | 3.15 dB | ss_hot | 2.15 to 3.15 dB |
-| S11, highest over the band (`sp`) | at most -7 dB, -9 dB budget | -10.96 dB | ff_cold | -11.82 to -10.96 dB |
-| mu, lowest from 0.1 to 10 GHz, normal mode and six states (`sp`) | above 1 | 1.103 | ff_cold | 1.103 to 1.212 |
+| gain, lowest over 2.36 to 2.5 GHz (`ac`) | at least 14 dB, 18 dB budget | 21.48 dB | ss_hot | 21.48 to 23.04 dB |
+| NF at 2.44 GHz, through state, normal and test mode (`noise`) | at most 5.0 dB, 3.8 dB budget | 3.16 dB | ss_hot | 2.15 to 3.16 dB |
+| S11, highest over the band (`sp`) | at most -7 dB, -9 dB budget | -10.95 dB | ff_cold | -11.82 to -10.95 dB |
+| mu, lowest from 0.1 to 10 GHz, normal mode, six states, both outputs (`sp`) | above 1, 1.05 project margin | 1.068 | ff_cold | 1.068 to 1.184 |
 | supply power, normal mode (`power`) | at most 8.5 mW | 7.45 mW | tt | |
-| Fmin error against the 7 by 7 grid (`extract`) | at most 0.3 dB, 0.1 at tt | 0.073 dB | ss_hot | 0.005 dB at tt |
-| Gamma_opt error (`extract`) | at most 0.15, 0.1 at tt | 0.062 | ss_hot | 0.001 at tt |
-| Fmin error, 10 mismatch samples at tt (`extract`) | at most 0.1 dB | 0.0062 dB | sample 5 | 0.0010 to 0.0062 dB |
-| Gamma_opt error, 10 mismatch samples at tt (`extract`) | at most 0.1 | 0.0071 | sample 7 | 0.0015 to 0.0071 |
-| gain error 1 us after each STROBE edge (`settle`, first circuit) | at most 0.1 dB | 0.013 dB | ss_hot | |
-| transient gain of the whole circuit with its sequencer (`whole`, first circuit) | at least 14 dB | 19.07 dB | ss_hot | 19.65 dB at tt |
+| Fmin error against the 7 by 7 grid (`extract`) | at most 0.3 dB, 0.1 at tt | 0.071 dB | ss_hot | 0.006 dB at tt |
+| Gamma_opt error (`extract`) | at most 0.15, 0.1 at tt | 0.063 | ss_hot | 0.002 at tt |
+| Fmin error, 10 mismatch samples at tt (`extract`) | at most 0.1 dB | 0.0069 dB | sample 5 | 0.0018 to 0.0069 dB |
+| Gamma_opt error, 10 mismatch samples at tt (`extract`) | at most 0.1 | 0.0072 | sample 7 | 0.0016 to 0.0072 |
+| gain error 1 us after each STROBE edge (`settle`) | at most 0.1 dB | 0.046 dB | ff_cold | 0.029 dB at tt |
+| transient gain of the whole circuit with its sequencer (`whole`) | at least 14 dB | 21.80 dB | ss_hot | 22.71 dB at tt |
 | STATE codes against the expected sequence (`whole`, the project's own row) | 0 errors | 0 | every corner | |
-| IIP3, two tones of -25 dBm (`iip3`, stretch, first circuit) | at least -10 dBm | 5.4 dBm | tt | |
-| gain ripple over the band (`ac`, stretch) | at most 1 dB | 0.53 dB | ss_cold | 0.30 dB at tt |
+| IIP3, two tones of -25 dBm (`iip3`, stretch) | at least -10 dBm | 3.87 dBm | tt | |
+| gain ripple over the band (`ac`, stretch) | at most 1 dB | 0.43 dB | ss_cold | 0.24 dB at tt |
+| buffer term in F at the core plane, highest state (`extract`, the project's own rows) | at most 0.005 at tt, 0.01 | 0.0087 | ss_hot | 0.0031 at tt |
 
-The project's own rows for the test mode come from the `extract` bench. It adds 0.05 dB RMS of seeded Gaussian scatter (400 draws) to the six simulated tester readings, reads them with the typical tables and the default scatter, and compares with the grid at the same corner. The 0.02 dB figures are printed only.
+At tt the transient gain of `whole` in normal mode (22.71 dB) lies 0.014 dB under the `ac` bench's 22.73 dB at 2.44 GHz.
+
+The project's own rows for the test mode come from the `extract` bench in the same run. It adds 0.05 dB RMS of seeded Gaussian scatter (400 draws) to the six simulated tester readings, reads them with the typical tables and the default scatter, and compares with the grid at the same corner. The 0.02 dB figures are printed only.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| RMS Fmin error, 0.05 dB scatter (dB) | at most 0.1 | 0.033 | 0.073 | 0.036 | 0.056 |
-| RMS Gamma_opt error, 0.05 dB scatter | at most 0.15, 0.1 at tt, 0.1 stretch | 0.045 | 0.077 | 0.069 | 0.066 |
+| RMS Fmin error, 0.05 dB scatter (dB) | at most 0.1 | 0.033 | 0.071 | 0.036 | 0.054 |
+| RMS Gamma_opt error, 0.05 dB scatter | at most 0.15, 0.1 at tt, 0.1 stretch | 0.044 | 0.077 | 0.069 | 0.065 |
 | honest readings refused, 0.05 dB scatter | at most 1% | 0% | 0.25% | 0.25% | 0% |
-| RMS Fmin error, 0.02 dB scatter (dB) | | 0.014 | 0.073 | 0.030 | 0.039 |
+| RMS Fmin error, 0.02 dB scatter (dB) | | 0.014 | 0.071 | 0.030 | 0.036 |
 | RMS Gamma_opt error, 0.02 dB scatter | | 0.016 | 0.065 | 0.049 | 0.043 |
 | hull margin of Gamma_opt | at least 0.05 | 0.071 | 0.080 | 0.071 | 0.059 |
 | through state from Gamma_opt | | 0.170 | 0.177 | 0.166 | 0.161 |
-| Rn error without scatter | at most 5% at tt, 22% elsewhere | 0.2% | 6.8% | 10.9% | 14.9% |
+| Rn error without scatter | at most 5% at tt, 22% elsewhere | 0.2% | 6.7% | 10.9% | 14.8% |
 
-Rn comes out off by up to 15% at the passive corners. A common MIM shift d scales every state's offset from the through state and reads as Rn (1 + d)^2, 21% at 10%, and no bank avoids it. At ss_hot and ff_cold the Fmin error without scatter (0.073 and 0.035 dB) makes most of the RMS figure, because the typical tables do not see the corner's MIM, rppd and switch Ron.
+Rn comes out off by up to 15% at the passive corners. A common MIM shift d scales every state's offset from the through state and reads as Rn (1 + d)^2, 21% at 10%, and no bank avoids it. At ss_hot the Fmin error without scatter (0.071 dB) makes most of the RMS figure, because the typical tables do not see the corner's MIM, rppd and switch Ron. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the hull margin falls to 0.046 at ff_hot_low and the Rn error rises to 24.3% at ss_bcs, and both stand in `signoff/pending`.
 
-The noise parameters of the core at the core plane come from the 7 by 7 grid of the `extract` bench in the same runs (reference), and from the extractor on the six simulated tester readings with the typical tables (extracted).
+The noise parameters of the core at the core plane come from the 7 by 7 grid of the `extract` bench in the same run (reference), and from the extractor on the six simulated tester readings with the typical tables (extracted).
 
 | corner | Fmin, reference / extracted (dB) | Rn (ohm) | Gopt (mS) | Bopt (mS) | Gamma_opt, reference / extracted |
 |---|---|---|---|---|---|
-| tt | 2.301 / 2.306 | 15.61 / 15.58 | 17.06 / 17.09 | 19.29 / 19.23 | 0.467 at -108.8 deg / 0.466 at -108.8 deg |
-| ss_hot | 2.793 / 2.866 | 20.85 / 22.28 | 16.26 / 17.44 | 20.00 / 17.60 | 0.491 at -108.3 deg / 0.430 at -106.9 deg |
-| ss_cold | 2.022 / 2.051 | 14.09 / 15.63 | 16.05 / 17.01 | 19.38 / 17.76 | 0.483 at -106.7 deg / 0.439 at -106.1 deg |
-| ff_cold | 1.915 / 1.880 | 12.14 / 10.33 | 17.58 / 17.50 | 18.45 / 20.24 | 0.445 at -108.7 deg / 0.479 at -111.3 deg |
+| tt | 2.306 / 2.311 | 15.63 / 15.60 | 17.07 / 17.09 | 19.29 / 19.23 | 0.467 at -108.8 deg / 0.465 at -108.8 deg |
+| ss_hot | 2.798 / 2.869 | 20.88 / 22.28 | 16.26 / 17.44 | 20.00 / 17.60 | 0.491 at -108.3 deg / 0.430 at -106.9 deg |
+| ss_cold | 2.026 / 2.055 | 14.11 / 15.64 | 16.05 / 17.01 | 19.38 / 17.75 | 0.483 at -106.7 deg / 0.439 at -106.1 deg |
+| ff_cold | 1.919 / 1.887 | 12.16 / 10.36 | 17.59 / 17.50 | 18.46 / 20.24 | 0.444 at -108.7 deg / 0.478 at -111.3 deg |
 
-The extract bench takes under a minute a corner on one thread on the extracted core and bank (47 s for `signoff sim signoff/blans.toml extract --corner tt -j 2 --samples 0`). The reference grid of 49 `.noise` points takes about 20 s of it, the six states' readings at TESTOUT and RFOUT 16 s, the states' admittances on the extracted bank 8 s, and the extraction of the two layouts 3 s.
+The extract bench takes under a minute a corner on one thread on the extracted core and bank. The reference grid of 49 `.noise` points takes about 20 s of it, the six states' readings at TESTOUT and RFOUT 16 s, the states' admittances on the extracted bank 8 s, and the extraction of the two layouts 3 s.
 
-The lowest mu belongs to the path from RFIN to TESTOUT in test mode at 100 MHz, where the 5 pF output block leaves TESTOUT nearly lossless. `signoff/pending` lists every open item.
+The lowest mu, 1.068 at ff_cold, belongs to the path from RFIN to TESTOUT in test mode. `signoff/pending` lists every open item.
+
+The drawn blocks pass their own configurations, `signoff/lna_core.toml` and `signoff/bank.toml`, with no DRC error and an LVS match at the four corners (`doc/layout.rst`). Two planted faults are caught. A bank resistor drawn 1.5 times too long fails the bank's LVS, and arm 1 of the bank with half its MIM units, in schematic and layout alike, reads Rn 14.5% high at tt and fails `rn_error_tt` (`signoff run signoff/blans.toml --only faults -j 4`). The same halved arm moves Fmin by only 0.025 dB and Gamma_opt by 0.027, so the Rn row is the one that catches it.
 
 ## Running it
 
