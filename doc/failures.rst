@@ -151,9 +151,30 @@ all but the core       0.0038         0.0048           0.0038         0.0060
 no device              0.0039         0.0039           0.0021         0.0021
 =====================  =============  ===============  =============  ===============
 
-The core is the main contributor, but not through any loss of accuracy in the extraction. No group alone moves the error above 0.006 dB, and the core alone gives 0.0045 dB. The error appears when the core has mismatch and the bank has mismatch too. ngspice draws the kit's ``agauss`` values in the order in which it expands the instances, and a device with ``mm_ok=0`` takes no draw. The readings deck expands the pad and the bank ahead of the core, while the reference grid's deck expands the core first, so with the same seed the two decks give the core different draws. An operating point of the core alone and of the whole circuit with seed 3 gave M1_01 a ``delvto`` of -1.82 mV and -1.01 mV. The reference grid therefore describes another die's core than the one that the readings come from. The fix belongs in the ``extract`` bench, whose grid must see the same draws as the readings, for example by expanding the same instances ahead of the core in the grid's deck. Until then the mismatch rows measure the spread of the core more than the error of the extraction.
+The core is the main contributor, but not through any loss of accuracy in the extraction. No group alone moves the error above 0.006 dB, and the core alone gives 0.0045 dB. The error appears when the core has mismatch and the bank has mismatch too. ngspice draws the kit's ``agauss`` values in the order in which it expands the instances, and a device with ``mm_ok=0`` takes no draw. The readings deck expands the pad and the bank ahead of the core, while the reference grid's deck expands the core first, so with the same seed the two decks give the core different draws. An operating point of the core alone and of the whole circuit with seed 3 gave M1_01 a ``delvto`` of -1.82 mV and -1.01 mV. The reference grid therefore describes another die's core than the one that the readings come from. We fixed it in the top level, where the amplifier now comes ahead of the bank, so that both decks give the core the same draws (see "Reference and readings on different mismatch draws" below).
 
-To rerun the study on another bank, run ``make mismatch``, or ``python3 benches/mismatch_study.py --netlist FILE`` for cells other than ``cells/*.sp`` (an extracted bank, for example). It takes about 15 minutes on two cores and leaves each run's decks and logs in ``build/mismatch``.
+``make mismatch`` now runs the study on the netlist that ``signoff sim`` writes for the extract bench, with the core and the bank extracted from their layouts, because the tables come from those extractions and the schematic bank's state 5 reads outside the tables' window. On the extracted bank the drivers' devices fall inside ``bank``, so the group of the bank's switches holds the drivers too. The study on the committed core and bank (``python3 benches/mismatch_study.py --seeds 10 -j 6 --netlist`` on the tt ``cells.spice`` of the run in the README, 18 minutes on six cores) gave:
+
+=====================  =============  ===============  =============  ===============
+mismatch on in         Fmin RMS (dB)  Fmin worst (dB)  Gamma_opt RMS  Gamma_opt worst
+=====================  =============  ===============  =============  ===============
+every device           0.0047         0.0069           0.0045         0.0072
+bank MIMs only         0.0042         0.0045           0.0037         0.0039
+bank switches only     0.0042         0.0044           0.0038         0.0040
+bank resistors only    0.0040         0.0065           0.0050         0.0092
+buffer only            0.0042         0.0042           0.0037         0.0037
+core only              0.0041         0.0045           0.0037         0.0039
+all but the bank MIMs  0.0044         0.0074           0.0046         0.0076
+all but the switches   0.0042         0.0056           0.0047         0.0100
+all but the resistors  0.0040         0.0044           0.0037         0.0039
+all but the buffer     0.0047         0.0068           0.0045         0.0072
+all but the core       0.0037         0.0065           0.0058         0.0091
+no device              0.0042         0.0042           0.0037         0.0037
+=====================  =============  ===============  =============  ===============
+
+With the draws aligned no group moves the Fmin error more than 0.003 dB above the tables' own 0.004 dB at tt. The largest single figure comes from the RC arm's rppd, whose mismatch alone gives 0.0065 dB in Fmin and 0.0092 in Gamma_opt in its worst seed, because its resistance sets the conductance of state 5 and the tables take it at its typical value. The Fmin error under mismatch is 0.0069 dB at worst, well under the 0.05 dB target.
+
+To rerun the study, run ``make mismatch``. It leaves each run's decks and logs in ``build/mismatch``.
 
 Gamma_opt on the edge of the states
 -----------------------------------
