@@ -118,7 +118,7 @@ Xsupply_damping_a supply_a vss vss rppd w=20u l=1u
 Xsupply_b1 vdd supply_b cap_cmim w=81.6u l=40.8u
 Xsupply_b2 vdd supply_b cap_cmim w=81.6u l=40.8u
 Xsupply_damping_b supply_b vss vss rppd w=20u l=1u
-* The undamped 40 pF holds VDD near 1.6 ohm at 2.44 GHz, where the lead and the damped branches left 6.6 ohm,
+* The undamped 40 pF holds VDD near 1.6 ohm at 2.44 GHz, where the supply bondwire and the damped branches left 6.6 ohm,
 * which cost gain and let the test buffer's current move VDD against RFOUT. Five MIMs of 8 pF.
 Xsupply_c1 vdd vss cap_cmim w=73u l=73u
 Xsupply_c2 vdd vss cap_cmim w=73u l=73u

@@ -114,7 +114,7 @@ mu of the path from RFIN to TESTOUT fell to 1.0045 at ff_cold at 100 MHz (``sp``
 Buffer noise and the supply at 2.44 GHz
 ---------------------------------------
 
-The test buffer's added noise referred to the core plane is 0.013 to 0.015 in F at tt and 0.023 to 0.028 at ss_hot (``extract``, schematic), against the plan's 0.005 at tt and 0.01 at every corner. A breakdown of the ``.noise`` contributions at TESTOUT in test mode at tt put half of the buffer's share on the 33 ohm sink and most of the rest on the follower. The cause of the sink's large share is the supply. The lead and the core's decoupling (two 10 pF MIMs, each damped by 14 ohm) leave VDD at 6.6 ohm at 2.44 GHz. The follower draws its RF current from VDD, so VDD moves against RFOUT, RFOUT reads 2.1 dB less gain in test mode than in normal mode, and the sink's noise current returns through VDD and RFOUT to the follower's gate. The same supply costs the normal-mode gain too. With an ideal supply the ``ac`` deck gives 22.7 to 23.3 dB at 2.36, 2.43 and 2.5 GHz at tt, against 20.2 to 20.8 dB with the 1 nH lead.
+The test buffer's added noise referred to the core plane is 0.013 to 0.015 in F at tt and 0.023 to 0.028 at ss_hot (``extract``, schematic), against the plan's 0.005 at tt and 0.01 at every corner. A breakdown of the ``.noise`` contributions at TESTOUT in test mode at tt put half of the buffer's share on the 33 ohm sink and most of the rest on the follower. The cause of the sink's large share is the supply. The supply bondwire and the core's decoupling (two 10 pF MIMs, each damped by 14 ohm) leave VDD at 6.6 ohm at 2.44 GHz. The follower draws its RF current from VDD, so VDD moves against RFOUT, RFOUT reads 2.1 dB less gain in test mode than in normal mode, and the sink's noise current returns through VDD and RFOUT to the follower's gate. The same supply costs the normal-mode gain too. With an ideal supply the ``ac`` deck gives 22.7 to 23.3 dB at 2.36, 2.43 and 2.5 GHz at tt, against 20.2 to 20.8 dB with the 1 nH supply bondwire.
 
 We made four attempts. Each was run as ``.noise`` and ``.ac`` of the whole circuit in test mode (as the ``extract`` bench runs it) with the candidate in place of ``cells/test_buffer.sp``, on the schematic, and the fourth also through the ``extract`` bench at the four corners.
 
@@ -127,7 +127,7 @@ more current at the same width, 16 ohm sink at 21 mA                      0.0164
 undamped 40 pF MIM from VDD to VSS, 16 ohm sink, 1 kohm shunt at TESTOUT  0.0037 to 0.0039  0.0076 to 0.0088  meets both targets, but changes the core (see below)
 ========================================================================  ================  ================  =====================================================================================================================
 
-The fourth attempt gave 0.0038 to 0.0043 at ss_cold and 0.0021 to 0.0023 at ff_cold as well. It moves the supply resonance with the lead below 0.8 GHz, with 18 ohm at its peak, and kept mu at 1.097 or more at the four corners (``sp``). It also raised the normal-mode gain at 2.44 GHz from 20.58 to 22.87 dB at tt, lowered the ripple to 0.20 to 0.62 dB and lowered the core's own Fmin at the core plane by 0.085 dB at tt. The reference grid of the ``extract`` bench holds the core alone, without the capacitor, so the extraction at tt read 0.084 dB off with tables made for that buffer. With the same capacitor placed in the grid's deck the error returned to 0.0005 dB at tt and 0.020 dB at ss_hot. The capacitor therefore belongs in the core's supply decoupling, where the reference grid sees it, and not in the test buffer. Until then the buffer keeps its 33 ohm sink, since more current without the capacitor only makes the term worse, and ``buffer_term`` stays pending with 0.013 to 0.015 at tt.
+The fourth attempt gave 0.0038 to 0.0043 at ss_cold and 0.0021 to 0.0023 at ff_cold as well. It moves the supply resonance with the bondwire below 0.8 GHz, with 18 ohm at its peak, and kept mu at 1.097 or more at the four corners (``sp``). It also raised the normal-mode gain at 2.44 GHz from 20.58 to 22.87 dB at tt, lowered the ripple to 0.20 to 0.62 dB and lowered the core's own Fmin at the core plane by 0.085 dB at tt. The reference grid of the ``extract`` bench holds the core alone, without the capacitor, so the extraction at tt read 0.084 dB off with tables made for that buffer. With the same capacitor placed in the grid's deck the error returned to 0.0005 dB at tt and 0.020 dB at ss_hot. The capacitor therefore belongs in the core's supply decoupling, where the reference grid sees it, and not in the test buffer. Until then the buffer keeps its 33 ohm sink, since more current without the capacitor only makes the term worse, and ``buffer_term`` stays pending with 0.013 to 0.015 at tt.
 
 Extraction error under mismatch
 -------------------------------
@@ -278,7 +278,7 @@ Buffer noise with the core's supply decoupling
 
 With the undamped 40 pF in the core, the first circuit's test buffer (255 um follower, 33 ohm sink, 12 mA) gave a term of 0.0059 to 0.0067 in F at tt (``extract``, schematic), still above the plan's 0.005. We ran the buffer alone at tt with an ideal supply and its gate fed from a noiseless 100 ohm. It has 16.6 to 18.5 ohm of input-referred noise for any sink current from 12 to 45 mA. The follower's channel makes 45% of it, the sink resistor 25% and the gate resistance of the RF cells 15%. The sink's share does not fall with more current, because a resistor at a fixed headroom V adds 4kT/(R gm^2), which stays near 4kT/(2 k V) as R falls and gm rises with it (k is the follower's current factor). The follower's own share falls only with the square root of its current, so only width helps both, and width loads RFOUT in normal mode.
 
-In the whole circuit the supply lowers the term. The follower draws its RF current from VDD, and that current returns to RFOUT through the supply's impedance and Ld, which raises test-mode gain at RFOUT (2.2 dB at tt with the committed buffer). The same path rings with the lead near 1.2 GHz and lowers mu of the RFOUT path in test mode as the follower's current grows.
+In the whole circuit the supply lowers the term. The follower draws its RF current from VDD, and that current returns to RFOUT through the supply's impedance and Ld, which raises test-mode gain at RFOUT (2.2 dB at tt with the committed buffer). The same path rings with the supply bondwire near 1.2 GHz and lowers mu of the RFOUT path in test mode as the follower's current grows.
 
 We made five attempts. The first, third and fifth were run at tt and ss_hot as ``.noise`` and ``.ac`` of the whole circuit in test mode, as the ``extract`` bench runs it, with the candidate in place of ``cells/test_buffer.sp``, and mu was taken from an S-parameter sweep of 10 points a decade at ff_cold. The second and fourth were run through ``signoff sim signoff/blans.toml extract sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0``.
 
