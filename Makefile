@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := build/layout/lna_core.gds build/layout/bank.gds
 
-.PHONY: all rtl layout rules pictures test signoff tables select crossings mismatch
+.PHONY: all rtl logic layout rules pictures test signoff tables select crossings mismatch
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -16,6 +16,10 @@ rtl: $(VVP)
 $(VVP): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+# the sequencer's self-checking bench and reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 layout: $(LAYOUTS)
 
