@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := build/layout/lna_core.gds build/layout/bank.gds
 
-.PHONY: all rtl layout rules pictures test signoff tables select crossings mismatch
+.PHONY: all rtl layout rules pictures test signoff tables select crossings mismatch flow
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -49,6 +49,10 @@ tables: layout
 
 select:
 	$(PYTHON) cells/bank_select.py
+
+# the sequencer through the kit's stock OpenROAD flow, work folders in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # each block's shortest bench at the crossings of the ranges, outside CI; figures in build/crossings/spec
 crossings: rtl
