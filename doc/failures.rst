@@ -337,3 +337,13 @@ reading at 2.44 GHz, tt, transient less ac                        schematic     
 ================================================================  ================  ================
 
 The ``settle`` row holds, but its gain error now grows with each edge, to 0.022 dB at tt and 0.035 dB at ff_cold on the schematic and to 0.036 and 0.055 dB with the core and bank extracted, in the windows after the fourth, fifth and sixth edges. A record of the bank's nodes at tt on the schematic showed the cause. When an arm's switch turns off, the charge of its channel drives the node between the arm's MIM and the switch to about -30 mV, and with no DC path that node creeps back towards 0 V over tens of microseconds (-30 mV at 1 us, -10 mV at 14 us), which moves the off arm's junction capacitance through each state that follows. Each arm that has turned off adds its own drift. A DC path from each of these nodes to VSS would end it.
+
+Power grid of the sequencer's flow
+----------------------------------
+
+The first run of ``flow/run_flow.py`` stopped in the stock power grid with PDN-0185, because the core was sized by utilization to a few microns and the kit's TopMetal1 straps need about 55 um of width. We fixed the die at 95 um with a 60 um core in ``flow/config.mk``.
+
+Pin spacing on the sequencer's east edge
+----------------------------------------
+
+With pins on every edge, the detailed router held one Metal3 spacing violation between STROBE's pin on the east edge and a VDD via stack of the ring for 19 iterations before it cleared. The ring has such a stack at every row on the east and west edges. We keep the pins on the north and south edges, and the router ends clean after its second iteration (``make flow``).
