@@ -5,8 +5,10 @@ VVP := build/rtl/sequencer_cosim.vvp
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := build/layout/lna_core.gds build/layout/bank.gds
+MODEL := build/model/blans.osdi
+RECORD_CORNERS ?= tt
 
-.PHONY: all rtl layout rules pictures test signoff tables select crossings mismatch
+.PHONY: all rtl layout rules pictures test signoff tables select crossings mismatch model model-record
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -59,3 +61,14 @@ crossings: rtl
 mismatch: layout
 	signoff sim signoff/blans.toml extract --corner tt --samples 0 -j 1 --out build/mismatch_netlist
 	$(PYTHON) benches/mismatch_study.py --seeds 10 -j 2 --netlist build/mismatch_netlist/spec/extract/tt/cells.spice
+
+model: $(MODEL)
+
+$(MODEL): model/blans.va
+	mkdir -p build/model
+	openvaf model/blans.va -o $@
+
+# extraction over 2.36 to 2.5 GHz on the model's tester readings, outside CI, with each corner's record.csv in build/model_record/record
+model-record: layout
+	signoff sim signoff/blans.toml model --corner $(RECORD_CORNERS) --samples 0 -j 3 --out build/model_record
+	$(PYTHON) benches/model_record.py --runs build/model_record/spec/model --corners $(RECORD_CORNERS) -j 3 --out build/model_record/record

@@ -20,7 +20,7 @@ SOURCE_OHM = 50.0
 BIAS_CURRENT = 100e-6
 MODEL_NAME = "blans_model"
 
-# Source grid at RFIN: the fixture's own source seen through the bondwire, and six points around it
+# Source grid at RFIN, the fixture's own source through the bondwire and six points around it
 GRID_CENTRE = (complex(SOURCE_OHM + 0.1, OMEGA * 1e-9) - SOURCE_OHM) / (complex(SOURCE_OHM + 0.1, OMEGA * 1e-9) + SOURCE_OHM)
 GRID_RADIUS = 0.3
 GRID = [GRID_CENTRE] + [GRID_CENTRE + cmath.rect(GRID_RADIUS, math.radians(60 * n)) for n in range(6)]
@@ -262,6 +262,7 @@ def derive(fixture, admittances, factors):
 
 
 def compile_model(folder):
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi = folder / "blans.osdi"
     done = subprocess.run(["openvaf", str(ROOT / "model" / "blans.va"), "-o", str(osdi)], capture_output=True,

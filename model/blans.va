@@ -1,10 +1,8 @@
-// BLANS at 2.44 GHz: input admittance, gains and noise parameters for normal mode and the six test states
-//
-// The model holds one set of small-signal figures for each of seven cases and picks the case from TEST_EN and
-// the arm inputs at half the supply. The input is a correlated noise pair (en in series, in = Ycor en + iu in
-// shunt) ahead of a noiseless input admittance, and both outputs are ideal voltage sources driven from the
-// voltage behind the pair. The figures hold at the design frequency only. Every susceptance and every
-// quadrature gain is a ddt term scaled by 1/omega0, so it is exact at 2.44 GHz and scales with frequency elsewhere.
+// The BLANS model holds one set of small-signal figures at 2.44 GHz for normal mode and for each of the six test
+// states, and picks the case from TEST_EN and the arm inputs at half the supply. The input is a correlated noise
+// pair (en in series, in = Ycor en + iu in shunt) ahead of a noiseless input admittance, and both outputs are ideal
+// voltage sources driven from the voltage behind the pair. Every susceptance and every quadrature gain is a ddt
+// term scaled by 1/omega0, so it is exact at 2.44 GHz and scales with frequency elsewhere.
 
 `include "constants.vams"
 `include "disciplines.vams"

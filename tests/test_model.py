@@ -151,3 +151,18 @@ def test_derive_refuses_testout_below_rfout():
 def test_printed_refuses_a_missing_or_garbled_value(log, name):
     with pytest.raises(bench.BenchError):
         bench.printed(log, name)
+
+
+def test_record_band_is_2p36_to_2p5_ghz_in_10_mhz_steps():
+    from benches import model_record
+    band = model_record.frequencies()
+    assert len(band) == 15
+    assert band[0] == pytest.approx(2.36e9) and band[-1] == pytest.approx(2.5e9)
+    assert band[1] - band[0] == pytest.approx(10e6)
+
+
+@pytest.mark.parametrize("text", ["1 " * 14, "1 " * 16, "1 " * 14 + "nan", "1 " * 14 + "x"])
+def test_record_refuses_a_short_or_garbled_sweep(text):
+    from benches import model_record
+    with pytest.raises(bench.BenchError):
+        model_record.vector(text, "test")
