@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := build/layout/lna_core.gds build/layout/bank.gds
 
-.PHONY: all rtl layout rules pictures test signoff tables select crossings mismatch
+.PHONY: all rtl layout rules pictures plots test signoff tables select crossings mismatch
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -30,6 +30,11 @@ pictures: layout
 # our own measurement of LU.b and the wide-line space rules
 rules: layout
 	$(PYTHON) layout/measure_rules.py $(LAYOUTS)
+
+# the datasheet's plots in doc/, from one run of the benches that draw them at the four corners
+plots: rtl layout
+	signoff sim signoff/blans.toml ac noise sp extract settle --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet
+	$(PYTHON) doc/plots.py build/datasheet
 
 test: rtl layout
 	$(PYTHON) -m pytest -q tests

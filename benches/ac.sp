@@ -16,5 +16,10 @@ meas ac gain_peak_db max gain from=2.36e9 to=2.5e9
 let ripple_db = gain_peak_db - gain_db
 print ripple_db
 meas ac gain_center_db find gain at=2.44e9
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt gain
 .endc
 .end

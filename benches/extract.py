@@ -95,6 +95,24 @@ def source_states(header, netlist, folder):
     return bank_select.states_from(Path(header).read_text(), sources, folder, "states")
 
 
+def write_smith(path, gammas, readings, reference_gamma, reference_fmin_db, result, grid_path):
+    """Gamma_s of the states, the reference and extracted Gamma_opt and the grid's points, for the datasheet."""
+    rows = [("state", state, gammas[state], readings[state]) for state in STATES]
+    rows.append(("reference", 0, reference_gamma, reference_fmin_db))
+    rows.append(("extracted", 0, result.gamma_opt, result.fmin_db))
+    with open(grid_path) as grid:
+        lines = grid.read().split()
+    if not lines or lines[0] != "gs_ms,bs_ms,nf_db":
+        raise SystemExit(f"extract: {grid_path} has no header")
+    for index, line in enumerate(lines[1:], start=1):
+        gs_ms, bs_ms, nf_db = (float(value) for value in line.split(","))
+        rows.append(("grid", index, bank_select.gamma(complex(gs_ms, bs_ms) * 1e-3), nf_db))
+    with open(path, "w") as table:
+        table.write("kind,index,gamma_real,gamma_imag,nf_db\n")
+        for kind, index, point, nf_db in rows:
+            table.write(f"{kind},{index},{point.real:.6f},{point.imag:.6f},{nf_db:.5f}\n")
+
+
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -160,6 +178,9 @@ def main():
     print(f"fmin_error_db = {abs(result.fmin_db - reference['fmin_db']):.5f}")
     print(f"gamma_opt_error = {abs(result.gamma_opt - reference_gamma):.5f}")
     print(f"rn_error_pct = {100 * abs(result.rn / reference['rn_ohm'] - 1):.3f}")
+
+    write_smith(folder / "smith.csv", gammas, at_testout, reference_gamma, reference["fmin_db"], result,
+                folder / "grid" / "grid.csv")
 
     # Seeded scatter on the simulated readings, read with the default stated scatter
     for scatter_db in SCATTERS_DB:

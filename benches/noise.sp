@@ -15,11 +15,25 @@ let source_noise = 4*1.380649e-23*290*50
 noise v(rfout) vsource lin 1 2.44e9 2.44e9
 let nf_db = 10*log10(1 + inoise_spectrum^2/source_noise)
 print nf_db
+
+* NF curve for the datasheet
+* A swept .noise leaves its integrated plot current, so we step back to the spectrum.
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) vsource lin 31 2.3e9 2.6e9
+setplot previous
+let nf_curve_db = 10*log10(1 + inoise_spectrum^2/source_noise)
+wrdata nf_normal.txt nf_curve_db
+
 alterparam test=1
 alterparam state=0
 reset
 noise v(rfout) vsource lin 1 2.44e9 2.44e9
 let nf_db = 10*log10(1 + inoise_spectrum^2/source_noise)
 print nf_db
+noise v(rfout) vsource lin 31 2.3e9 2.6e9
+setplot previous
+let nf_curve_db = 10*log10(1 + inoise_spectrum^2/source_noise)
+wrdata nf_test.txt nf_curve_db
 .endc
 .end

@@ -101,6 +101,11 @@ while count < 6
   let edge = edge + 3e-6
   let count = count + 1
 end
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(strobe) v(state0) v(state1) v(state2) v(rfout) v(testout)
 rusage trantime totiter
 .endc
 .end

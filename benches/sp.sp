@@ -17,6 +17,13 @@ sp lin 15 2.36e9 2.5e9
 let s11 = db(s_1_1)
 meas sp s11_db max s11 from=2.36e9 to=2.5e9
 
+* S11 curve for the datasheet
+sp lin 61 2.3e9 2.6e9
+let s11_curve_db = db(s_1_1)
+set wr_singlescale
+set wr_vecnames
+wrdata s11.txt s11_curve_db
+
 foreach mode 0 1 2 3 4 5 6
   if $mode > 0
     let code = $mode - 1
