@@ -108,7 +108,7 @@ row                            figure (bench)                                   
 ``gain_budget``                gain as above, with the project's margin (``ac``)                        at least 18 dB    22.49 dB             21.48 dB at ss_hot
 =============================  =======================================================================  ================  ===================  ===========================
 
-These figures equal those of the README's run (``signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole -j 8``) in every row but the buffer term, where the README gives 0.0031 at tt and 0.0087 at ss_hot against this run's 0.0029 and 0.0076. The lowest mu belongs to the path from RFIN to TESTOUT in test mode. Supply power is judged at tt only, and the same bench gives 8.23 mW at ff_cold.
+These figures equal those that the README gives from its run (``signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole -j 8``) in every row but the buffer term, where the README gives 0.0031 at tt and 0.0087 at ss_hot against this run's 0.0029 and 0.0076. The lowest mu belongs to the path from RFIN to TESTOUT in test mode. Supply power is judged at tt only, and the same bench gives 8.23 mW at ff_cold.
 
 The datasheet run also drew 10 mismatch samples at each of the other three corners, since ``signoff sim`` draws them at every corner that it is given. There the worst Fmin error was 0.075 dB (ss_hot, sample 10) and the worst Gamma_opt error 0.067 (ss_hot, sample 7), both inside the 0.1 that the mismatch rows hold at tt. Most of it is the corner's own error without mismatch (0.071 dB and 0.063 at ss_hot).
 
@@ -176,12 +176,21 @@ We read the file with
     gamma_opt_deg = -108.802
     residual_db = 0.0000
 
-against the reference grid's Fmin of 2.3056 dB and Gamma_opt of 0.4669 at -108.84 deg at tt. The extractor refuses a set of readings with a message on standard error (``extractor: refused: ...``) and exit status 1 when it has fewer than four states, an ill-conditioned design matrix, garbled or repeated rows, an unknown state, a column without its unit, a die temperature outside 243 to 368 K, a scatter outside 0 to 1 dB, a reading of state 5 outside the window that the corners allow at that temperature, a fit residual above its bound, or a result that is not physical. The window on state 5 catches linear F typed as dB and dB read as linear F, because either lands at least 1.0 dB outside it. Garbled input is refused with its line, for example ``'x3.71055' is not a number`` when the reading of state 3 is mistyped.
+against the reference grid's Fmin of 2.3056 dB and Gamma_opt of 0.4669 at -108.84 deg at tt. The extractor refuses a set of readings with a message on standard error (``extractor: refused: ...``) and exit status 1 when it finds any of these:
+
+- fewer than four states, or a design matrix whose condition number is above the bound in ``tables/bounds.toml``
+- garbled or repeated rows, an unknown state, or a column without its unit
+- a die temperature outside 243 to 368 K, or a stated scatter outside 0 to 1 dB
+- a reading of state 5 outside the window that the corner runs allow at the stated die temperature
+- a fit residual above its bound
+- a result that is not finite and positive, F at the core plane below 1, or C/B - Bopt^2 not positive
+
+The window on state 5 catches linear F typed as dB and dB read as linear F, because either lands at least 1.0 dB outside it. Garbled input is refused with its line, for example ``'x3.71055' is not a number`` when the reading of state 3 is mistyped.
 
 Accuracy
 ~~~~~~~~
 
-The ``extract`` bench adds seeded Gaussian scatter (400 draws, seed 1) to the six simulated readings, reads each draw with the typical tables and the default scatter of 0.05 dB, and compares the result with the 7 by 7 reference grid at the same corner. It prints the figures for 0.05 dB of scatter, which the rows judge, and for 0.02 dB, which are printed only. All figures come from the datasheet run on the extracted core and bank.
+The ``extract`` bench adds seeded Gaussian scatter (400 draws, seed 1) to the six simulated readings, reads each draw with the typical tables and the default scatter of 0.05 dB, and compares the result with the 7 by 7 reference grid at the same corner. It prints the figures for 0.05 dB of scatter, which the rows judge, and for 0.02 dB, which are printed only. Draws that the extractor refuses count in the refused share and not in the RMS errors. All figures come from the datasheet run on the extracted core and bank.
 
 ========================================  ========  ========  ========  ========  ===============================
 figure                                    tt        ss_hot    ss_cold   ff_cold   limit
@@ -237,7 +246,7 @@ Plots
 
 .. figure:: frequency.png
 
-   Gain from the source's available voltage to RFOUT (``ac``), S11 at the 50 ohm port (``sp``) and NF to RFOUT (``noise``) from 2.3 to 2.6 GHz at the four corners. The band is shaded and the specification's limits are dotted. The NF in the test-mode through state (dashed) lies within 0.01 dB of normal mode, so the two curves overlap.
+   Gain from the source's available voltage to RFOUT (``ac``), S11 at the 50 ohm port (``sp``) and NF to RFOUT (``noise``) from 2.3 to 2.6 GHz at the four corners. The band is shaded and the specification's limits are dotted. The NF in the test-mode through state (dashed) lies within 0.004 dB of normal mode, so the two curves overlap.
 
 .. figure:: states.png
 
@@ -245,7 +254,7 @@ Plots
 
 .. figure:: settle.png
 
-   STROBE, the STATE code, TESTOUT and RFOUT around the first STROBE edge at tt (``settle``), from the through state to state 1. The 2.44 GHz tone is on only in the two shaded windows that the bench reads, one ending 1 us after the edge and one 20 ns before the next edge, because a carrier through the whole run would cost about 100 times the time steps. The bars are the bench's gain errors at TESTOUT and RFOUT for each edge, against the row's 0.1 dB.
+   Settling after STROBE at tt (``settle``). The top panel shows STROBE and the STATE code over the six edges. The middle panel shows the kick of the first edge, from the through state to state 1, at TESTOUT and RFOUT against their settled values, while the tone is still off. The bars are the bench's gain errors at 2.44 GHz 1 us after each edge, at TESTOUT and RFOUT, against the row's 0.1 dB. The bench turns its tone on only in a window ending 1 us after each edge and one ending 20 ns before the next edge, because a carrier through the whole run would cost about 100 times the time steps.
 
 .. figure:: lna_core.png
 

@@ -115,13 +115,15 @@ def frequency_plot(spec, values, run, path):
         frequency, normal = read_columns(spec / "noise" / corner / "nf_normal.txt", ("frequency", "nf_curve_db"), 31)
         frequency_test, test = read_columns(spec / "noise" / corner / "nf_test.txt", ("frequency", "nf_curve_db"), 31)
         highest_nf = worst(values, "nf", corner, max)
-        nf_axes.plot([f / 1e9 for f in frequency], normal, color=colour, label=f"{corner}, {highest_nf:.2f} dB at 2.44 GHz")
+        nf_axes.plot([f / 1e9 for f in frequency], normal, color=colour,
+                     label=f"{corner}, {highest_nf:.2f} dB at 2.44 GHz")
         nf_axes.plot([f / 1e9 for f in frequency_test], test, color=colour, linestyle="--")
 
     gain_axes.axhline(limit("gain", "min"), color="grey", linestyle=":")
     s11_axes.axhline(limit("s11", "max"), color="grey", linestyle=":")
     nf_axes.axhline(limit("nf", "max"), color="grey", linestyle=":")
-    for axes, label in ((gain_axes, "gain to RFOUT, normal mode (dB)"), (s11_axes, "S11, normal mode (dB)"), (nf_axes, "NF (dB)")):
+    labels = ((gain_axes, "gain to RFOUT, normal mode (dB)"), (s11_axes, "S11, normal mode (dB)"), (nf_axes, "NF (dB)"))
+    for axes, label in labels:
         axes.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.92")
         axes.set_ylabel(label)
         axes.grid(True, linewidth=0.3)
