@@ -32,8 +32,11 @@ rules: layout
 	$(PYTHON) layout/measure_rules.py $(LAYOUTS)
 
 # the datasheet's plots in doc/, from one run of the benches that draw them at the four corners
+# With --corner, signoff sim also judges the rows held to tt at the other corners, where they miss and make it
+# exit 1. We let that status through and stop on any other, and doc/plots.py checks each figure that it draws.
 plots: rtl layout
-	signoff sim signoff/blans.toml ac noise sp extract settle --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet
+	signoff sim signoff/blans.toml ac noise sp extract settle --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 \
+		--out build/datasheet; status=$$?; if [ $$status -gt 1 ]; then exit $$status; fi
 	$(PYTHON) doc/plots.py build/datasheet
 
 test: rtl layout
