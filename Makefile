@@ -8,7 +8,7 @@ LAYOUTS := build/layout/lna_core.gds build/layout/bank.gds
 MODEL := build/model/blans.osdi
 RECORD_CORNERS ?= tt
 
-.PHONY: all rtl logic layout rules pictures test signoff tables select crossings mismatch flow model model-record
+.PHONY: all rtl logic layout rules pictures plots test signoff tables select crossings mismatch flow model model-record
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -36,6 +36,14 @@ pictures: layout
 # our own measurement of LU.b and the wide-line space rules
 rules: layout
 	$(PYTHON) layout/measure_rules.py $(LAYOUTS)
+
+# the datasheet's plots in doc/, from one run of the benches that draw them at the four corners
+# With --corner, signoff sim also judges the rows held to tt at the other corners, where they miss and make it
+# exit 1. We let that status through and stop on any other, and doc/plots.py checks each figure that it draws.
+plots: rtl layout
+	signoff sim signoff/blans.toml ac noise sp extract settle --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 \
+		--out build/datasheet; status=$$?; if [ $$status -gt 1 ]; then exit $$status; fi
+	$(PYTHON) doc/plots.py build/datasheet
 
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
