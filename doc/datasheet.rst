@@ -14,7 +14,7 @@ BLANS is a 2.4 GHz low-noise amplifier for the radio of a wearable medical patch
      TEST_EN, STROBE, RSTN --> sequencer (SystemVerilog) --> arm1..arm5 to the bank's drivers, STATE[2:0]
      TEST_EN --> powerdown: buffer sink off and its bias clamped in normal mode
 
-The core and the bank are drawn. Every figure in this datasheet outside the model's section is simulated on their extracted layouts (capacitance only), with the bias, buffer, power-down and coils as schematics. The coils are lumped models with a Q of 12. The top level is not drawn, so the pad (100 fF to VSS) and the wires between the blocks (10 to 30 fF each) are our estimates in ``cells/blans.sp``.
+The core and the bank are drawn. Every analog figure in this datasheet outside the model's section is simulated on their extracted layouts (capacitance only), with the bias, buffer, power-down and coils as schematics. The coils are lumped models with a Q of 12. The top level is not drawn, so the pad (100 fF to VSS) and the wires between the blocks (10 to 30 fF each) are our estimates in ``cells/blans.sp``.
 
 Ports
 -----
@@ -64,7 +64,7 @@ The crossings between these corners (fast and hot at low supply, and transistors
 Results
 -------
 
-Every figure below comes from one run, ``signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/datasheet`` after ``make layout`` and ``make rtl``, which took 46 minutes on two cores. We call it the datasheet run. It simulates the core and the bank from their extracted layouts and the other blocks as schematics, and each row is read at the corners that it names. The first 22 rows are the specification's (``signoff/blans.limits.toml``) and the rest are the project's own (``signoff/blans.toml``). A row marked "tt only" is judged at tt alone. The rows of the model, the logic and the flow wait for their parts.
+Every figure below comes from one run, ``signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/datasheet`` after ``make layout`` and ``make rtl``, which took 46 minutes on two cores. We call it the datasheet run. It simulates the core and the bank from their extracted layouts and the other blocks as schematics, and each row is read at the corners that it names. The first 22 rows are the specification's (``signoff/blans.limits.toml``) and the rest are the project's own (``signoff/blans.toml``). A row marked "tt only" is judged at tt alone. The rows of the model, the logic and the flow come from their own runs, named in their sections below. The model's figures are the model's against the extracted core and bank, and the logic's and the flow's are from the RTL and from the routed sequencer.
 
 =============================  =======================================================================  ================  ===================  ===========================
 row                            figure (bench)                                                           limit             tt                   worst
@@ -83,12 +83,12 @@ row                            figure (bench)                                   
 ``settle``                     gain error 1 us after each STROBE edge (``settle``)                      at most 0.1 dB    0.029 dB             0.046 dB at ff_cold
 ``function_tt``                transient gain of the whole circuit with its sequencer (``whole``)       at least 14 dB    22.71 dB             tt only
 ``function``                   the same, at every corner                                                at least 14 dB    22.71 dB             21.80 dB at ss_hot
-``model_nf``                   model against the transistors on NF at 2.44 GHz (``model``)              at most 0.3 dB    to come              to come
-``logic_bench``                failures of the sequencer's self-checking bench (``logic``)              0                 to come              tt only
-``logic_reset``                unknown outputs after reset in Icarus (``logic``)                        0                 to come              tt only
-``flow_violations``            violations after routing (``flow``)                                      0                 to come              tt only
-``flow_setup_slack``           worst setup slack, slow and fast, 5% derate (``flow``)                   at least 0 ns     to come              tt only
-``flow_hold_slack``            worst hold slack, slow and fast, 5% derate (``flow``)                    at least 0 ns     to come              tt only
+``model_nf``                   model against the transistors on NF at 2.44 GHz (``model``)              at most 0.3 dB    0.00000 dB           0.00000 dB, every corner
+``logic_bench``                failures of the sequencer's self-checking bench (``logic``)              0                 0                    tt only
+``logic_reset``                unknown outputs after reset in Icarus (``logic``)                        0                 0                    tt only
+``flow_violations``            violations after routing (``flow``)                                      0                 0                    tt only
+``flow_setup_slack``           worst setup slack, slow and fast, 5% derate (``flow``)                   at least 0 ns     98.71 ns             tt only
+``flow_hold_slack``            worst hold slack, slow and fast, 5% derate (``flow``)                    at least 0 ns     0.182 ns             tt only
 ``iip3``                       IIP3, two tones of -25 dBm (``iip3``), stretch                           at least -10 dBm  3.87 dBm             tt only
 ``ripple``                     gain ripple in the band (``ac``), stretch                                at most 1 dB      0.24 dB              0.43 dB at ss_cold
 ``state_codes``                STATE codes off the expected sequence (``whole``)                        0                 0                    0 at every corner
@@ -106,6 +106,8 @@ row                            figure (bench)                                   
 ``nf_budget``                  NF as above, with the project's margin (``noise``)                       at most 3.8 dB    2.60 dB              3.16 dB at ss_hot
 ``s11_budget``                 S11 as above, with the project's margin (``sp``)                         at most -9 dB     -11.01 dB            -10.95 dB at ff_cold
 ``gain_budget``                gain as above, with the project's margin (``ac``)                        at least 18 dB    22.49 dB             21.48 dB at ss_hot
+``model_own_nf``               the model's own NF, through state, normal and test mode (``model``)      at most 5.0 dB    2.60 dB              3.16 dB at ss_hot
+``model_nf_budget``            the same, with the project's margin (``model``)                          at most 3.8 dB    2.60 dB              3.16 dB at ss_hot
 =============================  =======================================================================  ================  ===================  ===========================
 
 These figures equal those that the README gives from its run (``signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole -j 8``) in every row but the buffer term, where the README gives 0.0031 at tt and 0.0087 at ss_hot against this run's 0.0029 and 0.0076. The lowest mu belongs to the path from RFIN to TESTOUT in test mode. Supply power is judged at tt only, and the same bench gives 8.23 mW at ff_cold.
@@ -267,14 +269,63 @@ Plots
 Model
 -----
 
-(figures to come)
+``model/blans.va`` is a Verilog-A model of the whole of BLANS at 2.44 GHz, compiled by OpenVAF, with the pins of the top cell. For normal mode and each of the six test states it holds the input admittance at RFIN, the voltage gains to RFOUT and TESTOUT, the noise parameters at RFIN as a correlated noise pair, and the buffer's own noise at TESTOUT. The ``model`` bench takes these figures from the transistors at the corner it runs at, with the core and the bank extracted, and runs the model on the same fixture. ``doc/model.rst`` gives the equations and the parameters.
+
+The figures below come from ``signoff sim signoff/blans.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 3`` after ``make layout``, the model against the extracted core and bank.
+
+============================================  ========  ========  ========  ========  =====================
+figure                                        tt        ss_hot    ss_cold   ff_cold   limit
+============================================  ========  ========  ========  ========  =====================
+NF of the model, through state (dB)           2.5989    3.1609    2.3019    2.1559    at most 5.0, 3.8
+model against transistors, NF to RFOUT (dB)   0.00000   0.00000   0.00000   0.00000   at most 0.3
+worst NF error at TESTOUT, six states (dB)    0.00002   0.00002   0.00001   0.00001
+worst gain error, RFOUT and TESTOUT (dB)      0.00000   0.00000   0.00000   0.00000
+============================================  ========  ========  ========  ========  =====================
+
+At one frequency a linear noisy two-port is described exactly by these figures, so the agreement shows that the bench reads them consistently and that ngspice sees the noise pair as the formula has it. It says nothing about other frequencies or large signals. The gains are taken from the voltage at the RFIN pad. At tt the gain to RFOUT from there is 24.48 dB in normal mode and 27.19 dB in the test-mode through state.
+
+Band record
+~~~~~~~~~~~
+
+``make model-record RECORD_CORNERS=tt,ss_hot,ss_cold,ff_cold`` is too long for CI. At each frequency from 2.36 to 2.5 GHz in 10 MHz steps it gives the extractor the model's six readings at TESTOUT, with the corner's figures from 2.44 GHz and the committed tables of the bank at 2.44 GHz, once without scatter and 400 times with 0.05 dB RMS of seeded scatter (seed 1). The truth is the 7 by 7 grid on the extracted core at the core plane at the same frequency. The run took 3 minutes 8 seconds on three cores.
+
+=======  ====================  ==================  ===============  ===============  ===============
+corner   worst Fmin error      worst Gamma_opt     worst RMS Fmin   worst RMS        worst refused
+         without scatter (dB)  error               error (dB)       Gamma_opt error
+=======  ====================  ==================  ===============  ===============  ===============
+tt       0.059 at 2.36 GHz     0.036 at 2.36 GHz   0.062            0.060            0%
+ss_hot   0.141 at 2.36 GHz     0.079 at 2.5 GHz    0.137            0.089            0.50%
+ss_cold  0.084 at 2.36 GHz     0.064 at 2.5 GHz    0.080            0.080            0.25%
+ff_cold  0.061 at 2.5 GHz      0.063 at 2.36 GHz   0.077            0.084            0%
+=======  ====================  ==================  ===============  ===============  ===============
+
+The model keeps each state's Fmin, Rn and Gopt at their 2.44 GHz values while the truth moves with frequency (Fmin at tt is 2.245 dB at 2.36 GHz and 2.351 dB at 2.5 GHz), so most of the error at the band edges is the model's and not the test mode's. At 2.44 GHz the record gives the ``extract`` bench's own errors.
 
 Logic
 -----
 
-(figures to come)
+The sequencer's two Icarus benches are described in ``doc/logic.rst``. ``signoff sim signoff/blans.toml logic flow --corner tt`` printed the figures of both.
+
+===============================================  ======  =====
+figure                                           value   limit
+===============================================  ======  =====
+checks made by the self-checking bench           255
+failed checks (``logic_bench``)                  0       0
+samples of the outputs after RSTN falls          7
+unknown output bits in them (``logic_reset``)    0       0
+===============================================  ======  =====
+
+The self-checking bench covers reset, six STROBE edges twice round, TEST_EN dropped in state 2, RSTN between edges, together with an edge and held over one, and codes 6 and 7 forced through a reset release. It checks STATE and the arms against a reference model after every event, and that at most one arm is on. A sequencer that skips state 2 (``tests/faults/skipped_state.patch``) gives 86 failures.
 
 Flow
 ----
 
-(figures to come)
+``flow/run_flow.py`` takes the sequencer through the kit's stock OpenROAD flow and times the routed layout with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate. STROBE is timed as a clock of 1000 ns, because the tester waits 1 us after each edge. ``doc/flow.rst`` gives the settings and the constraints. The figures come from the same run as the logic's, and the flow took under a minute.
+
+=====================================  ========  ========  =========  ==========
+figure                                 slow      fast      printed    limit
+=====================================  ========  ========  =========  ==========
+worst setup slack (ns)                 98.7131   99.4400   98.7131    at least 0
+worst hold slack (ns)                  0.4344    0.1821    0.1821     at least 0
+violations after routing                                   0          0
+=====================================  ========  ========  =========  ==========

@@ -162,7 +162,7 @@ ss_cold   2.302               3.402               3.402
 ff_cold   2.156               2.993               2.993
 ========  ==================  ==================  =======================
 
-The fault raises the NF by 0.8 to 1.4 dB, and the model follows it (``nf_error_db`` 0.00002 dB at most). It does not reach the specification's 5.0 dB at any corner, so the two ``[[fault]]`` entries aim at the 3.8 dB budget rows, ``nf_budget`` on the transistors and ``model_nf_budget`` on the model, which both miss at ss_hot.
+The fault raises the NF by 0.8 to 1.4 dB, and the model follows it (``nf_error_db`` 0.00002 dB at most). It does not reach the specification's 5.0 dB at any corner. The entries ``feed_resistor`` and ``feed_resistor_model`` aim at the 3.8 dB budget rows, ``nf_budget`` on the transistors and ``model_nf_budget`` on the model, which both miss at ss_hot. The entries ``feed_resistor_nf`` and ``feed_resistor_model_own`` aim at the specification's ``nf`` row and the model's own 5.0 dB row. Neither can catch this fault, and both stand in ``signoff/pending`` as listed misses.
 
 The record
 ----------
