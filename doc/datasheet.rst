@@ -110,7 +110,7 @@ row                            figure (bench)                                   
 ``model_nf_budget``            the same, with the project's margin (``model``)                          at most 3.8 dB    2.60 dB              3.16 dB at ss_hot
 =============================  =======================================================================  ================  ===================  ===========================
 
-These figures equal those that the README gives from its run (``signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole -j 8``) in every row but the buffer term, where the README gives 0.0031 at tt and 0.0087 at ss_hot against this run's 0.0029 and 0.0076. The lowest mu belongs to the path from RFIN to TESTOUT in test mode. Supply power is judged at tt only, and the same bench gives 8.23 mW at ff_cold.
+These figures equal those of the clean-clone CI run (``.ci/run``, ``signoff run signoff/blans.toml``) in every row. The lowest mu belongs to the path from RFIN to TESTOUT in test mode. Supply power is judged at tt only, and the same bench gives 8.23 mW at ff_cold.
 
 The datasheet run also drew 10 mismatch samples at each of the other three corners, since ``signoff sim`` draws them at every corner that it is given. There the worst Fmin error was 0.075 dB (ss_hot, sample 10) and the worst Gamma_opt error 0.067 (ss_hot, sample 7), both inside the 0.1 that the mismatch rows hold at tt. Most of it is the corner's own error without mismatch (0.071 dB and 0.063 at ss_hot).
 
