@@ -34,26 +34,7 @@ echo "frequencies {state} $&frequency"
 """
 
 GRID_DECK = """* BLANS model record: the core's noise parameters over the band, source grid at the core plane
-.include {header}
-.include {netlist}
-.include {root}/cells/blans.sp
-
-* supply and bias, as on the bench
-Vsupply supply 0 {{vdd}}
-Lsupply supply supply_lead 1n
-Rsupply supply_lead vdd 0.2 noisy=0
-Ibias 0 ibias 100u
-Rbias ibias 0 1meg noisy=0
-
-* noiseless source, its 290 K noise added in F
-Vsource emf 0 dc 0 ac 1
-Rsource emf source_r 50 noisy=0
-Lseries source_r source_l {inductance:.9g}
-Cseries source_l plane 1p
-
-Xamplifier plane rfout ibias vref vdd 0 amplifier
-Cload rfout 0 250f
-
+{circuit}
 .control
 set num_threads=1
 set resistances = ( {resistances} )
@@ -109,8 +90,8 @@ def model_readings(corner, run, folder):
 def truth(corner, run, folder):
     """Noise parameters of the core at the core plane at each frequency, from the 7 by 7 grid."""
     impedances, inductance, capacitances = noise_grid.sources(noise_grid.grid())
-    text = GRID_DECK.format(header=run / "header.spice", netlist=run / "cells.spice", root=ROOT,
-                            inductance=inductance, points=POINTS, low=LOW, high=HIGH,
+    text = GRID_DECK.format(circuit=noise_grid.circuit(run / "header.spice", run / "cells.spice", inductance),
+                            points=POINTS, low=LOW, high=HIGH,
                             resistances=" ".join(f"{z.real:.9g}" for z in impedances),
                             capacitances=" ".join(f"{c:.9g}" for c in capacitances),
                             indices=" ".join(str(n + 1) for n in range(len(impedances))))

@@ -95,12 +95,9 @@ def sources(points):
     return impedances, inductance, capacitances
 
 
-def deck(header, netlist, inductance, resistances, capacitances):
-    rlist = " ".join(f"{r:.9g}" for r in resistances)
-    clist = " ".join(f"{c:.9g}" for c in capacitances)
-    indices = " ".join(str(n + 1) for n in range(len(resistances)))
-    return f"""* BLANS core noise parameters, source grid at the core plane
-.include {header}
+def circuit(header, netlist, inductance):
+    """The core with its coils, bias and mixer load, driven from a noiseless source at the core plane."""
+    return f""".include {header}
 .include {netlist}
 .include {ROOT / "cells" / "blans.sp"}
 
@@ -122,7 +119,15 @@ Cseries source_l plane 1p
 * core with its coils and bias, and the mixer load
 Xamplifier plane rfout ibias vref vdd 0 amplifier
 Cload rfout 0 250f
+"""
 
+
+def deck(header, netlist, inductance, resistances, capacitances):
+    rlist = " ".join(f"{r:.9g}" for r in resistances)
+    clist = " ".join(f"{c:.9g}" for c in capacitances)
+    indices = " ".join(str(n + 1) for n in range(len(resistances)))
+    return f"""* BLANS core noise parameters, source grid at the core plane
+{circuit(header, netlist, inductance)}
 .control
 set num_threads=1
 set resistances = ( {rlist} )
