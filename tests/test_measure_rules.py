@@ -8,7 +8,7 @@ import pytest
 
 from layout import measure_rules
 
-ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "TopMetal2": (134, 0)}
 
 
@@ -31,8 +31,15 @@ def n_plus(x0, y0, x1, y1):
     return [(ACTIV, (x0, y0, x1, y1))]
 
 
-def tie(x0, y0, x1, y1):
+def p_plus(x0, y0, x1, y1):
     return [(ACTIV, (x0, y0, x1, y1)), (PSD, (x0, y0, x1, y1))]
+
+
+def tie(x0, y0, x1, y1):
+    """P+ Activ with a contact and Metal1 over it."""
+    x, y = (x0 + x1) / 2, (y0 + y1) / 2
+    return p_plus(x0, y0, x1, y1) + [(CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08)),
+                                     (METAL["Metal1"], (x - 0.13, y - 0.13, x + 0.13, y + 0.13))]
 
 
 # LU.b
@@ -83,6 +90,21 @@ def test_tie_counts_area_not_corners(tmp_path):
     assert not found.passed
 
 
+@pytest.mark.parametrize("island", [(4, 0, 5, 1), (4, 0.5, 5, 0.505)])
+def test_tie_needs_contact_and_metal(tmp_path, island):
+    # an uncontacted P+ island, or a 5 nm sliver, 4 um from the N+ is no tie; the contacted tie lies 30 um away
+    shapes = n_plus(0, 0, 1, 1) + p_plus(*island) + tie(30, 0, 31, 1)
+    found = result(write(tmp_path / "island.gds", shapes), "LU.b")
+    assert found.worst == pytest.approx(30.0, abs=0.002)
+    assert not found.passed
+
+
+def test_tie_contact_without_metal_is_no_tie(tmp_path):
+    shapes = n_plus(0, 0, 1, 1) + p_plus(4, 0, 5, 1) + [(CONT, (4.42, 0.42, 4.58, 0.58))] + tie(30, 0, 31, 1)
+    found = result(write(tmp_path / "bare.gds", shapes), "LU.b")
+    assert found.worst == pytest.approx(30.0, abs=0.002)
+
+
 # space beside a wide line
 
 def pair(metal, width, run, space, x=0.0, y=0.0, neighbour=0.2):
@@ -107,6 +129,34 @@ def test_space_just_under_and_over(tmp_path, rule, metal, width, run, space, off
     found = result(path, rule)
     assert found.worst == pytest.approx(space + offset, abs=1e-6)
     assert found.passed is passed
+
+
+def jogged(width, run, step, jog, inner_first):
+    """A Metal1 line whose top edge steps down by jog and back every step um, as one polygon."""
+    top, points, inner = width, [(0.0, 0.0), (run, 0.0)], inner_first
+    x = run
+    while x > 1e-9:
+        level = top - jog if inner else top
+        left = max(0.0, x - step)
+        points += [(x, level), (left, level)]
+        x, inner = left, not inner
+    return db.DPolygon([db.DPoint(*point) for point in points])
+
+
+@pytest.mark.parametrize("inner_first", [False, True])
+def test_space_beside_a_jogged_edge(tmp_path, inner_first):
+    # 5 nm jogs every 0.4 um cut the edge into pieces shorter than M1.e's run of 1 um
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("block")
+    metal = layout.layer(*METAL["Metal1"])
+    cell.shapes(metal).insert(jogged(0.5, 5.0, 0.4, 0.005, inner_first))
+    cell.shapes(metal).insert(db.DBox(0.0, 0.7, 5.0, 0.9))
+    path = str(tmp_path / "jogged.gds")
+    layout.write(path)
+    found = result(path, "M1.e")
+    assert found.worst == pytest.approx(0.2, abs=1e-6)
+    assert not found.passed
 
 
 def test_space_needs_a_wide_line(tmp_path):
