@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
+ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK, CONT = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21), (6, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0)}
 
@@ -16,6 +16,10 @@ WIDE_SPACE = [("M1.e", "Metal1", 0.3, 1.0, 0.22), ("M1.f", "Metal1", 10.0, 10.0,
 for number in range(2, 6):
     WIDE_SPACE += [(f"M{number}.e", f"Metal{number}", 0.39, 1.0, 0.24), (f"M{number}.f", f"Metal{number}", 10.0, 10.0, 0.6)]
 WIDE_SPACE.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
+
+# Edge steps of up to this much are smoothed away before runs are measured, so that a jogged edge
+# still counts as one run. The space itself is read on the drawn shapes.
+JOG = 0.01
 
 # The circle is a polygon with its corners on the circle, so that a distance is never read short.
 # With 512 corners a reach of 20 um is read at most 0.4 nm long.
@@ -87,7 +91,9 @@ def tie_reach(layout, cell, block):
     activ, psd = region(layout, cell, ACTIV), region(layout, cell, PSD)
     well = region(layout, cell, NWELL) + region(layout, cell, PWELL_BLOCK)
     n_plus = (activ - psd - region(layout, cell, NSD_BLOCK)) - well
-    ties = (activ & psd) - well
+    # a tie is P+ Activ that carries a contact under Metal1
+    contacted = region(layout, cell, CONT) & region(layout, cell, METALS["Metal1"])
+    ties = ((activ & psd) - well).interacting(contacted & activ)
     rule, dbu = "LU.b", layout.dbu
     if n_plus.is_empty():
         return Result(rule, block, None, TIE_REACH, True, None, "no N+ area outside an NWell")
@@ -118,7 +124,8 @@ def tie_reach(layout, cell, block):
 def wide_space(layout, cell, block, rule, metal, width, run, space):
     """The least space beside a line wider than width over a parallel run above run."""
     dbu = layout.dbu
-    shapes = region(layout, cell, METALS[metal])
+    drawn = region(layout, cell, METALS[metal])
+    shapes = drawn.smoothed(round(JOG / dbu), False).merged()
     half = round(width / 2 / dbu)
     wide = shapes.sized(-half).sized(half) & shapes
     about = f"space beside {metal} wider than {width:g} um over a run above {run:g} um"
@@ -129,9 +136,19 @@ def wide_space(layout, cell, block, rule, metal, width, run, space):
     pairs = shapes.separation_check(wide, search, False, db.Region.Euclidian, None, round(run / dbu) + 1, None, False)
     if pairs.is_empty():
         return Result(rule, block, None, space, True, None, f"{about}: none within {2 * space:g} um")
-    pair = min(pairs.each(), key=lambda one: (one.distance(), one.bbox().center().x, one.bbox().center().y))
-    place = pair.bbox().center()
-    worst = pair.distance() * dbu
+    # Smoothing may have moved an edge inwards by up to JOG, so each pair's space is read again on the
+    # drawn shapes around it.
+    margin = round(2 * JOG / dbu)
+    worst, place = None, None
+    for pair in pairs.each():
+        distance = pair.distance()
+        sides = [drawn & db.Region(edge.bbox().enlarged(margin, margin)) for edge in (pair.first, pair.second)]
+        drawn_pairs = sides[0].separation_check(sides[1], distance + 1, False, db.Region.Euclidian, None, None, None, False)
+        distance = min([distance] + [one.distance() for one in drawn_pairs.each()])
+        key = (distance, pair.bbox().center().x, pair.bbox().center().y)
+        if worst is None or key < worst:
+            worst, place = key, pair.bbox().center()
+    worst = worst[0] * dbu
     return Result(rule, block, worst, space, worst >= space - 1e-9, (place.x * dbu, place.y * dbu), about)
 
 
