@@ -8,7 +8,7 @@ LAYOUTS := build/layout/lna_core.gds build/layout/bank.gds
 MODEL := build/model/blans.osdi
 RECORD_CORNERS ?= tt
 
-.PHONY: all rtl logic layout rules pictures plots test signoff tables select crossings mismatch flow model model-record
+.PHONY: all rtl logic layout rules pictures plots test signoff tables select crossings mismatch flow model model-record rc-record
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -36,6 +36,10 @@ pictures: layout
 # our own measurement of LU.b and the wide-line space rules
 rules: layout
 	$(PYTHON) layout/measure_rules.py $(LAYOUTS)
+
+# wire resistance of the drawn bank and core from an RC extraction, outside CI, in build/rc_record
+rc-record: layout
+	$(PYTHON) layout/rc_record.py
 
 # the datasheet's plots in doc/, from one run of the benches that draw them at the four corners
 # With --corner, signoff sim also judges the rows held to tt at the other corners, where they miss and make it

@@ -1,0 +1,266 @@
+"""Wire resistance of the drawn bank and core, from their RC extraction through signoff sim, outside CI.
+
+Copies of signoff/bank.toml and signoff/lna_core.toml with parasitics = "rc" go to build/rc_record, both blocks
+run through signoff sim, and the resistances come from the extracted resistor networks by a DC solve.
+"""
+import argparse
+import csv
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "rc_record"
+CORNERS = ["tt", "ss_hot"]
+ARMS = 5
+THROUGH_GAIN_MIN = -0.3     # dB, the bank's through_gain row
+THROUGH_PATH_MAX = 0.3      # ohm, pad to core plane
+RETURN_SHARE = 0.2          # of the switch's Ron
+
+
+class RecordError(Exception):
+    pass
+
+
+def rc_copy(name):
+    """signoff/NAME.toml with parasitics = "rc" in its [library], written to build/rc_record."""
+    text = (ROOT / "signoff" / f"{name}.toml").read_text()
+    if "parasitics" in text or not re.search(r"^\[library\]$", text, re.M):
+        raise RecordError(f"signoff/{name}.toml: expected a [library] without parasitics")
+    text = re.sub(r"^\[library\]$", '[library]\nparasitics = "rc"', text, count=1, flags=re.M)
+    path = OUT / f"{name}.toml"
+    path.write_text(f"# Written by layout/rc_record.py from signoff/{name}.toml; do not edit.\n" + text)
+    return path
+
+
+def simulate(config, bench, corners, out):
+    """signoff sim of one bench; returns {corner: figure} from its values.csv."""
+    if out.exists():
+        shutil.rmtree(out)
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", ",".join(corners),
+               "--out", str(out.relative_to(ROOT))]
+    print("$ " + " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout.rstrip())
+    # signoff sim exits 1 when a row is missed, which this record judges itself
+    if done.returncode not in (0, 1):
+        raise RecordError(f"signoff sim {bench} failed ({done.returncode}): {done.stderr.strip()[-500:]}")
+    values = out / "spec" / "values.csv"
+    if not values.exists():
+        raise RecordError(f"{values} is missing")
+    figures = {}
+    with open(values) as handle:
+        for row in csv.DictReader(handle):
+            if row["netlist"] != "layout":
+                raise RecordError(f"{values}: {row['where']} ran on the {row['netlist']}, not the layout")
+            figures[row["where"]] = float(row["value"])
+    for corner in corners:
+        if corner not in figures:
+            raise RecordError(f"{values}: no figure at {corner}")
+    return figures
+
+
+class Extracted:
+    """One subcircuit of an RC-extracted netlist: its resistors and devices."""
+
+    def __init__(self, path, name):
+        self.path = path
+        lines = path.read_text().splitlines()
+        start = next((i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {name} ")), None)
+        if start is None:
+            raise RecordError(f"{path}: no subcircuit {name}")
+        self.ports = lines[start].split()[2:]
+        self.resistors, self.devices = [], []
+        for line in lines[start + 1:]:
+            if line.lower().startswith(".ends"):
+                break
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0][0] in "Rr":
+                self.resistors.append((words[1], words[2], float(words[3])))
+            elif words[0][0] in "Xx":
+                # the model is the last word that is no parameter
+                model = max(index for index, word in enumerate(words) if "=" not in word)
+                self.devices.append((words[model], words[1:model],
+                                     dict(word.split("=", 1) for word in words if "=" in word)))
+        if not self.resistors:
+            raise RecordError(f"{path}: no wire resistors; was it extracted with parasitics = \"rc\"?")
+
+    def resistance(self, sources, sinks):
+        """Resistance between two node sets, with the current shared equally among each set's nodes."""
+        sources, sinks = list(sources), list(sinks)
+        if not sources or not sinks:
+            raise RecordError(f"{self.path}: a path with no terminals")
+        nodes = {}
+        for a, b, _ in self.resistors:
+            nodes.setdefault(a, len(nodes))
+            nodes.setdefault(b, len(nodes))
+        if set(sources) & set(sinks):
+            raise RecordError(f"{self.path}: {sources[:3]} and {sinks[:3]} share a node")
+        for node in sources + sinks:
+            if node not in nodes:
+                raise RecordError(f"{self.path}: node {node} has no wire resistor")
+        size = len(nodes)
+        laplacian = numpy.zeros((size, size))
+        for a, b, value in self.resistors:
+            if value <= 0:
+                raise RecordError(f"{self.path}: resistor {a} {b} of {value} ohm")
+            i, j, g = nodes[a], nodes[b], 1.0 / value
+            laplacian[i, i] += g
+            laplacian[j, j] += g
+            laplacian[i, j] -= g
+            laplacian[j, i] -= g
+        current = numpy.zeros(size)
+        for node in sources:
+            current[nodes[node]] += 1.0 / len(sources)
+        for node in sinks:
+            current[nodes[node]] -= 1.0 / len(sinks)
+        # keep the connected part that holds the terminals, grounded at the first sink
+        reach, todo = {nodes[sinks[0]]}, [nodes[sinks[0]]]
+        while todo:
+            here = todo.pop()
+            for there in numpy.nonzero(laplacian[here])[0]:
+                if there not in reach:
+                    reach.add(int(there))
+                    todo.append(int(there))
+        for node in sources + sinks:
+            if nodes[node] not in reach:
+                raise RecordError(f"{self.path}: {node} is not joined to {sinks[0]} by wire")
+        keep = sorted(reach - {nodes[sinks[0]]})
+        voltage = numpy.linalg.solve(laplacian[numpy.ix_(keep, keep)], current[keep])
+        return float(current[keep] @ voltage)
+
+
+def net(node):
+    return node.split("__", 1)[0]
+
+
+def bank_resistances(extracted):
+    """The through path's two sides and, for each arm, its MIM-to-switch and switch-to-VSS resistances."""
+    through = [device for model, terminals, _ in extracted.devices if model == "cap_cmim"
+               for device in [terminals] if {net(node) for node in terminals} == {"plane", "pad"}]
+    if len(through) != 1:
+        raise RecordError(f"{extracted.path}: {len(through)} capacitors between pad and plane, expected Cdc alone")
+    plate = {net(node): node for node in through[0]}
+    figures = {"pad side": extracted.resistance([plate["pad"]], ["pad"]),
+               "plane side": extracted.resistance([plate["plane"]], ["plane"])}
+    for arm in range(1, ARMS + 1):
+        switches = [terminals for model, terminals, _ in extracted.devices
+                    if model == "sg13_lv_nmos" and net(terminals[1]) == f"gate{arm}"]
+        if not switches:
+            raise RecordError(f"{extracted.path}: no switch of arm {arm}")
+        drains = [node for terminals in switches for node in (terminals[0], terminals[2])
+                  if net(node) == f"bottom{arm}"]
+        sources = [node for terminals in switches for node in (terminals[0], terminals[2]) if net(node) == "vss"]
+        plates = [terminals[1] for model, terminals, _ in extracted.devices
+                  if model == "cap_cmim" and net(terminals[1]) == f"bottom{arm}"]
+        if len(drains) != len(switches) or len(sources) != len(switches) or not plates:
+            raise RecordError(f"{extracted.path}: arm {arm}'s switches are not between bottom{arm} and vss")
+        figures[f"arm{arm} plate"] = extracted.resistance(plates, drains)
+        figures[f"arm{arm} return"] = extracted.resistance(sources, ["vss"])
+    return figures
+
+
+def core_resistances(extracted):
+    """M1's gate path and source path, from the ports to its fingers."""
+    fingers = [terminals for model, terminals, values in extracted.devices
+               if model == "sg13_lv_nmos" and values.get("rfmode") == "1" and net(terminals[1]) == "gate"]
+    if not fingers:
+        raise RecordError(f"{extracted.path}: no finger of M1")
+    sources = [node for terminals in fingers for node in (terminals[0], terminals[2]) if net(node) == "source"]
+    if len(sources) != len(fingers):
+        raise RecordError(f"{extracted.path}: M1's fingers are not all on the source net")
+    return {"fingers": len(fingers),
+            "gate": extracted.resistance([terminals[1] for terminals in fingers], ["gate"]),
+            "source": extracted.resistance(sources, ["source"])}
+
+
+def switch_ron(run_deck, folder):
+    """Each arm's switch resistance at one corner: its units from cells/bank.sp, on, with 1 mA into the drain."""
+    header = []
+    for line in run_deck.read_text().splitlines():
+        if line.startswith(".include cells.spice"):
+            break
+        header.append(line)
+    else:
+        raise RecordError(f"{run_deck}: no .include of the cells")
+    units = {arm: [] for arm in range(1, ARMS + 1)}
+    for line in (ROOT / "cells" / "bank.sp").read_text().splitlines():
+        found = re.match(r"XMswitch(\d)_\d+ bottom\d gate\d vss vss (.*)$", line)
+        if found:
+            units[int(found.group(1))].append(found.group(2))
+    deck = ["* switch resistance of each arm"] + header[1:] + ["Vgate gate 0 {vdd}"]
+    for arm, lines in units.items():
+        if not lines:
+            raise RecordError(f"cells/bank.sp: no switch unit of arm {arm}")
+        deck += [f"XMswitch{arm}_{index} drain{arm} gate 0 0 {text}" for index, text in enumerate(lines)]
+        deck.append(f"Idrive{arm} 0 drain{arm} dc 1m")
+    deck += [".control", "op"] + [f"print v(drain{arm})" for arm in units] + [".endc", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(run_deck.parent.parent.parent.parent / "spice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "ron.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "ron.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RecordError(f"{folder / 'ron.log'}: ngspice failed")
+    ron = {}
+    for arm in units:
+        found = re.search(rf"^v\(drain{arm}\)\s*=\s*(\S+)", done.stdout, re.M)
+        if not found:
+            raise RecordError(f"{folder / 'ron.log'}: no voltage of arm {arm}")
+        ron[arm] = float(found.group(1)) / 1e-3
+    return ron
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    OUT.mkdir(parents=True, exist_ok=True)
+    failed = []
+
+    bank_config, core_config = rc_copy("bank"), rc_copy("lna_core")
+    gain = simulate(bank_config, "bank_through", CORNERS, OUT / "bank")
+    core_gain = simulate(core_config, "core_gain", ["tt"], OUT / "lna_core")
+    bank = bank_resistances(Extracted(OUT / "bank/spec/bank_through/tt/cells.spice", "bank"))
+    core = core_resistances(Extracted(OUT / "lna_core/spec/core_gain/tt/cells.spice", "lna_core"))
+    ron = {corner: switch_ron(OUT / f"bank/spec/bank_through/{corner}/run.sp", OUT / "ron" / corner)
+           for corner in CORNERS}
+
+    print("\nRC extraction of the drawn bank and core (layout/rc_record.py)")
+    for corner in CORNERS:
+        verdict = "met" if gain[corner] >= THROUGH_GAIN_MIN else "MISSED"
+        failed += [] if verdict == "met" else [f"through gain at {corner}"]
+        print(f"bank through-state available gain at {corner}: {gain[corner]:.3f} dB "
+              f"(at least {THROUGH_GAIN_MIN}) {verdict}")
+    through = bank["pad side"] + bank["plane side"]
+    verdict = "met" if through < THROUGH_PATH_MAX else "MISSED"
+    failed += [] if verdict == "met" else ["through path"]
+    print(f"through path, RFIN pad to core plane through Cdc: {through:.3f} ohm (under {THROUGH_PATH_MAX}) {verdict}, "
+          f"{bank['pad side']:.3f} ohm on the pad side and {bank['plane side']:.3f} ohm on the plane side")
+    print("arm  Ron tt  Ron ss_hot  return to VSS  limit Ron/5 at tt  MIM plate to switch  verdict")
+    for arm in range(1, ARMS + 1):
+        limit = RETURN_SHARE * ron["tt"][arm]
+        verdict = "met" if bank[f"arm{arm} return"] < limit else "MISSED"
+        failed += [] if verdict == "met" else [f"arm {arm} return"]
+        print(f"{arm:3}  {ron['tt'][arm]:6.3f}  {ron['ss_hot'][arm]:10.3f}  {bank[f'arm{arm} return']:13.3f}  "
+              f"{limit:17.3f}  {bank[f'arm{arm} plate']:19.3f}  {verdict}")
+    print(f"core gain at tt with wire resistance: {core_gain['tt']:.2f} dB")
+    print(f"M1 ({core['fingers']} fingers): gate path {core['gate']:.3f} ohm, source path {core['source']:.3f} ohm")
+    if failed:
+        print("rc record: MISSED " + ", ".join(failed))
+        return 1
+    print("rc record: met")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, OSError, ValueError, KeyError, StopIteration) as error:
+        print(f"ERROR {error}", file=sys.stderr)
+        sys.exit(2)
