@@ -16,6 +16,9 @@ ARMS = [
     ("plane", 7.0, 7.0, 9, 13, None),
     ("plane", 7.0, 7.0, 18, 26, (4.1, 1.0)),
 ]
+# Arms by slice, left to right. The arms whose switches have the least Ron sit nearest the VSS port in
+# the middle of the strap, so that each arm's return stays under a fifth of its Ron.
+ORDER = [1, 2, 3, 5, 4]
 DC_BLOCK = 50.5
 # A switch unit is two 5 um fingers with the drain between them, so the units of a row share their sources.
 UNIT_FINGERS = 2
@@ -24,6 +27,12 @@ ROW_UNITS = 24          # switch units in one row
 DUMMY_UNITS = 4         # switch units of the dummy at each end, beside one MIM unit
 MIM_GAP = 2.0
 SPINE = 20.0            # width of the TopMetal2 from an arm's MIMs to its bus
+DRAIN_RISER = 4.0       # width of the Metal2 and Metal3 from an arm's drains to its MIM
+# The VSS strap runs under the switch rows along the whole bank, Metal4 to TopMetal2. TopMetal2 stops
+# 5 um below the plane bus (TM2.bR), and no layer of it is wider than 30 um, the width that needs slits.
+STRAP = (5.0, 25.0)
+SHEET_TOP = 29.3        # top of the strap's Metal4, which covers every switch row
+TAB = 5.0               # width of the tabs along Cdc's sides; TopMetal2 any wider would need 5 um of space
 GATE_RESISTOR = (0.5, 38.0)
 LENGTH = 0.13
 # driver devices: (w, fingers) of the first and second inverter
@@ -32,6 +41,7 @@ SECOND_INVERTER = ((2.0, 1), (4.0, 2))
 
 PITCH = 44.0            # least width of one arm's slice
 FINGER_PITCH = 0.51     # of the kit's nmos PCell
+VIA1_PITCH = 0.41       # four Via1s on each source and drain strip, since each Via1 is about 9 ohm
 
 # rows of a slice, from the bottom
 VSS_RAIL = (0.0, 0.5)
@@ -61,12 +71,6 @@ def poly_contact(drawing, x, y):
     drawing.box("GatPoly", x - 0.3, y - 0.15, x, y + 0.15)
     drawing.box("Cont", x - 0.23, y - 0.08, x - 0.07, y + 0.08)
     return drawing.box("Metal1", x - 0.28, y - 0.2, x - 0.02, y + 0.2)
-
-
-def via1_on_strip(drawing, x_centre, y):
-    """Via1 on a 0.16 um Metal1 strip, with the Metal1 widened around it."""
-    drawing.box("Metal1", x_centre - 0.105, y - 0.05, x_centre + 0.105, y + 0.24)
-    drawing.box("Via1", x_centre - 0.095, y, x_centre + 0.095, y + 0.19)
 
 
 def mos(drawing, kind, width, fingers, x, y):
@@ -134,9 +138,13 @@ def switch_rows(drawing, units, x_right, y):
 
         # source and drain straps on Metal2
         for k, centre in enumerate(strips):
-            for step in range(3):
-                via1_on_strip(drawing, centre, top + (0.5 if k % 2 == 0 else 2.95) + 0.55 * step)
-        source = box("Metal2", x0, top + 0.4, x_right, top + 2.2)
+            low = top + (0.45 if k % 2 == 0 else 2.9)
+            box("Metal1", centre - 0.105, low - 0.05, centre + 0.105, low + 3 * VIA1_PITCH + 0.24)
+            for step in range(4):
+                box("Via1", centre - 0.095, low + VIA1_PITCH * step, centre + 0.095, low + VIA1_PITCH * step + 0.19)
+        # The sources go up to the VSS sheet on Metal4 along the whole row, and the drains run on
+        # Metal2 and Metal3, so that neither strap adds much to the switch's Ron.
+        source = drawing.stack("Metal2", "Metal4", x0, top + 0.4, x_right, top + 2.2)
         drain = box("Metal2", x0 - 4.0, top + 2.85, x_right, top + 4.65)
 
         # the source strap reaches the substrate tie below the gate bar between the fingers
@@ -199,7 +207,8 @@ def grid_width(unit_w, units):
 def main():
     drawing = Drawing("bank")
     box, stack, label = drawing.box, drawing.stack, drawing.label
-    slices = [None] + ARMS + [None]
+    slices = [None] + [ARMS[number - 1] for number in ORDER] + [None]
+    numbers = [None] + ORDER + [None]
     pitch = snap(max(PITCH, max(grid_width(unit_w, units) + 14.0 for _, unit_w, _, units, _, _ in ARMS)))
     left = 0.0
     right = left + pitch * len(slices)
@@ -214,7 +223,7 @@ def main():
     pad_bus = (pad_bus[0], pad_bus[0] + 3.0)
 
     # rails, ties and the NWell along the whole bank
-    vss = tie(drawing, left, right, VSS_RAIL[0] + 0.07)
+    tie(drawing, left, right, VSS_RAIL[0] + 0.07)
     box("Metal1", left, VSS_RAIL[0], right, VSS_RAIL[1])
     box("NWell", left - 0.5, PMOS_Y - 0.6, right + 0.5, VDD_RAIL[1] + 0.5)
     tie(drawing, left, right, VDD_RAIL[0] + 0.07, well=True)
@@ -231,7 +240,7 @@ def main():
             unit = ARMS[0][1]
             plate, bottom = capacitor(drawing, unit, unit, x + (pitch - unit) / 2, mim_y)
             riser = (x0 - 4.0, x0 - 2.5)
-            stack("Metal2", "Metal3", riser[0], drain.bottom, riser[1], drain.top)
+            stack("Metal2", "Metal3", riser[0], drain.bottom, drain.right, drain.top)
             box("Metal3", riser[0], drain.bottom, riser[1], mim_y + 1.0)
             box("Metal5", riser[0], mim_y - 1.0, bottom.right, bottom.bottom + 1.0)
             stack("Metal3", "Metal5", riser[0], mim_y - 1.0, riser[1], mim_y + 1.0)
@@ -242,7 +251,7 @@ def main():
             continue
         node, unit_w, unit_l, units, switches, series = arm
         pad, drive = driver(drawing, x)
-        label(f"arm{index}", "Metal1", pad)
+        label(f"arm{numbers[index]}", "Metal1", pad)
 
         # gate resistor from the drive to the switch's gate riser
         resistor = drawing.device("rppd", {"w": um(GATE_RESISTOR[0]), "l": um(GATE_RESISTOR[1])}, x + 1.0, RESISTOR_Y, 1)
@@ -260,15 +269,16 @@ def main():
         for gate, drain, source, x0 in rows:
             stack("Metal1", "Metal3", riser[0], gate.bottom - 0.1, riser[1], gate.top + 0.1)
 
-        # drains up to the MIM's bottom plate on the left of the rows
-        drain_riser = (min(row[3] for row in rows) - 4.0, min(row[3] for row in rows) - 2.5)
+        # drains up to the MIM's bottom plate on the left of the rows, on Metal2 and Metal3
+        drain_riser = (min(row[3] for row in rows) - 4.0 - DRAIN_RISER, min(row[3] for row in rows) - 4.0)
         for gate, drain, source, x0 in rows:
-            box("Metal2", drain_riser[0], drain.bottom, drain.right, drain.top)
-            stack("Metal2", "Metal3", drain_riser[0], drain.bottom, drain_riser[1], drain.top)
+            stack("Metal2", "Metal3", drain_riser[0], drain.bottom, drain.right, drain.top)
         plates, bottom = mim_grid(drawing, unit_w, unit_l, units, x + pitch / 2, mim_y)
-        box("Metal3", drain_riser[0], rows[0][1].bottom, drain_riser[1], mim_y + 1.0)
+        # Each Via2 to Via4 is about 9 ohm, so the riser climbs to Metal5 over its whole length above the sheet.
+        for metal in ("Metal2", "Metal3"):
+            box(metal, drain_riser[0], rows[0][1].bottom, drain_riser[1], SHEET_TOP + 0.7)
         box("Metal5", drain_riser[0], mim_y - 1.0, bottom.right, bottom.bottom + 1.0)
-        stack("Metal3", "Metal5", drain_riser[0], mim_y - 1.0, drain_riser[1], mim_y + 1.0)
+        stack("Metal2", "Metal5", drain_riser[0], SHEET_TOP + 0.7, drain_riser[1], bottom.bottom + 1.0)
 
         # top plate to its node, through the series resistor where there is one
         if node == "plane" and series is None:
@@ -295,14 +305,18 @@ def main():
                 box("TopMetal2", high.left, far[0], route[1], far[1])
                 box("TopMetal2", route[0], plane_bus[0], route[1], far[1])
 
-    # DC block left of the arms: plane on its top plate, pad below
+    # DC block left of the arms, tapped along a whole side on each plate: the pad on a column left of its
+    # bottom plate, the plane on a tab over the right side of its top plate. The ports sit on these taps,
+    # so that the through path from the pad to the core plane crosses Cdc alone.
     dc_x = left - 8.0 - DC_BLOCK
     plate, bottom = capacitor(drawing, DC_BLOCK, DC_BLOCK, dc_x, plane_bus[1] - DC_BLOCK + 10.0)
-    plane = box("TopMetal2", plate.left + 1.0, plane_bus[0], right, plane_bus[1])
-    plate_contact(drawing, plate, plate.left + 1.0, plane_bus[0], plate.right - 1.0, plane_bus[1])
-    box("Metal5", bottom.right - 3.0, bottom.top - 1.0, bottom.right + 0.0, pad_bus[1])
-    stack("Metal5", "TopMetal2", bottom.right - 3.0, pad_bus[0], bottom.right, pad_bus[1])
-    pad = box("TopMetal2", bottom.right - 3.0, pad_bus[0], right, pad_bus[1])
+    column = (bottom.left - 2.0 - TAB, bottom.left - 2.0)
+    box("Metal5", column[0], bottom.bottom, bottom.left + 1.0, bottom.top)
+    pad_tap = stack("Metal5", "TopMetal2", column[0], bottom.bottom, column[1], bottom.top)
+    box("TopMetal2", column[0], bottom.top, column[1], pad_bus[1])
+    pad = box("TopMetal2", column[0], pad_bus[0], right, pad_bus[1])
+    plane_tap = plate_contact(drawing, plate, plate.right - TAB, plate.bottom, plate.right, plate.top)
+    plane = box("TopMetal2", plane_tap.left, plane_bus[0], right, plane_bus[1])
 
     # VSS: a substrate tie under every switch row, joined to the rail at both ends of the bank
     ends = (left - 1.5, right + 0.5)
@@ -316,10 +330,15 @@ def main():
         box("Metal2", x, VSS_RAIL[0], x + 1.0, SWITCH_Y + (rows_needed - 1) * ROW_HEIGHT - 1.24)
         stack("Metal1", "Metal2", x, VSS_RAIL[0], x + 1.0, VSS_RAIL[1])
 
-    label("pad", "TopMetal2", pad)
-    label("plane", "TopMetal2", plane)
+    # VSS strap under the switch rows, from the ties' ends across the bank
+    sheet = box("Metal4", ends[0], STRAP[0], ends[1] + 1.0, SHEET_TOP)
+    strap = stack("Metal4", "TopMetal2", ends[0], STRAP[0], ends[1] + 1.0, STRAP[1])
+    middle = snap(strap.center().x)
+
+    label("pad", "TopMetal2", pad_tap)
+    label("plane", "TopMetal2", plane_tap)
     label("vdd", "Metal1", vdd)
-    label("vss", "Metal1", vss)
+    label("vss", "TopMetal2", db.DBox(middle - 2.5, STRAP[0], middle + 2.5, STRAP[1]))
     return drawing
 
 
