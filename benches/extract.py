@@ -155,6 +155,9 @@ def main():
     for state in STATES:
         print(f"gamma_s_real_state{state} = {gammas[state].real:.5f}")
         print(f"gamma_s_imag_state{state} = {gammas[state].imag:.5f}")
+    # This run's bank against the tables, which hold it at typical
+    table_gammas = [bank_select.gamma(complex(table[state].gs, table[state].bs)) for state in STATES]
+    print(f"table_gamma_difference = {max(abs(run - held) for run, held in zip(gammas, table_gammas)):.5f}")
     try:
         hull_margin = hull.margin(gammas, reference_gamma)
     except ValueError as error:
