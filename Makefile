@@ -62,7 +62,7 @@ tables: layout
 	$(PYTHON) tables/make_tables.py --extracted
 
 select:
-	$(PYTHON) cells/bank_select.py
+	$(PYTHON) tables/bank_select.py
 
 # the sequencer through the kit's stock OpenROAD flow, work folders in build/flow
 flow:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "tables"))
 
 import bank_select  # noqa: E402
 from benches import noise_grid  # noqa: E402

@@ -23,7 +23,7 @@ The plan of BLANS was read against the specification by reviewers who had no par
      - Typical tables used at the kit's corners (MIM and rppd 10% off together, switch Ron 1.4 times at ss_hot) moved Gamma_opt by 0.16 to 0.22 in a bank of mixed R and C arms.
      - blocks the Gamma_opt row
      - Mostly lossless MIM arms with at most one mild RC arm, Ron under 10% of each arm, no state below -3 dB of available gain, chosen by the selection script on the kit's corner data.
-     - ``cells/bank_select.txt``; the ``extract`` rows at all four corners.
+     - ``tables/bank_select.txt``; the ``extract`` rows at all four corners.
      - Met at the four corners on the extracted core and bank, with a Fmin error of 0.071 dB and a Gamma_opt error of 0.063 at worst (ss_hot). The figures are in the results table of the README.
    * - 3
      - The buffer's Friis term from the typical table grows 2.5 to 4.4 times at ss_hot, where the core's gain falls, and adds up to 0.26 dB to Fmin.
@@ -83,7 +83,7 @@ The plan of BLANS was read against the specification by reviewers who had no par
      - Lossless arms behind Cdc reach only a wedge of full angle 2 atan(aG/(1 + aB)) from the through state, 18.5 degrees at 7.26 pF, and shunt capacitance behind the 1 nH bondwire never raises the source resistance above about 55 ohm while Ropt was 59 ohm.
      - the hull and scatter rows can't be met by moving Gamma_opt alone
      - Cdc is sized from the wedge first (about 5 pF or less), Ropt at the core plane is brought to 30 to 40 ohm with M1, and one RC arm at the core plane is allowed with its corner error scored.
-     - ``cells/bank_select.txt`` with the wedge, hull margin and scatter figures at the four corners; the ``extract`` rows.
+     - ``tables/bank_select.txt`` with the wedge, hull margin and scatter figures at the four corners; the ``extract`` rows.
      - Done. Cdc is 3.85 pF, the RC arm opens the states to an 88 degree wedge, and a 1.22 pF gate-source MIM brings Ropt at the core plane to 26 ohm.
    * - 13
      - With far states the NF step from the through state to the lossiest state overlaps the step of linear F typed as dB, so the step window passes the misread and Fmin comes out 0.7 dB low with zero residual.

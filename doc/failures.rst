@@ -66,7 +66,7 @@ With each switch gate tied straight to its driver, the through state's available
 Switch resistance at the slow corner
 ------------------------------------
 
-Switches sized for an Ron of 7% of their arm's reactance let Ron's rise of about 1.4 times at ss_hot move the extracted Gamma_opt by 0.07. We sized them to 3%, which leaves 0.01 to 0.03 at the corners (``cells/bank_select.py``).
+Switches sized for an Ron of 7% of their arm's reactance let Ron's rise of about 1.4 times at ss_hot move the extracted Gamma_opt by 0.07. We sized them to 3%, which leaves 0.01 to 0.03 at the corners (``tables/bank_select.py``).
 
 Noisy buffer sink
 -----------------
@@ -76,7 +76,7 @@ An NMOS sink gated by vref runs about 0.1 V above threshold, at a high gm for it
 Clustered source states
 -----------------------
 
-Every passive arm moves the source admittance toward one side of a through state that lies near Gamma_opt, so the six states cluster. Sets that are well conditioned against the corners are sensitive to reading scatter, and sets that resist scatter put the through state beyond 0.15 of Gamma_opt. The bank in ``cells/bank.sp`` is the best of the candidates in ``cells/bank_select.txt`` at the corners. With 0.02 dB of seeded reading scatter at tt it gives 0.092 dB and 0.152 RMS error, which is not yet good enough for a tester that reads with that scatter.
+Every passive arm moves the source admittance toward one side of a through state that lies near Gamma_opt, so the six states cluster. Sets that are well conditioned against the corners are sensitive to reading scatter, and sets that resist scatter put the through state beyond 0.15 of Gamma_opt. The bank in ``cells/bank.sp`` is the best of the candidates in ``tables/bank_select.txt`` at the corners. With 0.02 dB of seeded reading scatter at tt it gives 0.092 dB and 0.152 RMS error, which is not yet good enough for a tester that reads with that scatter.
 
 Ripple from the buffer's load
 -----------------------------
@@ -184,7 +184,7 @@ With M1 widened to 42 cells, Ropt at the core plane was 38 ohm at Lg of 2.4 nH, 
 Lossless arms in too narrow a wedge
 -----------------------------------
 
-Lossless arms behind Cdc placed the states in a wedge of 42 degrees at the through state, and Gamma_opt lay 0.023 outside their hull at tt (``rc_none`` in ``cells/bank_select.txt``). An RC arm at omega RC of 0.3 opened the wedge to 54 degrees but left a hull margin of 0.009 at ff_cold and Rn off by 32%, because the mild arm moves little conductance and its rppd moves with the corner. The RC arm now has 80 ohm and 1.34 pF (omega RC 1.66), which opens the wedge to 87 degrees and leaves 0.070 or more at every corner, at an available gain of 0.63 in that state.
+Lossless arms behind Cdc placed the states in a wedge of 42 degrees at the through state, and Gamma_opt lay 0.023 outside their hull at tt (``rc_none`` in ``tables/bank_select.txt``). An RC arm at omega RC of 0.3 opened the wedge to 54 degrees but left a hull margin of 0.009 at ff_cold and Rn off by 32%, because the mild arm moves little conductance and its rppd moves with the corner. The RC arm now has 80 ohm and 1.34 pF (omega RC 1.66), which opens the wedge to 87 degrees and leaves 0.070 or more at every corner, at an available gain of 0.63 in that state.
 
 Source resistor at 317 K
 ------------------------
@@ -251,7 +251,7 @@ Bank LVS with wire estimates in its schematic
 Through state moved by the drawn bank's wiring
 ----------------------------------------------
 
-The first drawn bank's extraction carries 79 fF from the pad to VSS, 49 fF from the core plane to VSS and 27 to 80 fF from each arm's switch-side node to VSS, where the schematic's estimates had 12 fF and 9 to 19 fF. Those loads lowered the through state's resistance at the core plane from 45 to 38 ohm and moved it from +0.034-0.281j to +0.002-0.368j at tt. With the core of the time (0.49 pF gate-source MIM, Lg of 3.13 nH, schematic) Gamma_opt lay only 0.086 from the through state and 0.020 inside the hull of the states (``cells/bank_select.py --extracted bank``). Moving Gamma_opt with Lg alone brings it nearer the through state or out across the edge that the RC arm's state draws, so the through state and the hull margin cannot both be met that way. We lowered Ropt at the core plane with a larger gate-source MIM instead and kept the drawn bank.
+The first drawn bank's extraction carries 79 fF from the pad to VSS, 49 fF from the core plane to VSS and 27 to 80 fF from each arm's switch-side node to VSS, where the schematic's estimates had 12 fF and 9 to 19 fF. Those loads lowered the through state's resistance at the core plane from 45 to 38 ohm and moved it from +0.034-0.281j to +0.002-0.368j at tt. With the core of the time (0.49 pF gate-source MIM, Lg of 3.13 nH, schematic) Gamma_opt lay only 0.086 from the through state and 0.020 inside the hull of the states (``tables/bank_select.py --extracted bank``). Moving Gamma_opt with Lg alone brings it nearer the through state or out across the edge that the RC arm's state draws, so the through state and the hull margin cannot both be met that way. We lowered Ropt at the core plane with a larger gate-source MIM instead and kept the drawn bank.
 
 Core input tuned on the schematic
 ---------------------------------
