@@ -30,7 +30,7 @@ The plan of BLANS was read against the specification by reviewers who had no par
      - costs most of the Fmin limit at ss_hot
      - The buffer is made quiet, under 0.005 in F at the core plane at tt and 0.01 at every corner.
      - ``extract`` prints the buffer term of each state from a .noise run beside the table's value, at each corner.
-     - Met. The highest term over the six states is 0.0031 at tt and 0.0087 at ss_hot (``extract``, extracted core and bank), held by the project's rows ``buffer_term_tt`` and ``buffer_term``.
+     - Met. The highest term over the six states is 0.0029 at tt and 0.0076 at ss_hot (``extract``, extracted core and bank), held by the project's rows ``buffer_term_tt`` and ``buffer_term``.
    * - 4
      - Linear F given as dB fits the four-term model with a small residual, because any affine map of F fits it exactly, and gives a wrong Fmin.
      - silent wrong answer

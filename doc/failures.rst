@@ -352,3 +352,8 @@ Cascode bias PMOS in triode
 ---------------------------
 
 The PMOS that feeds the cascode bias diode in ``lna_bias`` ran in triode at the slow corner and low supply. At ss, 1.08 V and 85 C it had 0.158 V across it against a Vdsat of 0.279 V, so its branch followed the supply from 94 to 124 uA between 1.08 and 1.32 V (an operating-point sweep of the bias with the extracted core, run by hand, not a committed bench). The cause was a 100 uA copy of the reference through only 20 um of PMOS, under a cascode bias that sits 0.92 V above VSS. Widening the PMOS alone did not help, because the copy's drain then rose and its short channel drew more current. We cut the branch to a quarter copy of the reference (25 uA) with a 40 um PMOS in weak inversion, run the cascode diode at half M2's density and lower the offset to 0.22 V. At ss, 1.08 V and 85 C the PMOS now has 0.227 V against a Vdsat of 0.155 V and M1 has 0.228 V against 0.156 V. The branch moves from 24.6 to 28.7 uA over the supply at that corner. Supply power at tt fell from 7.45 to 7.22 mW, and NF rose by 0.006 dB at tt and 0.019 dB at ss_hot, because M1's lower drain voltage costs it about 1.7% of its current (``signoff sim signoff/blans.toml ac noise power --corner tt,ss_hot``, extracted core and bank, before the tables were made again).
+
+Buffer term that no committed state gives
+-----------------------------------------
+
+The docs gave the buffer term's highest state as 0.0031 at tt from one run and 0.0029 from the clean-clone CI run of a later commit. We ran ``signoff sim signoff/blans.toml extract --corner tt --samples 0`` twice on 27ce4dd and once each on be94da4 and a5fbc90, the commit that brought the row. All four runs printed ``buffer_term_max = 0.00285``, and the two runs of one commit agree in every printed figure. The bench is deterministic, and the ten mismatch samples at tt spread the term from 0.00271 to 0.0029 (``--samples 10``, after the cascode bias change). So 0.0031 came from a working tree before a5fbc90 was committed, and its figure was carried into the docs. The docs now give only figures from committed runs.
