@@ -6,11 +6,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 from drawing import Drawing, Placed, snap  # noqa: E402
 
-# M1 and M2 as the kit's RF cells, every finger one instance after extraction
-M1_CELLS = 3            # stacked, sharing guard bars
-M1_FINGERS = 20         # in each cell
+# M1 and M2 as the kit's RF cells, every finger one instance after extraction. Each is one cell, so that its
+# fingers run on at pitch inside one guard ring, with a dummy finger at each end.
+M1_FINGERS = 60
 M1_FINGER_WIDTH = 20.16
-DUMMY_FINGERS = 1       # in the dummy cell at each end of M1's stack
+DUMMY_FINGERS = 1       # at each end of M1 and of M2
 M2_FINGERS = 16
 M2_FINGER_WIDTH = 13.78
 GATE_LENGTH = 0.13
@@ -36,6 +36,7 @@ BUS_WIDTH = 5.0
 RING_GAP = 0.4
 CAP_GAP = 4.0
 VDD_BAR = 8.0
+RAIL_GAP = 6.5          # from M1's guard ring to the VSS rail above it
 
 
 def um(value):
@@ -76,9 +77,15 @@ class Transistor:
         self.source_side = (strip.left + 0.05, strip.left + 0.05 + BUS_WIDTH)
         self.drain_side = (strip.right - 0.05 - BUS_WIDTH, strip.right - 0.05)
 
-    def tap(self, drawing, side, parity):
-        """Via1s from the sources (parity 0) or drains (1) to Metal2 over side; returns the strips' span."""
-        strips = self.strips[parity::2]
+    def nets(self):
+        """The strips of the outer terminal and of the inner one.
+        A dummy finger at each end has both its strips on the outer terminal, so the outer terminal takes
+        the end strips and the odd ones, and the inner terminal the even ones between."""
+        strips = self.strips
+        return [strips[0]] + strips[1::2] + [strips[-1]], strips[2:-1:2]
+
+    def tap(self, drawing, side, strips):
+        """Via1s from strips to Metal2 over side; returns the strips' span."""
         for strip in strips:
             box = strip.dup()
             box.left, box.right = side
@@ -102,11 +109,6 @@ class Transistor:
         pad = drawing.box("Metal2", ring.left, bottom, ring.right, bottom + bar)
         drawing.cuts("Via1", pad, 0.22, 0.5, 0.055)
         return pad
-
-    def tie_off(self, drawing):
-        """Metal1 from the guard ring over the gate ring and the strips' left ends, for a dummy."""
-        guard = self.guard_ring
-        drawing.box("Metal1", guard.left, guard.bottom, self.strips[0].left + 0.3, guard.top)
 
 
 def resistor(drawing, size, x, y, horizontal=True):
@@ -132,63 +134,49 @@ def plate_contact(drawing, plate, x0, y0, x1, y1):
 def main():
     drawing = Drawing("lna_core")
     box, stack, label = drawing.box, drawing.stack, drawing.label
-    m1_cell = RadioCell(drawing, M1_FINGER_WIDTH, M1_FINGERS)
-    dummy_cell = RadioCell(drawing, M1_FINGER_WIDTH, DUMMY_FINGERS)
-    m2_cell = RadioCell(drawing, M2_FINGER_WIDTH, M2_FINGERS)
-
-    # M1's stack from the bottom: dummy, cells, dummy
-    bottom_dummy = dummy_cell.place(0, 0)
-    m1, y = [], dummy_cell.rise
-    for _ in range(M1_CELLS):
-        m1.append(m1_cell.place(0, y))
-        y += m1_cell.rise
-    top_dummy = dummy_cell.place(0, y)
-    for dummy in (bottom_dummy, top_dummy):
-        dummy.tie_off(drawing)
+    m1_cell = RadioCell(drawing, M1_FINGER_WIDTH, M1_FINGERS + 2 * DUMMY_FINGERS)
+    m2_cell = RadioCell(drawing, M2_FINGER_WIDTH, M2_FINGERS + 2 * DUMMY_FINGERS)
+    m1 = m1_cell.place(0, 0)
 
     # M2 beside the middle of M1, its guard ring joined to M1's on Metal1
-    centre = (m1[0].outline.bottom + m1[-1].outline.top) / 2
-    m2 = m2_cell.place(m1[0].outline.right + RING_GAP, snap(centre - m2_cell.height / 2))
+    centre = (m1.outline.bottom + m1.outline.top) / 2
+    m2 = m2_cell.place(m1.outline.right + RING_GAP, snap(centre - m2_cell.height / 2))
     for y in (m2.guard_ring.bottom, m2.guard_ring.top - 0.32):
-        box("Metal1", m1[0].guard_ring.right - 0.32, y, m2.guard_ring.left + 0.32, y + 0.32)
+        box("Metal1", m1.guard_ring.right - 0.32, y, m2.guard_ring.left + 0.32, y + 0.32)
+    m1_source, m1_middle = m1.nets()
+    m2_middle, m2_drain = m2.nets()
 
-    # source: M1's left ends on Metal2 and Metal3, down to a bus under the stack
+    # source: M1's left ends on Metal2 and Metal3, down to a bus under the array
     source_bus = (-4.0, -1.0)
-    columns = m1[0].source_side
-    spans = [cell.tap(drawing, columns, 0) for cell in m1]
-    stack("Metal2", "Metal3", columns[0], spans[0][0], columns[1], spans[-1][1])
-    box("Metal3", columns[0], source_bus[1] - 0.5, columns[1], spans[-1][1])
+    columns = m1.source_side
+    low, high = m1.tap(drawing, columns, m1_source)
+    stack("Metal2", "Metal3", columns[0], low, columns[1], high)
+    box("Metal3", columns[0], source_bus[1] - 0.5, columns[1], high)
 
     # middle: M1's right ends, bridged on Metal3 to M2's left ends
-    side = m1[0].drain_side
-    spans = [cell.tap(drawing, side, 1) for cell in m1]
-    stack("Metal2", "Metal3", side[0], spans[0][0], side[1], spans[-1][1])
-    low, high = m2.tap(drawing, m2.source_side, 0)
+    side = m1.drain_side
+    low, high = m1.tap(drawing, side, m1_middle)
+    stack("Metal2", "Metal3", side[0], low, side[1], high)
+    low, high = m2.tap(drawing, m2.source_side, m2_middle)
     stack("Metal2", "Metal3", m2.source_side[0], low, m2.source_side[1], high)
     box("Metal3", side[0], low, m2.source_side[1], high)
 
-    # drain: M2's right ends up to the drain bus
-    drain_bus = (m1[-1].outline.bottom, m1[-1].outline.bottom + 3.0)
-    low, high = m2.tap(drawing, m2.drain_side, 1)
-    stack("Metal2", "Metal3", m2.drain_side[0], low, m2.drain_side[1], high)
-    box("Metal3", m2.drain_side[0], low, m2.drain_side[1], drain_bus[1])
-
-    # gate: Metal2 on every gate ring, joined on the left
-    straps = [cell.gate_straps(drawing) for cell in m1]
+    # gate: Metal2 on both sides of M1's gate ring, the left one widened
+    straps = m1.gate_straps(drawing)
     gate_left = -3.0
-    gate = box("Metal2", gate_left, straps[0][0].bottom, straps[0][0].right, straps[-1][0].top)
-    box("Metal2", straps[0][1].left, straps[0][1].bottom, straps[0][1].right, straps[-1][1].top)
+    gate = box("Metal2", gate_left, straps[0].bottom, straps[0].right, straps[0].top)
 
     # cascode gate: M2's ring and a pad on its bottom bar, down to the cascode node
     m2.gate_straps(drawing)
     pad = m2.gate_pad(drawing, "bottom")
     cascode_x = snap(pad.center().x - 1.5)
-    cascode_node = (cascode_x, m1[0].outline.bottom + 1.0, cascode_x + 3.0, m1[0].outline.bottom + 4.0)
+    cascode_node = (cascode_x, m1.outline.bottom + 1.0, cascode_x + 3.0, m1.outline.bottom + 4.0)
     box("Metal2", cascode_x, cascode_node[1], cascode_x + 3.0, pad.top)
 
-    # VSS: the guard rings up to a Metal4 rail over the top dummy
-    guard = top_dummy.guard_ring
-    rail = (guard.top + 0.5, guard.top + 3.0)
+    # VSS: the guard rings up to a Metal4 rail over M1
+    guard = m1.guard_ring
+    # The rail clears the top of the gate feed beside M1.
+    rail = (guard.top + RAIL_GAP, guard.top + RAIL_GAP + 2.5)
     box("Metal1", guard.left + 2.0, guard.top - 0.32, guard.right - 2.0, rail[1])
     stack("Metal1", "Metal4", guard.left + 2.0, rail[0], guard.right - 2.0, rail[1])
 
@@ -237,6 +225,14 @@ def main():
     snubber_x = m2.outline.right + 3.0
     snubber_plate, snubber_bottom = capacitor(drawing, SNUBBER_CAP, SNUBBER_CAP, snubber_x, cascode_plate.top + 2.0)
     ends = resistor(drawing, SNUBBER_RESISTOR, snubber_x, snubber_plate.top + 2.0)
+
+    # drain: M2's right ends up to the drain bus, which runs above M2 and clears the snubber resistor
+    drain_bus = snap(max(m2.outline.top, ends[0].top + 0.7))
+    drain_bus = (drain_bus, drain_bus + 3.0)
+    low, high = m2.tap(drawing, m2.drain_side, m2_drain)
+    stack("Metal2", "Metal3", m2.drain_side[0], low, m2.drain_side[1], high)
+    box("Metal3", m2.drain_side[0], low, m2.drain_side[1], drain_bus[1])
+
     end = ends[0]
     box("Metal1", end.left, end.bottom, end.right, drain_bus[1])
     stack("Metal1", "Metal3", end.left, drain_bus[0], end.right, drain_bus[1])
