@@ -167,15 +167,23 @@ def bank_resistances(extracted):
 
 
 def core_resistances(extracted):
-    """M1's gate path and source path, from the ports to its fingers."""
-    fingers = [terminals for model, terminals, values in extracted.devices
-               if model == "sg13_lv_nmos" and values.get("rfmode") == "1" and net(terminals[1]) == "gate"]
+    """M1's gate path and source path, from the ports to its working fingers."""
+    fingers, dummies = [], 0
+    for model, terminals, values in extracted.devices:
+        if model != "sg13_lv_nmos" or values.get("rfmode") != "1" or net(terminals[1]) != "gate":
+            continue
+        # A dummy finger has drain and source both on the source net.
+        ends = sorted(net(terminals[index]) for index in (0, 2))
+        if ends == ["middle", "source"]:
+            fingers.append(terminals)
+        elif ends == ["source", "source"]:
+            dummies += 1
+        else:
+            raise RecordError(f"{extracted.path}: an M1 finger between {ends[0]} and {ends[1]}")
     if not fingers:
         raise RecordError(f"{extracted.path}: no finger of M1")
     sources = [node for terminals in fingers for node in (terminals[0], terminals[2]) if net(node) == "source"]
-    if len(sources) != len(fingers):
-        raise RecordError(f"{extracted.path}: M1's fingers are not all on the source net")
-    return {"fingers": len(fingers),
+    return {"fingers": len(fingers), "dummies": dummies,
             "gate": extracted.resistance([terminals[1] for terminals in fingers], ["gate"]),
             "source": extracted.resistance(sources, ["source"])}
 
@@ -250,7 +258,7 @@ def main(argv=None):
         print(f"{arm:3}  {ron['tt'][arm]:6.3f}  {ron['ss_hot'][arm]:10.3f}  {bank[f'arm{arm} return']:13.3f}  "
               f"{limit:17.3f}  {bank[f'arm{arm} plate']:19.3f}  {verdict}")
     print(f"core gain at tt with wire resistance: {core_gain['tt']:.2f} dB")
-    print(f"M1 ({core['fingers']} fingers): gate path {core['gate']:.3f} ohm, source path {core['source']:.3f} ohm")
+    print(f"M1 ({core['fingers']} fingers and {core['dummies']} dummies): gate path {core['gate']:.3f} ohm, source path {core['source']:.3f} ohm")
     if failed:
         print("rc record: MISSED " + ", ".join(failed))
         return 1
