@@ -66,10 +66,10 @@ XM1_57 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.8
 XM1_58 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
 XM1_59 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
 XM1_60 middle gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
-* End dummies of M1's array, one finger at each end with drain and source on the source as drawn
+* End dummies of M1's array, one finger at each end, its inner strip on the source and its end strip open
 * The kit's RF cell joins every gate in one ring, so their gates sit on M1's gate and add 2 of 62 fingers' gate capacitance.
-XM1_dummy1 source gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
-XM1_dummy2 source gate source vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_dummy1 source gate m1_end1 vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
+XM1_dummy2 source gate m1_end2 vss sg13_lv_nmos w=20.16u l=0.13u ng=1 rfmode=1 as=6.854p ad=6.854p ps=41u pd=41u
 
 * Cascode, 220 um in 16 RF fingers of 13.78 um, at the density of the replica in the bias
 XM2_01 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
@@ -88,9 +88,9 @@ XM2_13 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1
 XM2_14 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
 XM2_15 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
 XM2_16 drain cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
-* End dummies of M2's array, drain and source on the middle node as drawn, which keeps them off the tank
-XM2_dummy1 middle cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
-XM2_dummy2 middle cascode_gate middle vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+* End dummies of M2's array, their inner strips on the middle node, which keeps them off the tank, and end strips open
+XM2_dummy1 middle cascode_gate m2_end1 vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
+XM2_dummy2 middle cascode_gate m2_end2 vss sg13_lv_nmos w=13.78u l=0.13u ng=1 rfmode=1 as=4.685p ad=4.685p ps=28.24u pd=28.24u
 
 * Gate-source MIM, 1.22 pF
 * It lowers Ropt at the core plane to 26 ohm at tt without more current, so that Gamma_opt sits inside

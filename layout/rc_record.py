@@ -172,11 +172,11 @@ def core_resistances(extracted):
     for model, terminals, values in extracted.devices:
         if model != "sg13_lv_nmos" or values.get("rfmode") != "1" or net(terminals[1]) != "gate":
             continue
-        # A dummy finger has drain and source both on the source net.
+        # A dummy finger has one strip on the source net and its end strip open.
         ends = sorted(net(terminals[index]) for index in (0, 2))
         if ends == ["middle", "source"]:
             fingers.append(terminals)
-        elif ends == ["source", "source"]:
+        elif "source" in ends and "middle" not in ends and ends != ["source", "source"]:
             dummies += 1
         else:
             raise RecordError(f"{extracted.path}: an M1 finger between {ends[0]} and {ends[1]}")
