@@ -357,3 +357,23 @@ Buffer term that no committed state gives
 -----------------------------------------
 
 The docs gave the buffer term's highest state as 0.0031 at tt from one run and 0.0029 from the clean-clone CI run of a later commit. We ran ``signoff sim signoff/blans.toml extract --corner tt --samples 0`` twice on 27ce4dd and once each on be94da4 and a5fbc90, the commit that brought the row. All four runs printed ``buffer_term_max = 0.00285``, and the two runs of one commit agree in every printed figure. The bench is deterministic, and the ten mismatch samples at tt spread the term from 0.00271 to 0.0029 (``--samples 10``, after the cascode bias change). So 0.0031 came from a working tree before a5fbc90 was committed, and its figure was carried into the docs. The docs now give only figures from committed runs.
+
+Wire resistance of the drawn bank
+---------------------------------
+
+An RC extraction of the first drawn bank read the through state's available gain as -0.67 dB at tt and -0.70 dB at ss_hot, against the bank row's -0.3 dB, while the capacitance-only extraction that CI runs read -0.17 dB. Each arm's switch sources reached VSS through 0.36 um Metal1 strips joined to the rail only at the ends of the bank (6.8 to 8.7 ohm an arm against Ron of 1.5 to 4.1 ohm), and Cdc's bottom plate was tapped by one 3 um tab. We gave every switch row its own rise to a VSS strap of Metal4 to TopMetal2 under the rows, four Via1s to each strip, wider drain risers, and taps along a whole side of each of Cdc's plates with the ports on them. ``make rc-record`` now reads -0.246 dB at tt and -0.266 dB at ss_hot, 0.138 ohm from the pad to the core plane and each arm's return under a fifth of its Ron (``doc/layout.rst``).
+
+Guard bars through M1's array
+-----------------------------
+
+M1 was drawn as three RF cells of 20 fingers stacked on shared guard bars, with a one-finger dummy cell beyond a bar at each end, so six fingers bordered a bar and the dummies did not shield the end fingers. M2 had no dummies. We draw M1 as one cell of 62 fingers inside one guard ring and M2 as one cell of 18, each with a dummy finger at both ends. The taller array first shorted the drain bus to the snubber resistor's far end, which LVS reported as a missing net. The drain bus now runs above M2 and clears that resistor.
+
+False junction area on shorted dummies
+--------------------------------------
+
+With each dummy's end strip tied to its inner strip, the extraction gave the dummy whose source and drain were one net the diffusion area of that whole net on top of what every working finger already carried, 185 um2 on M1's source and 210 um2 on the middle node. The normal-mode NF at tt rose from 2.603 to 2.823 dB, and the same ``noise`` deck with the two areas deleted by hand read 2.648 dB. We left the dummies' end strips without a via, so that no device has both its terminals on one net, and the NF at tt reads 2.657 dB.
+
+Rule script blind to jogs and bare P+
+-------------------------------------
+
+The rule script passed a 0.5 um Metal1 line whose edge carried 5 nm jogs every 0.4 um at 0.200 um from a neighbour over 5 um, because the jogs cut the edge into runs shorter than the 1 um that M1.e needs. It also counted any P+ Activ outside an NWell as a substrate tie, so an uncontacted island or a 5 nm sliver passed LU.b. Runs are now measured on the merged metal with edge steps up to 10 nm smoothed, with the space read again on the drawn shapes, and a tie must carry a contact under Metal1. Both layouts are tests in ``tests/test_measure_rules.py``, which fail on the earlier script.

@@ -6,81 +6,117 @@ The core (``lna_core``) and the source-admittance bank (``bank``) are drawn by t
 The core
 --------
 
-Every finger of M1 and M2 is one instance in ``cells/lna_core.sp`` (60 fingers of 20.16 um for M1, 16 of 13.78 um for M2), because the extraction gives every finger of an RF cell its own instance with ``rfmode=1``. M1 is drawn as a stack of three ``rfnmos`` cells of 20 fingers that share their guard bars, with a one-finger dummy cell at each end of the stack whose every terminal is on VSS. M2 is one cell of 16 fingers beside the middle of the stack, in the same orientation, with its guard ring joined to M1's on Metal1. The fingers run horizontally, so every source and drain strip is 20 um long.
+Every finger of M1 and M2 is one instance in ``cells/lna_core.sp`` (60 fingers of 20.16 um for M1, 16 of 13.78 um for M2), because the extraction gives every finger of an RF cell its own instance with ``rfmode=1``. M1 is one ``rfnmos`` cell of 62 fingers inside one guard ring, a continuous array at the kit's pitch whose first and last fingers are dummies. M2 is one cell of 18 fingers beside the middle of M1, in the same orientation, with a dummy at each end and its guard ring joined to M1's on Metal1. The fingers run horizontally, so every source and drain strip is 20 um long.
 
-The kit's Metal2 over every strip is left out (``Met2Cont`` off). Sources are taken up at the left ends of the strips and drains at the right ends, each by a 5 um Metal2 bus with Metal3 over it. With the kit's Metal2 strips and Metal3 columns over half of every finger, the middle node had 388 fF to the source, and most of it lay between the strips. Feeding the two nets from opposite ends also gives every finger the same path length from source to drain. The gate ring of every M1 cell has Metal2 on both upright bars, and the left bars are joined by a Metal2 plate that carries the gate. The nets are:
+The kit's RF cell joins every gate in one ring, so a dummy's gate is on its device's gate. Each dummy shares its inner strip with the next working finger (the source for M1, the middle node for M2), and its end strip gets no via, so it carries no current. We first tied the end strips to the inner ones. The extraction then gave each dummy whose source and drain were one net the diffusion area of that whole net as well (185 um2 on the source, 210 um2 on the middle node), which is not on silicon and raised the normal-mode NF at tt from 2.648 to 2.823 dB (the ``noise`` deck of that run with those two areas deleted by hand). With the end strips open the dummies cost 0.054 dB of NF at tt against the earlier core with its dummy cells on VSS (2.657 against 2.603 dB, ``noise``, extracted core and bank), for their gate capacitance and the M2 dummies' capacitance on the middle node.
+
+The kit's Metal2 over every strip is left out (``Met2Cont`` off). Sources are taken up at the left ends of the strips and drains at the right ends, each by a 5 um Metal2 bus with Metal3 over it. With the kit's Metal2 strips and Metal3 columns over half of every finger, the middle node had 388 fF to the source, and most of it lay between the strips. Feeding the two nets from opposite ends also gives every finger the same path length from source to drain. M1's gate ring has Metal2 on both upright bars, and the left one is widened into the plate that carries the gate. The nets are:
 
 ============  =======  ====================================================================
 net           layer    joins
 ============  =======  ====================================================================
-gate          Metal2   the plate on M1's gate rings, the 8 kohm gate feed, the gate-source MIM (on TopMetal2)
-source        Metal3   M1's left buses down to a bus under the stack, the gate-source MIM's bottom plate
-middle        Metal3   M1's right buses, bridged to M2's left buses
-drain         Metal3   M2's right buses up to a bus that reaches the snubber, damping and tank capacitor
+gate          Metal2   the plate on M1's gate ring, the 8 kohm gate feed, the gate-source MIM (on TopMetal2)
+source        Metal3   M1's left bus down to a bus under the array, the gate-source MIM's bottom plate
+middle        Metal3   M1's right bus, bridged to M2's left bus
+drain         Metal3   M2's right bus up to a bus above M2 that reaches the snubber, damping and tank capacitor
 cascode gate  Metal2   a pad on M2's gate ring, the cascode feed and the 2 pF capacitor below M2
 ============  =======  ====================================================================
 
-The gate-source MIM sits below left of the stack and the cascode capacitor below M2, with the snubber capacitor on it. The three 73 um supply squares stand in a row right of the circuit, and the four damped halves and two more squares in a row above, each damped pair with its 14 ohm rppd below it. The squares' bottom plates are joined on Metal5 and reach the guard rings through a Metal4 rail over the stack. VDD runs on TopMetal2 bars across the rows of top plates to a spine on the right. The cell sizes and counts of M1 and M2 are constants at the top of the script.
+The gate-source MIM sits below left of M1 and the cascode capacitor below M2, with the snubber capacitor on it. The drain bus runs above M2 and clears the snubber resistor. The three 73 um supply squares stand in a row right of the circuit, and the four damped halves and two more squares in a row above, each damped pair with its rppd below it (16.5 ohm at tt, 13 ohm of body and two contacts). The squares' bottom plates are joined on Metal5 and reach the guard rings through a Metal4 rail over M1. VDD runs on TopMetal2 bars across the rows of top plates to a spine on the right. The cell sizes and counts of M1 and M2 are constants at the top of the script.
 
 The bank
 --------
 
-Every arm has a slice of the same width, from the bottom: its two-inverter driver on shared VSS and VDD rails, the 20 kohm gate resistor, the switch as rows of its two-finger units sharing their sources, with a substrate tie under each row, and the MIM units. A dummy slice with a shorted switch and MIM stands at each end. Arms on the pad reach a TopMetal2 bus above the MIMs and arms on the core plane one below them. Cdc is at the left, with its top plate on the plane bus and its bottom plate taken up to the pad bus. A lossy arm's series rppd sits above its MIM and reaches its own bus, on the right of the MIM when that is the plane bus. The arms are constants at the top of the script, where a MIM may be given as a number of units, which are drawn on a near-square grid over one bottom plate, and the slices widen to hold the widest grid.
+Every arm has a slice of the same width, from the bottom: its two-inverter driver on shared VSS and VDD rails, the 20 kohm gate resistor, the switch as rows of its two-finger units sharing their sources, with a substrate tie under each row, and the MIM units. A dummy slice with a shorted switch and MIM stands at each end. The slices run arm 1, 2, 3, 5, 4 from the left, so that the arms with the lowest Ron sit nearest the VSS port in the middle of the bank. Each row's sources rise along the whole row to a VSS strap of Metal4 to TopMetal2 that runs under every switch row across the bank, and every source and drain strip has four Via1s. Each arm's drains climb to its MIM's bottom plate on a 4 um riser of Metal2 and Metal3. Arms on the pad reach a TopMetal2 bus above the MIMs and arms on the core plane one below them. Cdc is at the left, tapped along a whole side on each plate: its bottom plate on a Metal5 and TopMetal2 column on its left that carries the pad port and rises to the pad bus, and its top plate on a TopMetal2 tab over its right side that carries the plane port and joins the plane bus. A lossy arm's series rppd sits above its MIM and reaches its own bus, on the right of the MIM when that is the plane bus. The arms are constants at the top of the script, where a MIM may be given as a number of units, which are drawn on a near-square grid over one bottom plate, and the slices widen to hold the widest grid.
 
 Rule measurement
 ----------------
 
-``layout/measure_rules.py`` measures two rules of the kit in our own code and prints, for each rule and block, the worst figure and where it lies. For LU.b it finds the largest distance from any point of N+ Activ outside an NWell to the nearest substrate tie (P+ Activ outside an NWell), by bisecting on a reach drawn round every tie with a 512-corner circle, to 1 nm. For the wide-line rules it finds the least space between a line wider than the rule's width and any other shape on its metal, over a parallel run above the rule's run (M1.e and M1.f, M2.e to M5.f, TM2.bR). A missing or unreadable GDS, or a failing rule, ends it with a non-zero status. Its tests in ``tests/test_measure_rules.py`` write small layouts with known answers.
+``layout/measure_rules.py`` measures two rules of the kit in our own code and prints, for each rule and block, the worst figure and where it lies. For LU.b it finds the largest distance from any point of N+ Activ outside an NWell to the nearest substrate tie, by bisecting on a reach drawn round every tie with a 512-corner circle, to 1 nm. A tie is P+ Activ outside an NWell that carries a contact under Metal1, so an uncontacted P+ island or a sliver does not count. For the wide-line rules it finds the least space between a line wider than the rule's width and any other shape on its metal, over a parallel run above the rule's run (M1.e and M1.f, M2.e to M5.f, TM2.bR). Widths and runs are measured on the merged metal with edge steps of up to 10 nm smoothed away, so that a line whose edge carries 5 nm jogs every 0.4 um still counts as one run, and each space found is read again on the drawn shapes. Both cases are tests that the script before these two changes passed. A missing or unreadable GDS, or a failing rule, ends it with a non-zero status. Its tests in ``tests/test_measure_rules.py`` write small layouts with known answers.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/lna_core.toml -j 4``, ``signoff run signoff/bank.toml -j 4`` and ``make rules``, with the core of 60 single M1 fingers and 16 single M2 fingers, its 1.22 pF gate-source MIM (28.5 um square) and the 40 pF undamped supply decoupling, and with the bank of 7 um MIM units and 10 um switch units as ``cells/bank.sp`` has it. Both configurations end in SIGNOFF PASS, and the bank's planted resistor-length fault fails its LVS.
+The figures below come from ``signoff run signoff/lna_core.toml -j 2 --out build/layout_h/lna_core``, ``signoff run signoff/bank.toml -j 2 --out build/layout_h/bank`` and ``make rules``, with the core of 60 M1 fingers and 16 M2 fingers in single arrays with their end dummies, its 1.22 pF gate-source MIM (28.5 um square) and the 40 pF undamped supply decoupling, and with the bank of 7 um MIM units and 10 um switch units as ``cells/bank.sp`` has it. Both configurations end in SIGNOFF PASS, and the bank's planted resistor-length fault fails its LVS.
 
 =============================  ======================  ======================
 figure                         lna_core                bank
 =============================  ======================  ======================
-area of the bounding box       63190 um2               50231 um2
-extracted wiring capacitance   772 fF                  618 fF
+area of the bounding box       62926 um2               50904 um2
+extracted wiring capacitance   755 fF                  777 fF
 DRC errors (kit deck)          0                       0
 LVS                            match                   match
-LU.b, worst (at most 20 um)    6.250 um, mid-finger    6.240 um, arm 3's upper
-                               in M1's lowest cell     switch row
+LU.b, worst (at most 20 um)    10.868 um, mid-finger   6.240 um, arm 3's upper
+                               in M1's array           switch row
 M1.e, worst (at least 0.22)    0.360 um                none within 0.44 um
 M2.e, worst (at least 0.24)    0.250 um                none within 0.48 um
 other wide-line rules          none within twice       none within twice
-                               the rule                the rule
+                               the rule                the rule (TM2.bR 5.000 um)
 =============================  ======================  ======================
 
 ============================================================  =======  ========  ========  ========
-row (extracted layout)                                        tt       ss_hot    ss_cold   ff_cold
+row (extracted layout, capacitance only)                      tt       ss_hot    ss_cold   ff_cold
 ============================================================  =======  ========  ========  ========
-core gain at 2.44 GHz, at least 14 dB (``core_gain``)         19.26    18.88     19.67     19.38
-bank through-state available gain, at least -0.3 dB           -0.169   -0.185    -0.181    -0.157
+core gain at 2.44 GHz, at least 14 dB (``core_gain``)         18.14    17.85     18.58     18.19
+bank through-state available gain, at least -0.3 dB           -0.198   -0.216    -0.211    -0.183
 ============================================================  =======  ========  ========  ========
 
-The through state's loss adds straight to the normal-mode NF, so its row holds the bank to -0.3 dB rather than the -3 dB that the plan allows every state.
+The through state's loss adds straight to the normal-mode NF, so its row holds the bank to -0.3 dB rather than the -3 dB that the plan allows every state. The whole amplifier with this core and bank reads, in normal mode at 2.44 GHz (``signoff sim signoff/blans.toml noise sp``, extracted core and bank with capacitance only, runs in ``build/layout_h/blans_noise_tt``, ``blans_noise_corners``, ``blans_sp_tt`` and ``blans_sp_corners``):
+
+=================================  =======  ========  ========  ========
+figure                             tt       ss_hot    ss_cold   ff_cold
+=================================  =======  ========  ========  ========
+NF, normal mode (dB)               2.657    3.230     2.366     2.209
+S11, in band (dB)                  -11.35   -11.54    -12.24    -11.19
+mu, lowest over every path         1.095    1.137     1.128     1.068
+=================================  =======  ========  ========  ========
+
+Wire resistance
+---------------
+
+CI extracts capacitance only, so ``make rc-record`` measures the wire resistance of both blocks outside CI. ``layout/rc_record.py`` writes copies of ``signoff/bank.toml`` and ``signoff/lna_core.toml`` with ``parasitics = "rc"`` to ``build/rc_record``, runs ``bank_through`` at tt and ss_hot and ``core_gain`` at tt through ``signoff sim`` on them, and solves the extracted resistor networks at DC. A path between two sets of device terminals is read with the current shared equally among the terminals of each set, since every MIM unit and switch unit carries the same current. Each arm's Ron comes from an operating point of its switch units from ``cells/bank.sp`` at the corner, on with 1 mA into the drain. The through path from the RFIN pad to the core plane must stay under 0.3 ohm, because each ohm there moves the extracted Fmin by about 0.095 dB at tt and the tables do not hold it, and each arm's return to VSS under a fifth of its switch's Ron. The record prints ``rc record: met`` only when the through gain, the through path and every return hold, and exits non-zero otherwise.
+
+The run of ``make rc-record`` on this layout printed:
+
+====  ========  ==========  =============  ===========  ===================
+arm   Ron tt    Ron ss_hot  return to VSS  Ron/5 at tt  MIM plate to switch
+====  ========  ==========  =============  ===========  ===================
+1     4.154     5.747       0.628          0.831        1.130
+2     3.278     4.532       0.416          0.656        1.142
+3     1.481     2.045       0.191          0.296        0.904
+4     4.795     6.637       0.763          0.959        0.979
+5     2.394     3.308       0.418          0.479        0.859
+====  ========  ==========  =============  ===========  ===================
+
+All figures are in ohm. The through path holds 0.138 ohm (0.103 ohm from the pad port to Cdc's bottom plate and 0.034 ohm from its top plate to the plane port). With wire resistance the bank's through-state available gain reads -0.246 dB at tt and -0.266 dB at ss_hot, against -0.198 and -0.216 dB with capacitance only. On the first drawn bank, whose arms returned through thin Metal1 strips joined to the rail only at the bank's ends and whose Cdc had one small tab on its bottom plate, the same reading was -0.67 dB at tt and -0.70 dB at ss_hot. M1's gate path from the gate port to its 60 working fingers reads 0.919 ohm and its source path 0.381 ohm. The core's gain at tt falls from 18.14 dB with capacitance only to 17.17 dB with wire resistance.
+
+The path from each arm's MIM plates to its switch drains, 0.86 to 1.14 ohm, is in series with Ron as well, and neither CI nor the tables see it. It is 27% of Ron for arm 1 and 61% for arm 3 at tt.
+
+Body capacitance of the resistors
+---------------------------------
+
+The extraction gives each rppd body a net of its own, tied off by a 1e15 ohm resistor, with the body's capacitance to VSS on it: 16.8 fF for the tank's damping resistor and 5.4 fF for the gate feed. None of it reaches the resistor's ends. The kit's ``rppd`` (``resistors_mod.lib`` under ``libs.tech/ngspice/models``) already holds this capacitance. It is an ``r3_cmc`` resistor whose model carries 90 aF/um2 of area capacitance and 25 aF/um of perimeter capacitance to its third terminal, half of the body at each end, and its ``postsim`` parameter exists to subtract what an extraction adds. The process specification gives no poly-to-substrate figure. An ac run of the kit's model alone at tt and 2.44 GHz reads 8.0 fF at each end of the damping resistor (w 4 um, l 38 um) and 2.2 fF at each end of the gate feed (w 1 um, l 30.6 um). So the drain node keeps 8 fF of the damping resistor's body from the model, and the extraction's floating body net drops only a copy that would otherwise count twice. What the lumped model does not hold is the spread of that capacitance along the body, 2.5 kohm by 16 fF here, or an omega RC of 0.6 at 2.44 GHz. No pending row is needed.
 
 Extracted wiring capacitance
 ----------------------------
 
-The extraction of the core (``signoff extract signoff/lna_core.toml lna_core``) with its former 18 um gate-source MIM gave 0.76 pF of wiring capacitance in all, and with the 28.5 um MIM it gives 772 fF. The node figures below come from the 18 um core and were not taken again. The nodes that load the input match carried:
+The extraction of the core (``signoff extract signoff/lna_core.toml lna_core``) with its single M1 array gives 755 fF of wiring capacitance in all. The nodes that load the input match carry:
 
 ============  =========  ==============================================================
 node          total      largest terms
 ============  =========  ==============================================================
-gate          121 fF     58 fF to VSS, 41 fF to the source, 21 fF to the middle node
-source        250 fF     198 fF to the middle node, 41 fF to the gate, 11 fF to VSS
-middle        270 fF     198 fF to the source, 37 fF to the drain, 21 fF to the gate
-drain         52 fF      37 fF to the middle node, 7 fF to VSS
-cascode gate  41 fF      24 fF to VSS, 10 fF to the middle node
+gate          99 fF      50 fF to VSS, 23 fF to the source, 19 fF to the middle node
+source        240 fF     198 fF to the middle node, 23 fF to the gate, 13 fF to VSS
+middle        267 fF     198 fF to the source, 37 fF to the drain, 19 fF to the gate
+drain         52 fF      37 fF to the middle node, 7 fF to VSS, 5 fF to the cascode gate
+cascode gate  41 fF      25 fF to VSS, 6 fF to the middle node, 5 fF to the drain
 ============  =========  ==============================================================
 
 Most of the 198 fF from the middle node to the source lies between the interleaved source and drain strips of M1's fingers. M1's stack extracted alone with 1.5 um end buses gave 190 fF, and with the kit's Metal2 strips kept it gave 366 fF.
 
-On the schematic the core's gain at tt reads 17.83 dB (``signoff sim signoff/lna_core.toml core_gain --corner tt --schematic``), 2 dB under the extracted 19.81 dB. The schematic's transistors take the kit's default ``pre_layout=1``, which adds the model's own estimate of the layout's parasitics, while the extracted netlist sets ``pre_layout=0`` and carries the extracted capacitance instead. The schematic deck of that run with ``pre_layout=0`` on M1 and M2 read 20.06 dB, and the extracted deck with its wiring capacitors deleted read 19.72 dB. In this fixture the tank peaks near 2.8 GHz, because the test buffer and its wiring are not on RFOUT.
+On the earlier core with three M1 cells the schematic read 17.83 dB of core gain at tt (``signoff sim signoff/lna_core.toml core_gain --corner tt --schematic``), 2 dB under the extracted 19.81 dB. The schematic's transistors take the kit's default ``pre_layout=1``, which adds the model's own estimate of the layout's parasitics, while the extracted netlist sets ``pre_layout=0`` and carries the extracted capacitance instead. This was not taken again on the single arrays. In the ``core_gain`` fixture the tank peaks near 2.8 GHz, because the test buffer and its wiring are not on RFOUT.
 
 Simulation time
 ---------------
 
-We timed ngspice 45 on one thread at tt on the ``core_gain`` deck with the extracted core (78 MOS instances, 76 RF fingers and two dummies, with the bias, coils and fixture around it). Over three runs an operating point took 0.30 to 0.42 s of analysis time, a ``.noise`` run of one point, which makes its own operating point first, 0.41 to 0.51 s, and one of 101 points 0.60 to 0.76 s. A ``.noise`` point beyond the operating point therefore takes about 3 ms. Loading the deck and the models adds about 0.5 s a run. Direct Newton iteration does not converge on this deck, so every operating point goes through ngspice's dynamic gmin stepping, on the schematic deck as well.
+We timed ngspice 45 on one thread at tt on the ``core_gain`` deck with the earlier extracted core (78 MOS instances, 76 RF fingers and two dummies, with the bias, coils and fixture around it). The single arrays have 80 RF fingers, and the timing was not taken again. Over three runs an operating point took 0.30 to 0.42 s of analysis time, a ``.noise`` run of one point, which makes its own operating point first, 0.41 to 0.51 s, and one of 101 points 0.60 to 0.76 s. A ``.noise`` point beyond the operating point therefore takes about 3 ms. Loading the deck and the models adds about 0.5 s a run. Direct Newton iteration does not converge on this deck, so every operating point goes through ngspice's dynamic gmin stepping, on the schematic deck as well.

@@ -294,7 +294,7 @@ def main():
     box("Metal5", first.left, first.top - 1.0, first.left + 10.0, rail[1])
     drawing.cuts("Via4", db.DBox(first.left, rail[0], first.left + 10.0, rail[1]), 0.29, 0.05)
 
-    # damped halves: bottom plates joined, each pair's 14 ohm to VSS below it
+    # damped halves: bottom plates joined, each pair's 16.5 ohm to VSS below it
     for index, pair in enumerate(halves):
         low, high = pair[0][1], pair[1][1]
         box("Metal5", low.left + 20.0, low.top - 1.0, low.right - 20.0, high.bottom + 1.0)
