@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "tables"))
 
 import bank_select  # noqa: E402
 from benches import noise_grid  # noqa: E402
@@ -155,6 +155,9 @@ def main():
     for state in STATES:
         print(f"gamma_s_real_state{state} = {gammas[state].real:.5f}")
         print(f"gamma_s_imag_state{state} = {gammas[state].imag:.5f}")
+    # This run's bank against the tables, which hold it at typical
+    table_gammas = [bank_select.gamma(complex(table[state].gs, table[state].bs)) for state in STATES]
+    print(f"table_gamma_difference = {max(abs(run - held) for run, held in zip(gammas, table_gammas)):.5f}")
     try:
         hull_margin = hull.margin(gammas, reference_gamma)
     except ValueError as error:

@@ -66,7 +66,7 @@ With each switch gate tied straight to its driver, the through state's available
 Switch resistance at the slow corner
 ------------------------------------
 
-Switches sized for an Ron of 7% of their arm's reactance let Ron's rise of about 1.4 times at ss_hot move the extracted Gamma_opt by 0.07. We sized them to 3%, which leaves 0.01 to 0.03 at the corners (``cells/bank_select.py``).
+Switches sized for an Ron of 7% of their arm's reactance let Ron's rise of about 1.4 times at ss_hot move the extracted Gamma_opt by 0.07. We sized them to 3%, which leaves 0.01 to 0.03 at the corners (``tables/bank_select.py``).
 
 Noisy buffer sink
 -----------------
@@ -76,7 +76,7 @@ An NMOS sink gated by vref runs about 0.1 V above threshold, at a high gm for it
 Clustered source states
 -----------------------
 
-Every passive arm moves the source admittance toward one side of a through state that lies near Gamma_opt, so the six states cluster. Sets that are well conditioned against the corners are sensitive to reading scatter, and sets that resist scatter put the through state beyond 0.15 of Gamma_opt. The bank in ``cells/bank.sp`` is the best of the candidates in ``cells/bank_select.txt`` at the corners. With 0.02 dB of seeded reading scatter at tt it gives 0.092 dB and 0.152 RMS error, which is not yet good enough for a tester that reads with that scatter.
+Every passive arm moves the source admittance toward one side of a through state that lies near Gamma_opt, so the six states cluster. Sets that are well conditioned against the corners are sensitive to reading scatter, and sets that resist scatter put the through state beyond 0.15 of Gamma_opt. The bank in ``cells/bank.sp`` is the best of the candidates in ``tables/bank_select.txt`` at the corners. With 0.02 dB of seeded reading scatter at tt it gives 0.092 dB and 0.152 RMS error, which is not yet good enough for a tester that reads with that scatter.
 
 Ripple from the buffer's load
 -----------------------------
@@ -184,7 +184,7 @@ With M1 widened to 42 cells, Ropt at the core plane was 38 ohm at Lg of 2.4 nH, 
 Lossless arms in too narrow a wedge
 -----------------------------------
 
-Lossless arms behind Cdc placed the states in a wedge of 42 degrees at the through state, and Gamma_opt lay 0.023 outside their hull at tt (``rc_none`` in ``cells/bank_select.txt``). An RC arm at omega RC of 0.3 opened the wedge to 54 degrees but left a hull margin of 0.009 at ff_cold and Rn off by 32%, because the mild arm moves little conductance and its rppd moves with the corner. The RC arm now has 80 ohm and 1.34 pF (omega RC 1.66), which opens the wedge to 87 degrees and leaves 0.070 or more at every corner, at an available gain of 0.63 in that state.
+Lossless arms behind Cdc placed the states in a wedge of 42 degrees at the through state, and Gamma_opt lay 0.023 outside their hull at tt (``rc_none`` in ``tables/bank_select.txt``). An RC arm at omega RC of 0.3 opened the wedge to 54 degrees but left a hull margin of 0.009 at ff_cold and Rn off by 32%, because the mild arm moves little conductance and its rppd moves with the corner. The RC arm now has 80 ohm and 1.34 pF (omega RC 1.66), which opens the wedge to 87 degrees and leaves 0.070 or more at every corner, at an available gain of 0.63 in that state.
 
 Source resistor at 317 K
 ------------------------
@@ -251,7 +251,7 @@ Bank LVS with wire estimates in its schematic
 Through state moved by the drawn bank's wiring
 ----------------------------------------------
 
-The first drawn bank's extraction carries 79 fF from the pad to VSS, 49 fF from the core plane to VSS and 27 to 80 fF from each arm's switch-side node to VSS, where the schematic's estimates had 12 fF and 9 to 19 fF. Those loads lowered the through state's resistance at the core plane from 45 to 38 ohm and moved it from +0.034-0.281j to +0.002-0.368j at tt. With the core of the time (0.49 pF gate-source MIM, Lg of 3.13 nH, schematic) Gamma_opt lay only 0.086 from the through state and 0.020 inside the hull of the states (``cells/bank_select.py --extracted bank``). Moving Gamma_opt with Lg alone brings it nearer the through state or out across the edge that the RC arm's state draws, so the through state and the hull margin cannot both be met that way. We lowered Ropt at the core plane with a larger gate-source MIM instead and kept the drawn bank.
+The first drawn bank's extraction carries 79 fF from the pad to VSS, 49 fF from the core plane to VSS and 27 to 80 fF from each arm's switch-side node to VSS, where the schematic's estimates had 12 fF and 9 to 19 fF. Those loads lowered the through state's resistance at the core plane from 45 to 38 ohm and moved it from +0.034-0.281j to +0.002-0.368j at tt. With the core of the time (0.49 pF gate-source MIM, Lg of 3.13 nH, schematic) Gamma_opt lay only 0.086 from the through state and 0.020 inside the hull of the states (``tables/bank_select.py --extracted bank``). Moving Gamma_opt with Lg alone brings it nearer the through state or out across the edge that the RC arm's state draws, so the through state and the hull margin cannot both be met that way. We lowered Ropt at the core plane with a larger gate-source MIM instead and kept the drawn bank.
 
 Core input tuned on the schematic
 ---------------------------------
@@ -347,3 +347,13 @@ Pin spacing on the sequencer's east edge
 ----------------------------------------
 
 With pins on every edge, the detailed router held one Metal3 spacing violation between STROBE's pin on the east edge and a VDD via stack of the ring for 19 iterations before it cleared. The ring has such a stack at every row on the east and west edges. We keep the pins on the north and south edges, and the router ends clean after its second iteration (``make flow``).
+
+Cascode bias PMOS in triode
+---------------------------
+
+The PMOS that feeds the cascode bias diode in ``lna_bias`` ran in triode at the slow corner and low supply. At ss, 1.08 V and 85 C it had 0.158 V across it against a Vdsat of 0.279 V, so its branch followed the supply from 94 to 124 uA between 1.08 and 1.32 V (an operating-point sweep of the bias with the extracted core, run by hand, not a committed bench). The cause was a 100 uA copy of the reference through only 20 um of PMOS, under a cascode bias that sits 0.92 V above VSS. Widening the PMOS alone did not help, because the copy's drain then rose and its short channel drew more current. We cut the branch to a quarter copy of the reference (25 uA) with a 40 um PMOS in weak inversion, run the cascode diode at half M2's density and lower the offset to 0.22 V. At ss, 1.08 V and 85 C the PMOS now has 0.227 V against a Vdsat of 0.155 V and M1 has 0.228 V against 0.156 V. The branch moves from 24.6 to 28.7 uA over the supply at that corner. Supply power at tt fell from 7.45 to 7.22 mW, and NF rose by 0.006 dB at tt and 0.019 dB at ss_hot, because M1's lower drain voltage costs it about 1.7% of its current (``signoff sim signoff/blans.toml ac noise power --corner tt,ss_hot``, extracted core and bank, before the tables were made again).
+
+Buffer term that no committed state gives
+-----------------------------------------
+
+The docs gave the buffer term's highest state as 0.0031 at tt from one run and 0.0029 from the clean-clone CI run of a later commit. We ran ``signoff sim signoff/blans.toml extract --corner tt --samples 0`` twice on 27ce4dd and once each on be94da4 and a5fbc90, the commit that brought the row. All four runs printed ``buffer_term_max = 0.00285``, and the two runs of one commit agree in every printed figure. The bench is deterministic, and the ten mismatch samples at tt spread the term from 0.00271 to 0.0029 (``--samples 10``, after the cascode bias change). So 0.0031 came from a working tree before a5fbc90 was committed, and its figure was carried into the docs. The docs now give only figures from committed runs.
