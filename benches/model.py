@@ -75,8 +75,8 @@ def printed(log, name):
     return value
 
 
-def swept(log, name):
-    """The three model frequencies of a sweep that the deck echoed as 'name v1 v2 ...'."""
+def swept(log, name, every=False):
+    """The three model frequencies of a sweep that the deck echoed as 'name v1 v2 ...', or every point."""
     found = re.findall(rf'(?m)^"?{re.escape(name)} ([^"\n]*)"?\s*$', log)
     if len(found) != 1:
         raise BenchError(f"expected one sweep of {name}, found {len(found)}")
@@ -86,11 +86,11 @@ def swept(log, name):
         raise BenchError(f"{name}: unreadable values {found[0]!r}") from None
     if len(values) != SWEEP_POINTS or not all(math.isfinite(value) for value in values):
         raise BenchError(f"{name}: expected {SWEEP_POINTS} finite values, read {len(values)}")
-    return [values[index] for index in INDICES]
+    return values if every else [values[index] for index in INDICES]
 
 
-def complex_swept(log, name):
-    return [complex(re_, im) for re_, im in zip(swept(log, f"{name}_real"), swept(log, f"{name}_imag"))]
+def complex_swept(log, name, every=False):
+    return [complex(re_, im) for re_, im in zip(swept(log, f"{name}_real", every), swept(log, f"{name}_imag", every))]
 
 
 def echo_complex(name, expression):
@@ -165,34 +165,37 @@ def input_network_line(name, pad, plane, state):
     return f"X{name} {' '.join(nodes[port] for port in ports)} input_network"
 
 
-def impedance_matrices(log, names, holds=(0, 0)):
-    """Z of each named two-port from the two echoed runs (1 A into port 1, then into port 2), with the hold
-    resistors on its ports (0 for none) taken out again."""
-    result = {}
-    for name in names:
-        columns = [[complex_swept(log, f"{name}_{row}{column}") for row in (1, 2)] for column in (1, 2)]
-        result[name] = []
-        for index in range(len(FREQUENCIES)):
-            z = numpy.array([[columns[0][0][index], columns[1][0][index]],
-                             [columns[0][1][index], columns[1][1][index]]])
-            if any(holds):
-                z = numpy.linalg.inv(numpy.linalg.inv(z) - numpy.diag([1 / hold if hold else 0 for hold in holds]))
-            result[name].append(z)
+def impedance_matrices(log, name, holds):
+    """Z of the named N-port at each model frequency from the N echoed runs (1 A into each port in turn), with
+    the hold resistor on each port (0 for none) taken out again."""
+    size = len(holds)
+    columns = [[complex_swept(log, f"{name}_{row}{column}") for row in range(1, size + 1)]
+               for column in range(1, size + 1)]
+    result = []
+    for index in range(len(FREQUENCIES)):
+        z = numpy.array([[columns[column][row][index] for column in range(size)] for row in range(size)])
+        if any(holds):
+            z = numpy.linalg.inv(numpy.linalg.inv(z) - numpy.diag([1 / hold if hold else 0 for hold in holds]))
+        result.append(z)
     return result
 
 
-def port_runs(pairs):
-    """Two AC runs, 1 A into port 1 then into port 2 of every (name, node1, node2, source1, source2)."""
+def port_runs(groups):
+    """One AC run for each port, with 1 A into that port of every (name, nodes, sources) and none into the others."""
+    size = len(groups[0][1])
     text = ""
-    for column in (1, 2):
-        for name, _, _, first, second in pairs:
-            text += f"alter @{first}[acmag] = {1 if column == 1 else 0}\n"
-            text += f"alter @{second}[acmag] = {1 if column == 2 else 0}\n"
+    for column in range(1, size + 1):
+        for _, _, sources in groups:
+            for port, source in enumerate(sources, start=1):
+                text += f"alter @{source}[acmag] = {1 if port == column else 0}\n"
         text += f"ac {SWEEP}\n"
-        for name, node1, node2, _, _ in pairs:
-            text += echo_complex(f"{name}_1{column}", f"v({node1})")
-            text += echo_complex(f"{name}_2{column}", f"v({node2})")
+        for name, nodes, _ in groups:
+            for row, node in enumerate(nodes, start=1):
+                text += echo_complex(f"{name}_{row}{column}", f"v({node})")
         text += "destroy all\n"
+    for _, _, sources in groups:
+        for source in sources:
+            text += f"alter @{source}[acmag] = 0\n"
     return text
 
 
@@ -242,51 +245,54 @@ def figures_of(fit):
 # Block runs
 
 def core_run(header, netlist, folder):
-    """The core's two-port at the core plane, with the mixer's 250 fF on RFOUT: the extract bench's grid for its
-    noise parameters and 1 A into each port for its impedances."""
+    """The core at the core plane, with the mixer's 250 fF on RFOUT: the extract bench's grid for its noise
+    parameters, and 1 A into the core plane, RFOUT and the supply behind its lead for its impedances."""
     impedances, inductance, capacitances = noise_grid.sources(noise_grid.grid())
     text = (f"* BLANS model bench: the core at the core plane\n"
             f"{noise_grid.circuit(header, netlist, inductance)}"
-            "Iport1 0 plane dc 0 ac 0\nIport2 0 rfout dc 0 ac 0\n"
+            "Iport1 0 plane dc 0 ac 0\nIport2 0 rfout dc 0 ac 0\nIport3 0 vdd dc 0 ac 0\n"
             ".control\nset num_threads=1\n"
             + grid_loop("vsource", "rsource", "cseries", "rfout", impedances, capacitances, "core_point")
             # the grid's source off and open for the impedances
             + "alter @vsource[acmag] = 0\nalter rsource = 1e15\n"
-            + port_runs([("core", "plane", "rfout", "iport1", "iport2")])
+            + port_runs([("core", ("plane", "rfout", "vdd"), ("iport1", "iport2", "iport3"))])
             + ".endc\n.end\n")
     log = run_ngspice(text, folder, "core", environment(folder))
     fits = grid_fit(log, "core_point", impedances, inductance, capacitances)
-    matrices = impedance_matrices(log, ["core"])["core"]
-    two_ports = [parameters.noisy(parameters.chain_from_impedance(z), *figures_of(fit))
+    matrices = impedance_matrices(log, "core", (0, 0, 0))
+    # with no current into the supply port the core is the grid's circuit
+    two_ports = [parameters.noisy(parameters.chain_from_impedance(z[:2, :2]), *figures_of(fit))
                  for z, fit in zip(matrices, fits)]
-    return two_ports, max(fit["residual_db"] for fit in fits)
+    admittances = [numpy.linalg.inv(z) for z in matrices]
+    return two_ports, admittances, max(fit["residual_db"] for fit in fits)
 
 
 def network_run(header, netlist, folder):
     """Z of each state's input network from the RFIN pad to the core plane."""
     lines = [f"* BLANS model bench: each state's input network from the RFIN pad to the core plane",
              f".include {header}", f".include {netlist}", f".include {BLANS}", "Vdd vdd 0 {vdd}"]
-    pairs = []
+    groups = []
     for state in STATES:
         pad, plane = f"pad{state}", f"plane{state}"
         lines += [input_network_line(f"input{state}", pad, plane, state),
                   f"Rhold_pad{state} {pad} 0 {HOLD_OHM:g} noisy=0", f"Rhold_plane{state} {plane} 0 {HOLD_OHM:g} noisy=0",
                   f"Ipad{state} 0 {pad} dc 0 ac 0", f"Iplane{state} 0 {plane} dc 0 ac 0"]
-        pairs.append((f"network{state}", pad, plane, f"ipad{state}", f"iplane{state}"))
-    text = "\n".join(lines) + "\n.control\nset num_threads=1\n" + port_runs(pairs) + ".endc\n.end\n"
+        groups.append((f"network{state}", (pad, plane), (f"ipad{state}", f"iplane{state}")))
+    text = "\n".join(lines) + "\n.control\nset num_threads=1\n" + port_runs(groups) + ".endc\n.end\n"
     log = run_ngspice(text, folder, "network", environment(folder))
-    matrices = impedance_matrices(log, [pair[0] for pair in pairs], (HOLD_OHM, HOLD_OHM))
-    return {state: matrices[f"network{state}"] for state in STATES}
+    return {state: impedance_matrices(log, f"network{state}", (HOLD_OHM, HOLD_OHM)) for state in STATES}
 
 
 def buffer_run(header, netlist, folder, vdd):
     """The buffer side of blans from RFOUT to TESTOUT in each mode, without the tester's 50 ohm.
 
-    The core supplies the buffer's reference, the supply and RFOUT's DC level, which reaches the buffer's
-    input through 1 H, so that the buffer's input is driven alone.
+    The core supplies the buffer's reference, the supply and RFOUT's DC level. RFOUT's level and the supply
+    reach the buffer through 1 H each, so that the buffer's input and supply are ports of their own. The
+    supply port is held at AC ground by 1 F while the grid gives the buffer's noise, and left open while
+    1 A goes into each port in turn.
     """
     definition, outer = buffer_side()
-    nodes = {"rfout": "buffer_in", "vss": "0"}
+    nodes = {"rfout": "buffer_in", "vss": "0", "vdd": "buffer_vdd"}
     instance = "Xbuffer_side " + " ".join(nodes.get(node, node) for node in outer) + " buffer_side"
     impedances = [1 / y for y in BUFFER_GRID]
     inductance = (max(z.imag for z in impedances) + SOURCE_OHM) / (2 * math.pi * FREQUENCIES[1])
@@ -294,41 +300,48 @@ def buffer_run(header, netlist, folder, vdd):
     capacitances = [1 / (omega * (omega * inductance - z.imag)) for z in impedances]
     control = ".control\nset num_threads=1\nalter @vsource[acmag] = 0\n"
     for mode, level in (("normal", 0.0), ("test", vdd)):
-        control += (f"alter vtest dc = {level:g}\nalter @vbuffer[acmag] = 1\n"
+        control += (f"alter vtest dc = {level:g}\nalter cshort = 1\nalter @vbuffer[acmag] = 1\n"
                     + grid_loop("vbuffer", "rbuffer", "cbuffer", "testout", impedances, capacitances, f"{mode}_point")
-                    + "alter @vbuffer[acmag] = 0\nalter rbuffer = 1e15\n"
-                    + port_runs([(mode, "buffer_in", "testout", "iinput", "ioutput")]))
+                    + "alter @vbuffer[acmag] = 0\nalter rbuffer = 1e15\nalter cshort = 1e-24\n"
+                    + port_runs([(mode, ("buffer_in", "testout", "buffer_vdd"), ("iinput", "ioutput", "isupply"))]))
     text = (f"* BLANS model bench: the test buffer from RFOUT to TESTOUT\n"
             f"{noise_grid.circuit(header, netlist, inductance)}"
             f"{definition}{instance}\n"
             "Vtest test_en 0 dc 0\n"
             "Lfeed rfout buffer_in 1\n"
+            "Lsupply_feed vdd buffer_vdd 1\nCshort buffer_vdd 0 1\n"
             f"Vbuffer buffer_emf 0 dc 0 ac 0\nRbuffer buffer_emf buffer_r {SOURCE_OHM:g} noisy=0\n"
             f"Lbuffer buffer_r buffer_l {inductance:.9g}\nCbuffer buffer_l buffer_in 1p\n"
-            "Iinput 0 buffer_in dc 0 ac 0\nIoutput 0 testout dc 0 ac 0\n"
+            "Iinput 0 buffer_in dc 0 ac 0\nIoutput 0 testout dc 0 ac 0\nIsupply 0 buffer_vdd dc 0 ac 0\n"
             f"Rhold testout 0 {HOLD_OHM:g} noisy=0\n"
             + control + ".endc\n.end\n")
     log = run_ngspice(text, folder, "buffer", environment(folder))
-    result, residual = {}, 0.0
+    result, admittances, residual = {}, {}, 0.0
     for mode in ("normal", "test"):
         fits = grid_fit(log, f"{mode}_point", impedances, inductance, capacitances)
-        matrices = impedance_matrices(log, [mode], (0, HOLD_OHM))[mode]
-        result[mode] = [parameters.noisy(parameters.chain_from_impedance(z), *figures_of(fit))
-                        for z, fit in zip(matrices, fits)]
+        matrices = impedance_matrices(log, mode, (0, HOLD_OHM, 0))
+        admittances[mode] = [numpy.linalg.inv(z) for z in matrices]
+        # with its supply at AC ground, as in the grid
+        result[mode] = [parameters.noisy(parameters.chain_from_admittance(y[:2, :2]), *figures_of(fit))
+                        for y, fit in zip(admittances[mode], fits)]
         residual = max([residual] + [fit["residual_db"] for fit in fits])
-    return result, residual
+    return result, admittances, residual
 
 
 def compose_all(network, core, buffer, temp_k):
+    """Figures of every case at every frequency. core and buffer are (two-ports, admittances) as their runs
+    give them, the buffer's for each mode."""
+    (core_ports, core_admittances), (buffer_ports, buffer_admittances) = core, buffer
     figures = {}
     for case in CASES:
         state = 0 if case == "normal" else int(case.removeprefix("state"))
         mode = "normal" if case == "normal" else "test"
         figures[case] = {}
         for index, point in enumerate(POINTS):
+            supply = core_admittances[index], buffer_admittances[mode][index]
             try:
-                figures[case][point] = parameters.compose(network[state][index], core[index], buffer[mode][index],
-                                                          temp_k)
+                figures[case][point] = parameters.compose(network[state][index], core_ports[index],
+                                                          buffer_ports[mode][index], temp_k, supply)
             except (parameters.ParameterError, numpy.linalg.LinAlgError, ValueError) as error:
                 raise BenchError(f"{case} at {FREQUENCIES[index] / 1e9:g} GHz: {error}") from None
     return figures
@@ -394,8 +407,13 @@ def fixture_run(circuit, folder, name, environment=None):
             "testout": complex_swept(log, f"testout_{case}"),
             "nf_rfout": swept(log, f"nf_rfout_{case}"),
         }
+        # every point of the sweep, for the model's interpolation between its three frequencies
+        results[case]["band"] = {"rfout": complex_swept(log, f"rfout_{case}", every=True),
+                                 "nf_rfout": swept(log, f"nf_rfout_{case}", every=True)}
         if case in TEST_STATES:
             results[case]["nf_testout"] = swept(log, f"nf_testout_{case}")
+            results[case]["band"] |= {"testout": complex_swept(log, f"testout_{case}", every=True),
+                                      "nf_testout": swept(log, f"nf_testout_{case}", every=True)}
     return results, printed(log, "bias_voltage")
 
 
@@ -453,10 +471,10 @@ def main():
     temp_k = temp + 273.15
 
     # blocks
-    core, core_residual = core_run(header, netlist, folder / "blocks")
+    core_ports, core_admittances, core_residual = core_run(header, netlist, folder / "blocks")
     network = network_run(header, netlist, folder / "blocks")
-    buffer, buffer_residual = buffer_run(header, netlist, folder / "blocks", vdd)
-    figures = compose_all(network, core, buffer, temp_k)
+    buffer_ports, buffer_admittances, buffer_residual = buffer_run(header, netlist, folder / "blocks", vdd)
+    figures = compose_all(network, (core_ports, core_admittances), (buffer_ports, buffer_admittances), temp_k)
 
     # transistors
     transistors = f".include {header}\n.include {netlist}\n.include {BLANS}"
@@ -512,6 +530,19 @@ def main():
         print(f"gain_error{suffix}_db = {through_gain:.5f}")
         for name in ("nf_rfout", "gain_rfout", "nf_testout", "gain_testout"):
             print(f"worst_{name}_error{suffix}_db = {worst[name, suffix]:.5f}")
+
+    # between the model's frequencies, every case
+    between = [index for index in range(SWEEP_POINTS) if index not in INDICES]
+    worst_nf = worst_gain = 0.0
+    for case in CASES:
+        model_band, transistor_band = model[case]["band"], fixture[case]["band"]
+        for output in ("rfout",) + (("testout",) if case in TEST_STATES else ()):
+            for index in between:
+                worst_nf = max(worst_nf, abs(model_band[f"nf_{output}"][index] - transistor_band[f"nf_{output}"][index]))
+                worst_gain = max(worst_gain, abs(decibels(model_band[output][index])
+                                                 - decibels(transistor_band[output][index])))
+    print(f"worst_nf_between_error_db = {worst_nf:.5f}")
+    print(f"worst_gain_between_error_db = {worst_gain:.5f}")
 
     middle = POINTS.index("mid")
     print(f"transistor_nf_db = {max(fixture[case]['nf_rfout'][middle] for case in THROUGH):.4f}")

@@ -46,6 +46,32 @@ def chain_from_impedance(z):
     return numpy.array([[z[0, 0], numpy.linalg.det(z)], [1, z[1, 1]]]) / z[1, 0]
 
 
+def chain_from_admittance(y):
+    """A = -Y22/Y21, B = -1/Y21, C = -det Y/Y21, D = -Y11/Y21."""
+    y = numpy.asarray(y, dtype=complex)
+    return -numpy.array([[y[1, 1], 1], [numpy.linalg.det(y), y[0, 0]]]) / y[1, 0]
+
+
+def reduce(admittance, keep):
+    """Admittance matrix on the nodes keep, with no current into the others (Kron reduction)."""
+    admittance = numpy.asarray(admittance, dtype=complex)
+    drop = [node for node in range(len(admittance)) if node not in keep]
+    kept = admittance[numpy.ix_(keep, keep)]
+    if not drop:
+        return kept
+    return kept - admittance[numpy.ix_(keep, drop)] @ numpy.linalg.solve(admittance[numpy.ix_(drop, drop)],
+                                                                         admittance[numpy.ix_(drop, keep)])
+
+
+def join(core, buffer):
+    """Nodal admittance on (plane, RFOUT, supply, TESTOUT) of the core and the buffer, each given on
+    (input, output, supply), joined at RFOUT and at the supply."""
+    nodal = numpy.zeros((4, 4), dtype=complex)
+    nodal[numpy.ix_((0, 1, 2), (0, 1, 2))] += core
+    nodal[numpy.ix_((1, 3, 2), (1, 3, 2))] += buffer
+    return nodal
+
+
 def passive_noise(z, temp_k):
     """Noise of a passive network at temp_k from its loss: C_Z = 2 k T (Z + Z^H), then to chain form."""
     z = numpy.asarray(z, dtype=complex)
@@ -130,12 +156,17 @@ def noise_factor_of(two_port, source):
     return 1 + noise_current(two_port.noise, source) / (4 * BOLTZMANN * T0 * source.real)
 
 
-def compose(network, core, buffer, temp_k):
+def compose(network, core, buffer, temp_k, supply=None):
     """The model's figures for one case at one frequency.
 
     network is the passive impedance matrix of the state's input network (RFIN pad to core plane), core the
     core's TwoPort at the core plane with the mixer's 250 fF on RFOUT, and buffer the test buffer's TwoPort
     from RFOUT to TESTOUT in the case's mode, with the tester's 50 ohm left as its load.
+
+    supply, when given, holds the admittance matrices of the core and the buffer on (input, output, supply).
+    The gains and the input admittance then come from the two joined at RFOUT and at the supply, because the
+    buffer's drain current returns through the core's supply lead and Ld into the tank. The noise still comes
+    from the cascade, whose loss of that loop moves the noise parameters by far less than the gains.
     """
     bank = passive(network, temp_k)
     # The buffer loads RFOUT with its input admittance and the noise current it sends back into RFOUT.
@@ -155,6 +186,15 @@ def compose(network, core, buffer, temp_k):
     buffer_noise = abs(testout_gain) ** 2 * extra / abs(source + admittance) ** 2
     if buffer_noise < 0:
         raise ParameterError(f"TESTOUT's noise lies {-buffer_noise:.3g} V^2/Hz below RFOUT's")
+
+    if supply is not None:
+        nodal = join(*supply)
+        tester = numpy.diag([0, 0, 0, TESTER_ADMITTANCE])
+        to_rfout = cascade(bank, TwoPort(chain_from_admittance(reduce(nodal + tester, [0, 1])), core.noise))
+        to_testout = cascade(bank, TwoPort(chain_from_admittance(reduce(nodal, [0, 3])), core.noise))
+        admittance = input_admittance(to_rfout, 0)
+        rfout_gain = voltage_gain(to_rfout, 0)
+        testout_gain = voltage_gain(to_testout, TESTER_ADMITTANCE)
     figures |= {
         "input_conductance": admittance.real,
         "input_susceptance": admittance.imag,
