@@ -86,5 +86,5 @@ $(MODEL): model/blans.va
 
 # extraction over 2.36 to 2.5 GHz on the model's tester readings, outside CI, with each corner's record.csv in build/model_record/record
 model-record: layout
-	signoff sim signoff/blans.toml model --corner $(RECORD_CORNERS) --samples 0 -j 3 --out build/model_record
-	$(PYTHON) benches/model_record.py --runs build/model_record/spec/model --corners $(RECORD_CORNERS) -j 3 --out build/model_record/record
+	signoff sim signoff/blans.toml model --corner $(RECORD_CORNERS) --samples 0 -j 2 --out build/model_record
+	$(PYTHON) benches/model_record.py --runs build/model_record/spec/model --corners $(RECORD_CORNERS) -j 2 --out build/model_record/record
