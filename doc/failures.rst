@@ -357,3 +357,8 @@ Buffer term that no committed state gives
 -----------------------------------------
 
 The docs gave the buffer term's highest state as 0.0031 at tt from one run and 0.0029 from the clean-clone CI run of a later commit. We ran ``signoff sim signoff/blans.toml extract --corner tt --samples 0`` twice on 27ce4dd and once each on be94da4 and a5fbc90, the commit that brought the row. All four runs printed ``buffer_term_max = 0.00285``, and the two runs of one commit agree in every printed figure. The bench is deterministic, and the ten mismatch samples at tt spread the term from 0.00271 to 0.0029 (``--samples 10``, after the cascode bias change). So 0.0031 came from a working tree before a5fbc90 was committed, and its figure was carried into the docs. The docs now give only figures from committed runs.
+
+Model gain in test mode, composed from the blocks
+-------------------------------------------------
+
+The first model composed from block runs, the core's two-port at the core plane cascaded with each state's input network and with the buffer's two-port, agreed with the whole transistor circuit on NF within 0.006 dB, but read the gain to RFOUT and TESTOUT 1.9 to 2.8 dB low in every test state at tt, while normal mode agreed within 0.14 dB (``signoff sim signoff/blans.toml model --corner tt``, extracted core and bank). The transistor fixture with the supply lead shortened from 1 nH to 1 pH gave 25.19 dB from the pad in the test-mode through state in place of 27.19 dB, against 24.61 dB from the model, so the cause was the buffer's drain current. It returns through the shared 1 nH lead and Ld into the tank, and two two-ports joined at RFOUT alone cannot hold that loop. The core and the buffer are now measured as three-ports, with the supply behind the lead as the third port, and joined at RFOUT and at the supply by their admittance matrices. The gains then agree within 0.015 dB at the model's three frequencies and 0.063 dB between them at the four corners. The noise parameters still come from the cascade, since the loop moves them by far less.
