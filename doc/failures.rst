@@ -377,3 +377,8 @@ Rule script blind to jogs and bare P+
 -------------------------------------
 
 The rule script passed a 0.5 um Metal1 line whose edge carried 5 nm jogs every 0.4 um at 0.200 um from a neighbour over 5 um, because the jogs cut the edge into runs shorter than the 1 um that M1.e needs. It also counted any P+ Activ outside an NWell as a substrate tie, so an uncontacted island or a 5 nm sliver passed LU.b. Runs are now measured on the merged metal with edge steps up to 10 nm smoothed, with the space read again on the drawn shapes, and a tie must carry a contact under Metal1. Both layouts are tests in ``tests/test_measure_rules.py``, which fail on the earlier script.
+
+Model gain in test mode, composed from the blocks
+-------------------------------------------------
+
+The first model composed from block runs, the core's two-port at the core plane cascaded with each state's input network and with the buffer's two-port, agreed with the whole transistor circuit on NF within 0.006 dB, but read the gain to RFOUT and TESTOUT 1.9 to 2.8 dB low in every test state at tt, while normal mode agreed within 0.14 dB (``signoff sim signoff/blans.toml model --corner tt``, extracted core and bank). The transistor fixture with the supply lead shortened from 1 nH to 1 pH gave 25.19 dB from the pad in the test-mode through state in place of 27.19 dB, against 24.61 dB from the model, so the cause was the buffer's drain current. It returns through the shared 1 nH lead and Ld into the tank, and two two-ports joined at RFOUT alone cannot hold that loop. The core and the buffer are now measured as three-ports, with the supply behind the lead as the third port, and joined at RFOUT and at the supply by their admittance matrices. The gains then agree within 0.015 dB at the model's three frequencies and 0.063 dB between them at the four corners. The noise parameters still come from the cascade, since the loop moves them by far less.
