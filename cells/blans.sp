@@ -5,7 +5,7 @@
 XLg plane gate coil_q12 l=3.13n             $ puts Gamma_opt 0.15 to 0.2 below the through state, inside the bank's states
 Xcore gate source rfout vbias vcas vdd vss lna_core
 XLs source vss coil_q12 l=0.7n              $ input 21 + j28 ohm at the core plane, S11 near -10 dB
-XLd vdd rfout coil_q12 l=4.1n               $ centres the tank on the extracted core with the mixer and 300 um buffer loads
+XLd vdd rfout coil_q12 l=3.8n               $ centres the tank on the extracted core with the mixer and the 350 um follower
 Xbias ibias vbias vcas vref vdd vss lna_bias
 * Wires between the blocks
 * The top level is not drawn, so these and the pad stay estimates. The drawn core and bank

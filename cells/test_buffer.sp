@@ -1,29 +1,104 @@
 * Test buffer: source follower from RFOUT into the tester's 50 ohm
 .subckt test_buffer in out vsink vdd vss
 
-* Follower, 20 RF cells of 15 um
-* 300 um puts 285 fF on RFOUT in normal mode. Wider cells detune the tank (420 um gave 1.3 dB of ripple at tt).
-* Each RF cell carries 40 ohm of gate resistance in the kit's model, so twenty bring it to 2 ohm.
-XMfollower1 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower2 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower3 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower4 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower5 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower6 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower7 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower8 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower9 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower10 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower11 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower12 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower13 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower14 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower15 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower16 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower17 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower18 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower19 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-XMfollower20 vdd in source vss sg13_lv_nmos w=15u l=0.13u ng=3 rfmode=1 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+* Follower's own supply, 12 ohm and 80 pF
+* The follower's 15 to 30 mA must stay off the tank's supply, because through the 1 nH supply lead and Ld it
+* fed RFOUT back and took mu of the RFIN to TESTOUT path to 0.94 at ff_cold. Behind the filter, a supply lead
+* of 1 pH in place of 1 nH raises that mu only from 1.060 to 1.066 at ff_cold. Ten MIMs of 8 pF within rule MIM.g.
+* Headroom at ss, 1.08 V and 85 C: 15.2 mA, Vds 0.56 V against Vdsat 0.24 V (0.47 V against 0.29 V at ff_cold).
+Xsupply_filter vdd supply vss rppd w=48u l=2u          $ 12 ohm, 0.34 V at 30 mA at ff_cold
+Xsupply_cap1 supply vss cap_cmim w=73u l=73u
+Xsupply_cap2 supply vss cap_cmim w=73u l=73u
+Xsupply_cap3 supply vss cap_cmim w=73u l=73u
+Xsupply_cap4 supply vss cap_cmim w=73u l=73u
+Xsupply_cap5 supply vss cap_cmim w=73u l=73u
+Xsupply_cap6 supply vss cap_cmim w=73u l=73u
+Xsupply_cap7 supply vss cap_cmim w=73u l=73u
+Xsupply_cap8 supply vss cap_cmim w=73u l=73u
+Xsupply_cap9 supply vss cap_cmim w=73u l=73u
+Xsupply_cap10 supply vss cap_cmim w=73u l=73u
+
+* Source hold in normal mode
+* RFOUT, the follower's gate, sits at VDD through Ld, so the source is tied to the follower's own supply.
+* The follower then has neither Vgs nor Vds and draws nothing, and its gate sees a capacitance to AC ground.
+* The gate's 367 fF works against the hold's resistance, so 80 um (27 ohm) still lost 0.20 mS on RFOUT at tt
+* and 240 um loses 0.10 mS.
+XMhold source enable supply supply sg13_lv_pmos w=240u l=0.13u ng=48 as=47.7p ad=45.6p ps=268.6u pd=258.24u $ 8 ohm, off in test mode with enable at VDD
+
+* Follower, 70 RF cells of 5 um
+* Each RF cell carries about 40 ohm of gate resistance in the kit's model, so seventy bring it to 0.6 ohm.
+* 350 um holds the buffer's term at the core plane under 0.005 at tt. Wider followers lower mu of the test path
+* at ff_cold (420 um with Ld retuned gave 1.044) and put more capacitance on the tank (367 fF at 350 um).
+XMfollower1 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower2 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower3 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower4 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower5 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower6 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower7 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower8 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower9 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower10 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower11 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower12 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower13 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower14 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower15 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower16 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower17 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower18 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower19 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower20 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower21 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower22 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower23 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower24 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower25 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower26 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower27 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower28 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower29 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower30 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower31 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower32 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower33 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower34 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower35 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower36 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower37 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower38 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower39 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower40 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower41 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower42 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower43 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower44 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower45 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower46 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower47 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower48 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower49 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower50 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower51 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower52 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower53 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower54 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower55 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower56 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower57 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower58 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower59 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower60 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower61 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower62 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower63 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower64 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower65 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower66 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower67 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower68 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower69 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMfollower70 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * Output DC block, 30 pF (2 ohm against the tester's 50 ohm), four MIMs within rule MIM.g
 * A 5 pF block left TESTOUT nearly lossless at 100 MHz, where mu of the RFIN to TESTOUT path fell to 1.005
@@ -36,8 +111,7 @@ Xout4 source out cap_cmim w=70.5u l=70.5u
 * Sink, 16 ohm of rppd switched to vss, 22 mA at tt
 * A resistor is quieter here than a saturated NMOS. vref sits only about 0.1 V above threshold, so a sink
 * gated by it would run at a high gm/Id, and the follower's low source voltage leaves no room for overdrive.
-* More current lowers the buffer's term but lets the follower's drain current, through the supply's
-* impedance and Ld, pull mu of the RFOUT path under 1 near 1.2 GHz (6 ohm gave 0.94 at ff_cold).
+* More current barely lowers the term, since the resistor's share stays near 4kT/(2 k V) whatever its value.
 Xsink source sink vss rppd w=36u l=2u
 * Switch, 18 cells of 20 um, 2 ohm in series with the rppd
 XMsink1 sink sink_gate vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
@@ -60,6 +134,8 @@ XMsink17 sink sink_gate vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p 
 XMsink18 sink sink_gate vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * Switch gate: vsink turns on a copy of the reference, whose mirrored current lifts the gate near vdd.
+* The mirror stays on VDD, since its 60 uA does not disturb the tank. On the filtered supply the switch's gate
+* would fall from 1.01 to 0.82 V at ss_hot and the sink would lose 7.6% of its current.
 XMcopy mirror vsink vss vss sg13_lv_nmos w=16u l=0.13u ng=5 rfmode=1 as=3.52p ad=3.52p ps=21.4u pd=21.4u $ 0.8 of the reference's width in narrow fingers, 57 uA at tt
 XMmirror_in mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMmirror_out enable mirror vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ twice the copy, so the 20 kohm load pushes it into triode

@@ -357,3 +357,28 @@ Buffer term that no committed state gives
 -----------------------------------------
 
 The docs gave the buffer term's highest state as 0.0031 at tt from one run and 0.0029 from the clean-clone CI run of a later commit. We ran ``signoff sim signoff/blans.toml extract --corner tt --samples 0`` twice on 27ce4dd and once each on be94da4 and a5fbc90, the commit that brought the row. All four runs printed ``buffer_term_max = 0.00285``, and the two runs of one commit agree in every printed figure. The bench is deterministic, and the ten mismatch samples at tt spread the term from 0.00271 to 0.0029 (``--samples 10``, after the cascode bias change). So 0.0031 came from a working tree before a5fbc90 was committed, and its figure was carried into the docs. The docs now give only figures from committed runs.
+
+Test path unstable on the mixer load
+------------------------------------
+
+The ``sp`` bench judged the path from RFIN to TESTOUT with a 50 ohm port on RFOUT, which swamped the tank. With RFOUT at the 250 fF mixer alone, mu of that path was 0.941 at 2.51 GHz at ff_cold, and S11 in normal mode was -9.49 dB there. The follower drew its 14 to 30 mA from VDD, so its drain current moved VDD through the 1 nH supply lead and reached RFOUT through Ld. The same feedback lowered RFOUT's conductance in test mode (2.95 mS against 4.11 mS in normal mode at tt on the previous circuit), which is why the test-mode through state read 2.7 dB more gain from the pad than normal mode. The off follower itself cost normal mode only 0.04 mS with TESTOUT open and 0.23 mS with TESTOUT at 50 ohm.
+
+The ``sp`` bench now terminates every port as the chip uses it. S11 and the path to TESTOUT are judged with RFOUT at the mixer alone, the path to RFOUT with TESTOUT at 50 ohm in test mode, and both open and at 50 ohm in normal mode. The ``ac`` bench runs normal mode with TESTOUT open and at 50 ohm. The follower's drain takes its own supply through 12 ohm of rppd with 80 pF of MIM, and in normal mode a 240 um PMOS ties the follower's source to that supply, so that its gate is a capacitance of 367 fF to AC ground. Ld went from 4.1 to 3.8 nH to centre the tank again, which puts the gain's peak at 2.42 GHz at ss_hot, 2.445 GHz at tt and 2.47 GHz at ff_cold.
+
+The figures below come from ``signoff sim signoff/blans.toml BENCH`` at the four corners, with the core and bank extracted and the other blocks as schematics.
+
+=====================================================  ========  ========  =========  ========
+figure                                                 tt        ss_hot    ss_cold    ff_cold
+=====================================================  ========  ========  =========  ========
+lowest mu, every path, state and termination (``sp``)  1.093     1.131     1.126      1.060
+S11, highest in band (``sp``)                          -9.58 dB  -9.80 dB  -10.40 dB  -9.40 dB
+normal-mode gain, lowest in band (``ac``)              22.18 dB  21.34 dB  22.14 dB   22.66 dB
+normal-mode gain at 2.44 GHz (``whole``)               22.55 dB  21.63 dB  22.44 dB   23.27 dB
+test-mode gain at 2.44 GHz, state 0 (``whole``)        22.59 dB  21.73 dB  22.54 dB   23.24 dB
+NF at 2.44 GHz, normal and test mode (``noise``)       2.62 dB   3.20 dB   2.34 dB    2.17 dB
+buffer term, highest state (``extract``)               0.0044    0.0107    0.0054     0.0021
+=====================================================  ========  ========  =========  ========
+
+The lowest mu belongs to the path from RFIN to TESTOUT near 2.24 GHz at ff_cold. Behind the filter it is set by the follower's output, which reflects 0.93 of the tester's wave there, and not by the supply (a 1 pH supply lead raises it only to 1.066). Normal mode and test mode now read the same gain within 0.1 dB, so there was no gain to spend on a lower core current, and supply power at tt stays at 7.22 mW.
+
+The buffer term at ss_hot rose from 0.0076 to 0.0107 against the project's 0.01, because the test-mode gain to RFOUT no longer carries the supply's feedback. We tried five changes, each with ``.noise`` of the whole circuit in test mode on the schematic of the buffer, at ss_hot unless stated (the changes are given on the term before the typical table's available gain, 0.0126 for state 3 on this circuit). A series resistor of 3 ohm at the output raised mu at ff_cold to 1.20 but raised the term at tt by 83% (55% at 2 ohm). A sink of 14, 20 or 24 ohm moved the term by less than 2%. A follower of 420 or 490 um with Ld retuned lowered it by 9 to 12% but took mu at ff_cold to 1.044 and 1.031. Ld of 3.7 nH lowered it by 10%, and 160 pF on the follower's supply with Ld of 3.75 nH by 7%, but they pushed the ripple at ff_cold to 1.02 and 0.83 dB, and the second leaves the term at 0.0100, while ten mismatch samples at ss_hot spread the present term from 0.0103 to 0.0110. The row stands in the pending list. The tables still hold the buffer term of the previous circuit (0.0026 to 0.0028 at tt, against 0.0036 to 0.0044 now) until they are made again, and every extraction row holds with them at the four corners.
