@@ -23,15 +23,18 @@ DC_BLOCK = 50.5
 # A switch unit is two 5 um fingers with the drain between them, so the units of a row share their sources.
 UNIT_FINGERS = 2
 FINGER_WIDTH = 5.0
-ROW_UNITS = 24          # switch units in one row
+ROW_UNITS = 16          # switch units in one row, short so that the drain strap adds little to Ron
 DUMMY_UNITS = 4         # switch units of the dummy at each end, beside one MIM unit
 MIM_GAP = 2.0
 SPINE = 20.0            # width of the TopMetal2 from an arm's MIMs to its bus
-DRAIN_RISER = 4.0       # width of the Metal2 and Metal3 from an arm's drains to its MIM
+DRAIN_RISER = 4.0       # width, for each switch row, of the Metal2 and Metal3 that joins an arm's rows
 # The VSS strap runs under the switch rows along the whole bank, Metal4 to TopMetal2. TopMetal2 stops
-# 5 um below the plane bus (TM2.bR), and no layer of it is wider than 30 um, the width that needs slits.
+# well below the plane bus (TM2.bR), and no layer of it is wider than 30 um, the width that needs slits.
 STRAP = (5.0, 25.0)
-SHEET_TOP = 29.3        # top of the strap's Metal4, which covers every switch row
+# The strap's Metal4 covers every switch row up to the top row's sources and stops 0.8 um below its drains,
+# so that the top row's drains climb straight to Metal5 and the bottom plate.
+SHEET_MARGIN = 2.2
+DRAIN_CLIMB = 3.0       # from the top row's base to its drains' Metal4
 TAB = 5.0               # width of the tabs along Cdc's sides; TopMetal2 any wider would need 5 um of space
 GATE_RESISTOR = (0.5, 38.0)
 LENGTH = 0.13
@@ -41,7 +44,7 @@ SECOND_INVERTER = ((2.0, 1), (4.0, 2))
 
 PITCH = 44.0            # least width of one arm's slice
 FINGER_PITCH = 0.51     # of the kit's nmos PCell
-VIA1_PITCH = 0.41       # four Via1s on each source and drain strip, since each Via1 is about 9 ohm
+VIA1_PITCH = 0.41       # four Via1s on each source strip and five on each drain strip, since each Via1 is about 9 ohm
 
 # rows of a slice, from the bottom
 VSS_RAIL = (0.0, 0.5)
@@ -115,8 +118,8 @@ def driver(drawing, x):
 
 
 def switch_rows(drawing, units, x_right, y):
-    """The switch as rows of units in one orientation, right-aligned at x_right.
-    Returns the gate bar, drain strap, source strap and left end of each row."""
+    """The switch as rows of units in one orientation, right-aligned at x_right, the top row's base at y.
+    Returns the gate bar, drain strap, source strap and left end of each row, the top row first."""
     box = drawing.box
     rows = []
     remaining, count = units, math.ceil(units / ROW_UNITS)
@@ -126,7 +129,7 @@ def switch_rows(drawing, units, x_right, y):
         here = row_units * UNIT_FINGERS
         width = FINGER_PITCH * here + 0.3
         x0 = snap(x_right - width)
-        top = y + row * ROW_HEIGHT
+        top = y - row * ROW_HEIGHT
         mos(drawing, "nmos", FINGER_WIDTH * here, here, x0, top - 0.18)
         strips = [x0 + 0.15 + FINGER_PITCH * k for k in range(here + 1)]
         gates = (x0 + 0.34, x0 + 0.34 + FINGER_PITCH * (here - 1) + 0.13)
@@ -138,14 +141,14 @@ def switch_rows(drawing, units, x_right, y):
 
         # source and drain straps on Metal2
         for k, centre in enumerate(strips):
-            low = top + (0.45 if k % 2 == 0 else 2.9)
-            box("Metal1", centre - 0.105, low - 0.05, centre + 0.105, low + 3 * VIA1_PITCH + 0.24)
-            for step in range(4):
+            low, cuts = (top + 0.45, 4) if k % 2 == 0 else (top + 2.9, 5)
+            box("Metal1", centre - 0.105, low - 0.05, centre + 0.105, low + (cuts - 1) * VIA1_PITCH + 0.24)
+            for step in range(cuts):
                 box("Via1", centre - 0.095, low + VIA1_PITCH * step, centre + 0.095, low + VIA1_PITCH * step + 0.19)
         # The sources go up to the VSS sheet on Metal4 along the whole row, and the drains run on
         # Metal2 and Metal3, so that neither strap adds much to the switch's Ron.
         source = drawing.stack("Metal2", "Metal4", x0, top + 0.4, x_right, top + 2.2)
-        drain = box("Metal2", x0 - 4.0, top + 2.85, x_right, top + 4.65)
+        drain = box("Metal2", x0 - 4.0, top + 2.85, x_right, top + 5.0)
 
         # the source strap reaches the substrate tie below the gate bar between the fingers
         for k in range(0, here + 1, 8):
@@ -213,6 +216,8 @@ def main():
     left = 0.0
     right = left + pitch * len(slices)
     rows_needed = max(math.ceil(switches / ROW_UNITS) for *_, switches, _ in ARMS)
+    top_row = SWITCH_Y + (rows_needed - 1) * ROW_HEIGHT
+    sheet_top = top_row + SHEET_MARGIN
     mim_y = SWITCH_Y + rows_needed * ROW_HEIGHT + 5.0
     largest = max(math.ceil(units / math.ceil(math.sqrt(units))) * (length + MIM_GAP) - MIM_GAP
                   for _, _, length, units, _, _ in ARMS)
@@ -261,24 +266,27 @@ def main():
         box("Metal2", ends[0].left, ends[0].bottom, drive.right, ends[0].top)
         drawing.cuts("Via1", ends[0], 0.22, 0.01, 0.05)
 
-        rows = switch_rows(drawing, switches, x_right, SWITCH_Y)
+        rows = switch_rows(drawing, switches, x_right, top_row)
         riser = (x_right + 1.2, x_right + 2.0)
         stack("Metal1", "Metal3", riser[0], ends[1].bottom - 0.3, riser[1], ends[1].top + 0.3)
         box("Metal1", ends[1].left, ends[1].bottom, riser[1], ends[1].top)
-        box("Metal3", riser[0], ends[1].bottom - 0.3, riser[1], rows[-1][0].top)
+        box("Metal3", riser[0], ends[1].bottom - 0.3, riser[1], rows[0][0].top)
         for gate, drain, source, x0 in rows:
             stack("Metal1", "Metal3", riser[0], gate.bottom - 0.1, riser[1], gate.top + 0.1)
 
-        # drains up to the MIM's bottom plate on the left of the rows, on Metal2 and Metal3
-        drain_riser = (min(row[3] for row in rows) - 4.0 - DRAIN_RISER, min(row[3] for row in rows) - 4.0)
+        # drains: the lower rows join the top row on a riser of Metal2 and Metal3 on the left, and the top
+        # row's drains climb along the whole row to Metal5, which fills the space up to the bottom plate.
+        # Each Via2 to Via4 is about 9 ohm, so the climb uses the whole strap.
+        left_end = min(row[3] for row in rows) - 4.0
+        drain_riser = (left_end - DRAIN_RISER * len(rows), left_end)
         for gate, drain, source, x0 in rows:
             stack("Metal2", "Metal3", drain_riser[0], drain.bottom, drain.right, drain.top)
-        plates, bottom = mim_grid(drawing, unit_w, unit_l, units, x + pitch / 2, mim_y)
-        # Each Via2 to Via4 is about 9 ohm, so the riser climbs to Metal5 over its whole length above the sheet.
         for metal in ("Metal2", "Metal3"):
-            box(metal, drain_riser[0], rows[0][1].bottom, drain_riser[1], SHEET_TOP + 0.7)
-        box("Metal5", drain_riser[0], mim_y - 1.0, bottom.right, bottom.bottom + 1.0)
-        stack("Metal2", "Metal5", drain_riser[0], SHEET_TOP + 0.7, drain_riser[1], bottom.bottom + 1.0)
+            box(metal, drain_riser[0], rows[-1][1].bottom, drain_riser[1], rows[0][1].top)
+        plates, bottom = mim_grid(drawing, unit_w, unit_l, units, x + pitch / 2, mim_y)
+        climb = top_row + DRAIN_CLIMB
+        stack("Metal3", "Metal5", drain_riser[0], climb, rows[0][1].right, rows[0][1].top)
+        box("Metal5", min(drain_riser[0], bottom.left), climb, max(rows[0][1].right, bottom.right), bottom.bottom + 1.0)
 
         # top plate to its node, through the series resistor where there is one
         if node == "plane" and series is None:
@@ -331,7 +339,7 @@ def main():
         stack("Metal1", "Metal2", x, VSS_RAIL[0], x + 1.0, VSS_RAIL[1])
 
     # VSS strap under the switch rows, from the ties' ends across the bank
-    sheet = box("Metal4", ends[0], STRAP[0], ends[1] + 1.0, SHEET_TOP)
+    sheet = box("Metal4", ends[0], STRAP[0], ends[1] + 1.0, sheet_top)
     strap = stack("Metal4", "TopMetal2", ends[0], STRAP[0], ends[1] + 1.0, STRAP[1])
     middle = snap(strap.center().x)
 
