@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from drawing import Drawing, Placed, snap  # noqa: E402
+from drawing import METALS, Drawing, Placed, snap  # noqa: E402
 
 # M1 and M2 as the kit's RF cells, every finger one instance after extraction. Each is one cell, so that its
 # fingers run on at pitch inside one guard ring, with a dummy finger at each end.
@@ -33,10 +33,14 @@ SQUARES = 5
 # Sources and drains are taken up at opposite ends of the fingers by buses of this width, and the kit's
 # Metal2 over every strip is left out, which halves the extracted capacitance from the middle node to the source.
 BUS_WIDTH = 5.0
+# M1's buses are wider, since its source path is in series with Ls and its drains carry the whole current.
+M1_BUS_WIDTH = 7.5
 RING_GAP = 0.4
 CAP_GAP = 4.0
 VDD_BAR = 8.0
 RAIL_GAP = 6.5          # from M1's guard ring to the VSS rail above it
+RAIL_WIDTH = 4.0
+GATE_VIA = (8.0, 3.0)   # width and height of the stack from M1's gate plate to the gate-source MIM
 
 
 def um(value):
@@ -59,14 +63,14 @@ class RadioCell:
         self.rise = snap(guard.bbox().height() - ring)
         self.width, self.height = probe.outline().width(), probe.outline().height()
 
-    def place(self, x, y):
-        return Transistor(self.drawing.device(self.cell, None, x, y))
+    def place(self, x, y, bus_width=BUS_WIDTH):
+        return Transistor(self.drawing.device(self.cell, None, x, y), bus_width)
 
 
 class Transistor:
     """A placed RF cell: its Metal1 strips, the source and drain buses at their ends, and its rings."""
 
-    def __init__(self, placed):
+    def __init__(self, placed, bus_width):
         self.placed = placed
         self.outline = placed.outline()
         metal = placed.shapes("Metal1")
@@ -74,8 +78,8 @@ class Transistor:
         rings = sorted((polygon for polygon in metal if polygon.holes()), key=lambda p: p.bbox().area())
         self.gate_ring, self.guard_ring = rings[0].bbox(), rings[1].bbox()
         strip = self.strips[0]
-        self.source_side = (strip.left + 0.05, strip.left + 0.05 + BUS_WIDTH)
-        self.drain_side = (strip.right - 0.05 - BUS_WIDTH, strip.right - 0.05)
+        self.source_side = (strip.left + 0.05, strip.left + 0.05 + bus_width)
+        self.drain_side = (strip.right - 0.05 - bus_width, strip.right - 0.05)
 
     def nets(self):
         """The strips of the outer terminal and of the inner one.
@@ -112,6 +116,13 @@ class Transistor:
         return pad
 
 
+def layers(drawing, low, high, x0, y0, x1, y1):
+    """The metals from low to high over one rectangle, with no cuts, beside a stack that joins them."""
+    first, last = METALS.index(low), METALS.index(high)
+    for metal in METALS[first:last + 1]:
+        drawing.box(metal, x0, y0, x1, y1)
+
+
 def resistor(drawing, size, x, y, horizontal=True):
     """An rppd with its box's lower left corner at (x, y); returns its two Metal1 ends, left or bottom first."""
     width, length = size
@@ -137,7 +148,7 @@ def main():
     box, stack, label = drawing.box, drawing.stack, drawing.label
     m1_cell = RadioCell(drawing, M1_FINGER_WIDTH, M1_FINGERS + 2 * DUMMY_FINGERS)
     m2_cell = RadioCell(drawing, M2_FINGER_WIDTH, M2_FINGERS + 2 * DUMMY_FINGERS)
-    m1 = m1_cell.place(0, 0)
+    m1 = m1_cell.place(0, 0, M1_BUS_WIDTH)
 
     # M2 beside the middle of M1, its guard ring joined to M1's on Metal1
     centre = (m1.outline.bottom + m1.outline.top) / 2
@@ -147,20 +158,22 @@ def main():
     m1_source, m1_middle = m1.nets()
     m2_middle, m2_drain = m2.nets()
 
-    # source: M1's left ends on Metal2 and Metal3, down to a bus under the array
-    source_bus = (-4.0, -1.0)
+    # source: M1's left ends on Metal2 to Metal5, down to a bus under the array
+    # The source path is in series with Ls, so every layer up to Metal5 carries it.
+    source_bus = (-7.0, -1.0)
     columns = m1.source_side
     low, high = m1.tap(drawing, columns, m1_source)
-    stack("Metal2", "Metal3", columns[0], low, columns[1], high)
-    box("Metal3", columns[0], source_bus[1] - 0.5, columns[1], high)
+    stack("Metal2", "Metal5", columns[0], low, columns[1], high)
+    # Stacks overlap nowhere, since two cut arrays over one spot break the via rules.
+    layers(drawing, "Metal3", "Metal5", columns[0], source_bus[1] - 0.5, columns[1], low)
 
-    # middle: M1's right ends, bridged on Metal3 to M2's left ends
+    # middle: M1's right ends, bridged on Metal3 to Metal5 to M2's left ends
     side = m1.drain_side
     low, high = m1.tap(drawing, side, m1_middle)
-    stack("Metal2", "Metal3", side[0], low, side[1], high)
+    stack("Metal2", "Metal5", side[0], low, side[1], high)
     low, high = m2.tap(drawing, m2.source_side, m2_middle)
-    stack("Metal2", "Metal3", m2.source_side[0], low, m2.source_side[1], high)
-    box("Metal3", side[0], low, m2.source_side[1], high)
+    stack("Metal2", "Metal5", m2.source_side[0], low, m2.source_side[1], high)
+    layers(drawing, "Metal3", "Metal5", side[1], low, m2.source_side[0], high)
 
     # gate: Metal2 on both sides of M1's gate ring, the left one widened
     straps = m1.gate_straps(drawing)
@@ -174,12 +187,14 @@ def main():
     cascode_node = (cascode_x, m1.outline.bottom + 1.0, cascode_x + 3.0, m1.outline.bottom + 4.0)
     box("Metal2", cascode_x, cascode_node[1], cascode_x + 3.0, pad.top)
 
-    # VSS: the guard rings up to a Metal4 rail over M1
+    # VSS: the guard rings up to a rail over M1
     guard = m1.guard_ring
     # The rail clears the top of the gate feed beside M1.
-    rail = (guard.top + RAIL_GAP, guard.top + RAIL_GAP + 2.5)
-    box("Metal1", guard.left + 2.0, guard.top - 0.32, guard.right - 2.0, rail[1])
-    stack("Metal1", "Metal4", guard.left + 2.0, rail[0], guard.right - 2.0, rail[1])
+    rail = (guard.top + RAIL_GAP, guard.top + RAIL_GAP + RAIL_WIDTH)
+    # The Metal1 from the guard ring stays under 10 um tall, so that rule M1.f does not apply beside the strips.
+    tie_top = rail[0] + 2.5
+    box("Metal1", guard.left + 2.0, guard.top - 0.32, guard.right - 2.0, tie_top)
+    stack("Metal1", "Metal4", guard.left + 2.0, rail[0], guard.right - 2.0, tie_top)
 
     # gate-source capacitor below left: gate on its top plate, source on its bottom plate
     cex_right, cex_top = gate_left - 4.0, source_bus[0] - 3.0
@@ -187,13 +202,14 @@ def main():
                                       cex_top - GATE_SOURCE_CAP)
     rise = (cex_right - 4.0, cex_right - 1.0)
     box("Metal5", rise[0], cex_bottom.top - 1.0, rise[1], source_bus[1])
-    stack("Metal3", "Metal5", rise[0], source_bus[0], rise[1], source_bus[1])
-    source = box("Metal3", rise[0], source_bus[0], columns[1], source_bus[1])
-    gate_via = (gate.bottom, gate.bottom + 3.0)
-    strap = (cex_plate.left + 1.0, cex_plate.left + 4.0)
-    plate_contact(drawing, cex_plate, strap[0], cex_plate.top - 4.0, strap[1], gate_via[1])
+    source = stack("Metal3", "Metal5", rise[0], source_bus[0], columns[1], source_bus[1])
+    # The gate reaches the MIM's top plate over a wide stack and strap, since one TopVia2 is about 2 ohm
+    # and this path is in series with the MIM.
+    gate_via = (gate.bottom, gate.bottom + GATE_VIA[1])
+    strap = (cex_plate.left + 1.0, cex_plate.right - 1.0)
+    plate_contact(drawing, cex_plate, strap[0], cex_plate.top - 8.0, strap[1], gate_via[1])
     box("TopMetal2", strap[0], gate_via[0], gate_left, gate_via[1])
-    stack("Metal2", "TopMetal2", gate_left - 3.0, gate_via[0], gate_left, gate_via[1])
+    stack("Metal2", "TopMetal2", gate_left - GATE_VIA[0], gate_via[0], gate_left, gate_via[1])
 
     # gate feed left of the gate: gate at its bottom, vbias at its top
     feed_x = gate_left - 7.0
@@ -231,16 +247,18 @@ def main():
     drain_bus = snap(max(m2.outline.top, ends[0].top + 0.7))
     drain_bus = (drain_bus, drain_bus + 3.0)
     low, high = m2.tap(drawing, m2.drain_side, m2_drain)
-    stack("Metal2", "Metal3", m2.drain_side[0], low, m2.drain_side[1], high)
-    box("Metal3", m2.drain_side[0], low, m2.drain_side[1], drain_bus[1])
+    stack("Metal2", "Metal5", m2.drain_side[0], low, m2.drain_side[1], high)
+    layers(drawing, "Metal3", "Metal5", m2.drain_side[0], high, m2.drain_side[1], drain_bus[1])
 
+    # The snubber's wiring adds to its 50 ohm and so to the tank's loss. Its drain end is taken along the
+    # whole contact head on Metal1 to Metal3 and joined to M2's drain column on Metal3, over M2's gate ring.
     end = ends[0]
     box("Metal1", end.left, end.bottom, end.right, drain_bus[1])
-    stack("Metal1", "Metal3", end.left, drain_bus[0], end.right, drain_bus[1])
+    stack("Metal1", "Metal3", end.left - 2.0, end.bottom, end.right, drain_bus[1])
+    box("Metal3", m2.drain_side[0], end.bottom, end.right, drain_bus[1])
     end = ends[1]
-    box("Metal1", end.left, end.bottom, end.right + 2.5, end.top)
-    stack("Metal1", "TopMetal2", end.right, end.bottom, end.right + 2.5, end.top)
-    plate_contact(drawing, snubber_plate, end.right, snubber_plate.top - 4.0, end.right + 2.5, end.top)
+    stack("Metal1", "TopMetal2", end.left, end.bottom, end.right + 4.5, end.top)
+    plate_contact(drawing, snubber_plate, end.right, snubber_plate.top - 8.0, end.right + 4.5, end.top)
     box("Metal5", snubber_bottom.left, cascode_bottom.top - 1.0, snubber_bottom.right, snubber_bottom.bottom + 1.0)
     tank_x = end.right + 6.5
 
@@ -253,8 +271,9 @@ def main():
 
     # tank capacitor at the drain bus's end: drain on its top plate, VDD on its bottom plate
     tank_plate, tank_bottom = capacitor(drawing, TANK_CAP, TANK_CAP, tank_x, snubber_plate.top + 2.5)
-    drain = box("Metal3", m2.drain_side[0], drain_bus[0], tank_x + TANK_CAP, drain_bus[1])
-    stack("Metal3", "TopMetal2", tank_x, drain_bus[0], tank_x + TANK_CAP, drain_bus[1])
+    # The tank's current circulates along the drain bus, so it runs on Metal3 to Metal5.
+    drain = stack("Metal3", "Metal5", m2.drain_side[0], drain_bus[0], tank_x + TANK_CAP, drain_bus[1])
+    stack("Metal5", "TopMetal2", tank_x, drain_bus[0], tank_x + TANK_CAP, drain_bus[1])
     plate_contact(drawing, tank_plate, tank_x, tank_plate.bottom, tank_x + TANK_CAP, drain_bus[1])
 
     # VDD drop right of the tank and the damping
@@ -290,9 +309,10 @@ def main():
         box("Metal5", low.left + 20.0, low.top - 1.0, low.right - 20.0, high.bottom + 1.0)
     box("Metal5", cascode_bottom.right - 1.0, cascode_bottom.bottom + 2.0, first.left + 1.0, cascode_bottom.top - 2.0)
     damping_x = (guard.left + 1.0 - SUPPLY_DAMPING[0] - 0.5, first.left + 5.0)
-    vss = box("Metal4", damping_x[0], rail[0], first.left + 10.0, rail[1])
-    box("Metal5", first.left, first.top - 1.0, first.left + 10.0, rail[1])
-    drawing.cuts("Via4", db.DBox(first.left, rail[0], first.left + 10.0, rail[1]), 0.29, 0.05)
+    # The rail carries the return of the supply decoupling, which is in series with Ld, so it runs on
+    # Metal4 to TopMetal1.
+    vss = stack("Metal4", "TopMetal1", damping_x[0], rail[0], first.right, rail[1])
+    box("Metal5", first.left, first.top - 1.0, first.right, rail[1])
 
     # damped halves: bottom plates joined, each pair's 16.5 ohm to VSS below it
     for index, pair in enumerate(halves):
