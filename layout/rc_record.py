@@ -1,7 +1,8 @@
 """Wire resistance of the drawn bank and core, from their RC extraction through signoff sim, outside CI.
 
-Copies of signoff/bank.toml and signoff/lna_core.toml with parasitics = "rc" go to build/rc_record, both blocks
-run through signoff sim, and the resistances come from the extracted resistor networks by a DC solve.
+Copies of signoff/bank.toml, signoff/lna_core.toml and signoff/blans.toml with parasitics = "rc" go to
+build/rc_record. Both blocks run through signoff sim, the resistances come from the extracted resistor networks
+by a DC solve, and the whole amplifier runs its noise and extract benches with both blocks RC-extracted.
 """
 import argparse
 import csv
@@ -19,11 +20,22 @@ CORNERS = ["tt", "ss_hot"]
 ARMS = 5
 THROUGH_GAIN_MIN = -0.3     # dB, the bank's through_gain row
 THROUGH_PATH_MAX = 0.3      # ohm, pad to core plane
-RETURN_SHARE = 0.2          # of the switch's Ron
+ARM_SHARE = 0.2             # of the switch's Ron, for each arm's return to VSS and its MIM-to-drain path
+CORE_LOSS_MAX = 0.3         # dB, core gain with capacitance only less core gain with wire resistance
+# rows of the whole amplifier's benches that the record prints, with the bench's figure names
+AMPLIFIER_ROWS = [("nf", "NF, normal mode", "dB"), ("fmin_error", "Fmin error", "dB"),
+                  ("gamma_opt_error", "Gamma_opt error", ""), ("rn_error", "Rn error", "%"),
+                  ("tables_match", "tables match", "")]
 
 
 class RecordError(Exception):
     pass
+
+
+def write_copy(name, text):
+    path = OUT / f"{name}.toml"
+    path.write_text(f"# Written by layout/rc_record.py from signoff/{name}.toml; do not edit.\n" + text)
+    return path
 
 
 def rc_copy(name):
@@ -31,37 +43,63 @@ def rc_copy(name):
     text = (ROOT / "signoff" / f"{name}.toml").read_text()
     if "parasitics" in text or not re.search(r"^\[library\]$", text, re.M):
         raise RecordError(f"signoff/{name}.toml: expected a [library] without parasitics")
-    text = re.sub(r"^\[library\]$", '[library]\nparasitics = "rc"', text, count=1, flags=re.M)
-    path = OUT / f"{name}.toml"
-    path.write_text(f"# Written by layout/rc_record.py from signoff/{name}.toml; do not edit.\n" + text)
-    return path
+    return write_copy(name, re.sub(r"^\[library\]$", '[library]\nparasitics = "rc"', text, count=1, flags=re.M))
 
 
-def simulate(config, bench, corners, out):
-    """signoff sim of one bench; returns {corner: figure} from its values.csv."""
+def amplifier_copy():
+    """signoff/blans.toml with both drawn blocks' parasitics = "c" turned to "rc", written to build/rc_record."""
+    text = (ROOT / "signoff" / "blans.toml").read_text()
+    text, count = re.subn(r'^parasitics = "c"$', 'parasitics = "rc"', text, flags=re.M)
+    if count != 2:
+        raise RecordError(f'signoff/blans.toml: {count} cells with parasitics = "c", expected the core and the bank')
+    return write_copy("blans", text)
+
+
+def simulate(config, benches, corners, out, options=(), netlist="layout"):
+    """signoff sim of some benches; returns {(row, corner): [figures]} from its values.csv.
+    A run with some blocks from their schematics gives netlist "schematic" on every row."""
     if out.exists():
         shutil.rmtree(out)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", ",".join(corners),
-               "--out", str(out.relative_to(ROOT))]
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", ",".join(corners),
+               "--out", str(out.relative_to(ROOT)), *options]
     print("$ " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout.rstrip())
-    # signoff sim exits 1 when a row is missed, which this record judges itself
+    # signoff sim exits 1 when a row is missed, which its own lines above report
     if done.returncode not in (0, 1):
-        raise RecordError(f"signoff sim {bench} failed ({done.returncode}): {done.stderr.strip()[-500:]}")
+        raise RecordError(f"signoff sim {' '.join(benches)} failed ({done.returncode}): {done.stderr.strip()[-500:]}")
     values = out / "spec" / "values.csv"
     if not values.exists():
         raise RecordError(f"{values} is missing")
     figures = {}
     with open(values) as handle:
         for row in csv.DictReader(handle):
-            if row["netlist"] != "layout":
-                raise RecordError(f"{values}: {row['where']} ran on the {row['netlist']}, not the layout")
-            figures[row["where"]] = float(row["value"])
-    for corner in corners:
-        if corner not in figures:
-            raise RecordError(f"{values}: no figure at {corner}")
+            if row["netlist"] != netlist:
+                raise RecordError(f"{values}: {row['row']} at {row['where']} ran on the {row['netlist']}, not the {netlist}")
+            figures.setdefault((row["row"], row["where"]), []).append(float(row["value"]))
     return figures
+
+
+def figures_of(figures, row, corner, source):
+    if (row, corner) not in figures:
+        raise RecordError(f"{source}: no figure of {row} at {corner}")
+    return figures[row, corner]
+
+
+def figure(figures, row, corner, source):
+    values = figures_of(figures, row, corner, source)
+    if len(values) != 1:
+        raise RecordError(f"{source}: {len(values)} figures of {row} at {corner}, expected one")
+    return values[0]
+
+
+def amplifier_layouts(out, benches, corners):
+    """Checks that each amplifier run carried the core and the bank with their wire resistors."""
+    for bench in benches:
+        for corner in corners:
+            cells = out / "spec" / bench / corner / "cells.spice"
+            for name in ("lna_core", "bank"):
+                Extracted(cells, name)
 
 
 class Extracted:
@@ -231,34 +269,50 @@ def main(argv=None):
     OUT.mkdir(parents=True, exist_ok=True)
     failed = []
 
-    bank_config, core_config = rc_copy("bank"), rc_copy("lna_core")
-    gain = simulate(bank_config, "bank_through", CORNERS, OUT / "bank")
-    core_gain = simulate(core_config, "core_gain", ["tt"], OUT / "lna_core")
+    bank_config, core_config, amplifier_config = rc_copy("bank"), rc_copy("lna_core"), amplifier_copy()
+    gain = simulate(bank_config, ["bank_through"], CORNERS, OUT / "bank")
+    core_gain = simulate(core_config, ["core_gain"], ["tt"], OUT / "lna_core")
+    core_gain_c = simulate(ROOT / "signoff" / "lna_core.toml", ["core_gain"], ["tt"], OUT / "lna_core_c")
     bank = bank_resistances(Extracted(OUT / "bank/spec/bank_through/tt/cells.spice", "bank"))
     core = core_resistances(Extracted(OUT / "lna_core/spec/core_gain/tt/cells.spice", "lna_core"))
     ron = {corner: switch_ron(OUT / f"bank/spec/bank_through/{corner}/run.sp", OUT / "ron" / corner)
            for corner in CORNERS}
+    amplifier = simulate(amplifier_config, ["noise", "extract"], CORNERS, OUT / "blans", ["--samples", "0", "-j", "2"],
+                         netlist="schematic")
+    amplifier_layouts(OUT / "blans", ["noise", "extract"], CORNERS)
 
     print("\nRC extraction of the drawn bank and core (layout/rc_record.py)")
     for corner in CORNERS:
-        verdict = "met" if gain[corner] >= THROUGH_GAIN_MIN else "MISSED"
+        value = figure(gain, "through_gain", corner, "bank_through")
+        verdict = "met" if value >= THROUGH_GAIN_MIN else "MISSED"
         failed += [] if verdict == "met" else [f"through gain at {corner}"]
-        print(f"bank through-state available gain at {corner}: {gain[corner]:.3f} dB "
-              f"(at least {THROUGH_GAIN_MIN}) {verdict}")
+        print(f"bank through-state available gain at {corner}: {value:.3f} dB (at least {THROUGH_GAIN_MIN}) {verdict}")
     through = bank["pad side"] + bank["plane side"]
     verdict = "met" if through < THROUGH_PATH_MAX else "MISSED"
     failed += [] if verdict == "met" else ["through path"]
     print(f"through path, RFIN pad to core plane through Cdc: {through:.3f} ohm (under {THROUGH_PATH_MAX}) {verdict}, "
           f"{bank['pad side']:.3f} ohm on the pad side and {bank['plane side']:.3f} ohm on the plane side")
-    print("arm  Ron tt  Ron ss_hot  return to VSS  limit Ron/5 at tt  MIM plate to switch  verdict")
+    print("arm  Ron tt  Ron ss_hot  return to VSS  MIM plate to switch  limit Ron/5 at tt  verdict")
     for arm in range(1, ARMS + 1):
-        limit = RETURN_SHARE * ron["tt"][arm]
-        verdict = "met" if bank[f"arm{arm} return"] < limit else "MISSED"
-        failed += [] if verdict == "met" else [f"arm {arm} return"]
+        limit = ARM_SHARE * ron["tt"][arm]
+        missed = [path for path in ("return", "plate") if bank[f"arm{arm} {path}"] >= limit]
+        failed += [f"arm {arm} {path}" for path in missed]
         print(f"{arm:3}  {ron['tt'][arm]:6.3f}  {ron['ss_hot'][arm]:10.3f}  {bank[f'arm{arm} return']:13.3f}  "
-              f"{limit:17.3f}  {bank[f'arm{arm} plate']:19.3f}  {verdict}")
-    print(f"core gain at tt with wire resistance: {core_gain['tt']:.2f} dB")
+              f"{bank[f'arm{arm} plate']:19.3f}  {limit:17.3f}  {'MISSED' if missed else 'met'}")
+    with_wire, without = figure(core_gain, "core_gain", "tt", "core_gain"), figure(core_gain_c, "core_gain", "tt", "core_gain")
+    verdict = "met" if without - with_wire < CORE_LOSS_MAX else "MISSED"
+    failed += [] if verdict == "met" else ["core wire loss"]
+    print(f"core gain at tt: {without:.2f} dB with capacitance only, {with_wire:.2f} dB with wire resistance, "
+          f"a loss of {without - with_wire:.2f} dB (under {CORE_LOSS_MAX}) {verdict}")
     print(f"M1 ({core['fingers']} fingers and {core['dummies']} dummies): gate path {core['gate']:.3f} ohm, source path {core['source']:.3f} ohm")
+    print("whole amplifier, core and bank RC-extracted (signoff sim noise extract --samples 0):")
+    for row, text, unit in AMPLIFIER_ROWS:
+        values = []
+        for corner in CORNERS:
+            found = figures_of(amplifier, row, corner, "build/rc_record/blans")
+            span = f"{min(found):.4g}" if len(found) == 1 else f"{min(found):.4g} to {max(found):.4g}"
+            values.append(f"{span} {unit}".rstrip() + f" at {corner}")
+        print(f"  {text}: {', '.join(values)}")
     if failed:
         print("rc record: MISSED " + ", ".join(failed))
         return 1
