@@ -40,7 +40,7 @@ CAP_GAP = 4.0
 VDD_BAR = 8.0
 RAIL_GAP = 6.5          # from M1's guard ring to the VSS rail above it
 RAIL_WIDTH = 4.0
-GATE_VIA = (8.0, 3.0)   # width and height of the stack from M1's gate plate to the gate-source MIM
+GATE_VIA = (8.0, 8.0)   # width and height of the stack from M1's gate plate to the gate-source MIM
 
 
 def um(value):
@@ -179,6 +179,8 @@ def main():
     straps = m1.gate_straps(drawing)
     gate_left = -3.0
     gate = box("Metal2", gate_left, straps[0].bottom, straps[0].right, straps[0].top)
+    # Metal3 and Metal4 over the plate, since its resistance to the fingers and to the MIM is input noise
+    stack("Metal2", "Metal4", gate_left + 0.3, gate.bottom, gate.right, gate.top)
 
     # cascode gate: M2's ring and a pad on its bottom bar, down to the cascode node
     m2.gate_straps(drawing)
@@ -212,8 +214,8 @@ def main():
     stack("Metal2", "TopMetal2", gate_left - GATE_VIA[0], gate_via[0], gate_left, gate_via[1])
 
     # gate feed left of the gate: gate at its bottom, vbias at its top
-    feed_x = gate_left - 7.0
-    ends = resistor(drawing, FEED, feed_x, gate_via[1] + 3.0, horizontal=False)
+    feed_x = gate_left - GATE_VIA[0] - 3.0
+    ends = resistor(drawing, FEED, feed_x, gate.bottom + 6.0, horizontal=False)
     end = ends[0]
     box("Metal1", end.left, end.bottom, gate_left + 1.0, end.top + 0.7)
     stack("Metal1", "Metal2", gate_left, end.bottom, gate_left + 1.0, end.top + 0.7)
