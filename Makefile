@@ -37,7 +37,7 @@ pictures: layout
 rules: layout
 	$(PYTHON) layout/measure_rules.py $(LAYOUTS)
 
-# wire resistance of the drawn bank and core from an RC extraction, outside CI, in build/rc_record
+# wire resistance of the drawn bank and core from an RC extraction, and the whole amplifier with both, outside CI, in build/rc_record
 rc-record: layout
 	$(PYTHON) layout/rc_record.py
 

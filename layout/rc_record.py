@@ -93,13 +93,12 @@ def figure(figures, row, corner, source):
     return values[0]
 
 
-def amplifier_layouts(out, benches, corners):
+def amplifier_layouts(out, bench, corners):
     """Checks that each amplifier run carried the core and the bank with their wire resistors."""
-    for bench in benches:
-        for corner in corners:
-            cells = out / "spec" / bench / corner / "cells.spice"
-            for name in ("lna_core", "bank"):
-                Extracted(cells, name)
+    for corner in corners:
+        cells = out / "spec" / bench / corner / "cells.spice"
+        for name in ("lna_core", "bank"):
+            Extracted(cells, name)
 
 
 class Extracted:
@@ -277,9 +276,15 @@ def main(argv=None):
     core = core_resistances(Extracted(OUT / "lna_core/spec/core_gain/tt/cells.spice", "lna_core"))
     ron = {corner: switch_ron(OUT / f"bank/spec/bank_through/{corner}/run.sp", OUT / "ron" / corner)
            for corner in CORNERS}
-    amplifier = simulate(amplifier_config, ["noise", "extract"], CORNERS, OUT / "blans", ["--samples", "0", "-j", "2"],
-                         netlist="schematic")
-    amplifier_layouts(OUT / "blans", ["noise", "extract"], CORNERS)
+    # The extract bench runs one corner at a time, since a corner where it gives no figure leaves the
+    # rows of every corner of that run out of values.csv.
+    options = ["--samples", "0", "-j", "2"]
+    amplifier = simulate(amplifier_config, ["noise"], CORNERS, OUT / "blans", options, netlist="schematic")
+    amplifier_layouts(OUT / "blans", "noise", CORNERS)
+    for corner in CORNERS:
+        out = OUT / f"blans_extract_{corner}"
+        amplifier.update(simulate(amplifier_config, ["extract"], [corner], out, options, netlist="schematic"))
+        amplifier_layouts(out, "extract", [corner])
 
     print("\nRC extraction of the drawn bank and core (layout/rc_record.py)")
     for corner in CORNERS:
@@ -302,17 +307,27 @@ def main(argv=None):
     with_wire, without = figure(core_gain, "core_gain", "tt", "core_gain"), figure(core_gain_c, "core_gain", "tt", "core_gain")
     verdict = "met" if without - with_wire < CORE_LOSS_MAX else "MISSED"
     failed += [] if verdict == "met" else ["core wire loss"]
-    print(f"core gain at tt: {without:.2f} dB with capacitance only, {with_wire:.2f} dB with wire resistance, "
-          f"a loss of {without - with_wire:.2f} dB (under {CORE_LOSS_MAX}) {verdict}")
+    print(f"core gain at tt: {without:.3f} dB with capacitance only, {with_wire:.3f} dB with wire resistance, "
+          f"a loss of {without - with_wire:.3f} dB (under {CORE_LOSS_MAX}) {verdict}")
     print(f"M1 ({core['fingers']} fingers and {core['dummies']} dummies): gate path {core['gate']:.3f} ohm, source path {core['source']:.3f} ohm")
-    print("whole amplifier, core and bank RC-extracted (signoff sim noise extract --samples 0):")
+    print("whole amplifier, core and bank RC-extracted (signoff sim noise, extract --samples 0):")
+    # The extract bench stops when a state's NF lies outside the window that the tables allow, and then
+    # gives no figure at that corner. The record says why and counts it as missed.
+    for corner in CORNERS:
+        if ("fmin_error", corner) not in amplifier:
+            log = OUT / f"blans_extract_{corner}" / "spec" / "extract" / corner / "command.log"
+            reason = log.read_text().strip().splitlines()[-1] if log.exists() else f"{log} is missing"
+            print(f"  extract at {corner} gave no figures: {reason}")
+            failed.append(f"amplifier extract at {corner}")
     for row, text, unit in AMPLIFIER_ROWS:
         values = []
         for corner in CORNERS:
+            if row != "nf" and ("fmin_error", corner) not in amplifier:
+                continue
             found = figures_of(amplifier, row, corner, "build/rc_record/blans")
             span = f"{min(found):.4g}" if len(found) == 1 else f"{min(found):.4g} to {max(found):.4g}"
             values.append(f"{span} {unit}".rstrip() + f" at {corner}")
-        print(f"  {text}: {', '.join(values)}")
+        print(f"  {text}: {', '.join(values) or 'none'}")
     if failed:
         print("rc record: MISSED " + ", ".join(failed))
         return 1
