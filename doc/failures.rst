@@ -382,3 +382,18 @@ Model gain in test mode, composed from the blocks
 -------------------------------------------------
 
 The first model composed from block runs, the core's two-port at the core plane cascaded with each state's input network and with the buffer's two-port, agreed with the whole transistor circuit on NF within 0.006 dB, but read the gain to RFOUT and TESTOUT 1.9 to 2.8 dB low in every test state at tt, while normal mode agreed within 0.14 dB (``signoff sim signoff/blans.toml model --corner tt``, extracted core and bank). The transistor fixture with the supply lead shortened from 1 nH to 1 pH gave 25.19 dB from the pad in the test-mode through state in place of 27.19 dB, against 24.61 dB from the model, so the cause was the buffer's drain current. It returns through the shared 1 nH lead and Ld into the tank, and two two-ports joined at RFOUT alone cannot hold that loop. The core and the buffer are now measured as three-ports, with the supply behind the lead as the third port, and joined at RFOUT and at the supply by their admittance matrices. The gains then agree within 0.015 dB at the model's three frequencies and 0.063 dB between them at the four corners. The noise parameters still come from the cascade, since the loop moves them by far less.
+
+Bank drain risers under the VSS strap
+-------------------------------------
+
+Each arm's path from its MIM plates to its switch drains read 0.86 to 1.14 ohm in the RC extraction, up to 61% of the arm's Ron (arm 3 at tt), and splitting the resistor network at its nodes put two thirds of it in the 4 um riser and its via stack up to Metal5. Our first fix drew the switch rows 12 units long, up to four rows an arm, with 16 um risers of Metal2 and Metal3 under the strap's Metal4 and Metal5 filling up to the plate. The paths fell to 0.21 to 0.46 ohm, but each arm's bottom node gained about 45 fF to VSS, and the through state's available gain fell to -0.335 dB at tt with wire resistance and -0.278 dB with capacitance only (``signoff sim`` of ``bank_through`` at tt on the RC copy of ``signoff/bank.toml`` and on the configuration itself). The strap's Metal4 was also 38 um tall, over the 30 um at which metal needs slits. The rows now hang from a top row whose drains climb straight to Metal5 along the whole row, the strap's Metal4 stops below them, and the lower rows join on risers 4 um wide for each row. The paths read 0.24 to 0.49 ohm and the through gain -0.252 dB at tt (``make rc-record``, ``doc/layout.rst``).
+
+Overlapping cut arrays in the core's wider wiring
+-------------------------------------------------
+
+The first drawing of the core's wider wiring failed the kit's DRC in nine rules (``signoff run signoff/lna_core.toml``). Via stacks were drawn over one another where a bus met its column and where the middle bridge crossed M1's and M2's buses, so two Via3 and Via4 arrays on different grids overlapped (V3.a, V3.b, V4.a, V4.b, M4.c1, M5.c1). The 4 um VSS rail had made the Metal1 from M1's guard ring 10.8 um tall, a wide line 0.36 um from the strips (M1.f, which ``make rules`` also reported), and the taller gate stack had pushed the gate feed's top end into the rail (M1.b, M2.b). Metals that a neighbouring stack already joins are now drawn without cuts, the guard ring's Metal1 stops 2.5 um into the rail, and the gate feed keeps its height and moves left of the gate stack, which is now 8 um square.
+
+Amplifier rows marked as schematic
+----------------------------------
+
+The first version of the whole-amplifier run in ``make rc-record`` required every row of ``values.csv`` to come from the layout, as the block runs do. ``signoff sim`` marks every row of a run that holds any block from its schematic (here the coils, the bias, the buffer and the power-down switch) as ``schematic``, so the record would have stopped on a run that was correct. We stopped that run before it ended. The record now accepts that mark for the amplifier and instead reads each bench's ``cells.spice`` at each corner, where the core and the bank must be present with their wire resistors.

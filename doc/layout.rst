@@ -10,24 +10,24 @@ Every finger of M1 and M2 is one instance in ``cells/lna_core.sp`` (60 fingers o
 
 The kit's RF cell joins every gate in one ring, so a dummy's gate is on its device's gate. Each dummy shares its inner strip with the next working finger (the source for M1, the middle node for M2), and its end strip gets no via, so it carries no current. We first tied the end strips to the inner ones. The extraction then gave each dummy whose source and drain were one net the diffusion area of that whole net as well (185 um2 on the source, 210 um2 on the middle node), which is not on silicon and raised the normal-mode NF at tt from 2.648 to 2.823 dB (the ``noise`` deck of that run with those two areas deleted by hand). With the end strips open the dummies cost 0.054 dB of NF at tt against the earlier core with its dummy cells on VSS (2.657 against 2.603 dB, ``noise``, extracted core and bank), for their gate capacitance and the M2 dummies' capacitance on the middle node.
 
-The kit's Metal2 over every strip is left out (``Met2Cont`` off). Sources are taken up at the left ends of the strips and drains at the right ends, each by a 5 um Metal2 bus with Metal3 over it. With the kit's Metal2 strips and Metal3 columns over half of every finger, the middle node had 388 fF to the source, and most of it lay between the strips. Feeding the two nets from opposite ends also gives every finger the same path length from source to drain. M1's gate ring has Metal2 on both upright bars, and the left one is widened into the plate that carries the gate. The nets are:
+The kit's Metal2 over every strip is left out (``Met2Cont`` off). Sources are taken up at the left ends of the strips and drains at the right ends, by buses of Metal2 to Metal5 over the strips' ends, 7.5 um wide on M1 and 5 um on M2. With the kit's Metal2 strips and Metal3 columns over half of every finger, the middle node had 388 fF to the source, and most of it lay between the strips. Feeding the two nets from opposite ends also gives every finger the same path length from source to drain. M1's gate ring has Metal2 on both upright bars, and the left one is widened into the plate that carries the gate. The nets are:
 
 ============  =======  ====================================================================
 net           layer    joins
 ============  =======  ====================================================================
 gate          Metal2   the plate on M1's gate ring, the 8 kohm gate feed, the gate-source MIM (on TopMetal2)
-source        Metal3   M1's left bus down to a bus under the array, the gate-source MIM's bottom plate
+source        Metal3   M1's left bus down to a 6 um bus under the array, the gate-source MIM's bottom plate
 middle        Metal3   M1's right bus, bridged to M2's left bus
 drain         Metal3   M2's right bus up to a bus above M2 that reaches the snubber, damping and tank capacitor
 cascode gate  Metal2   a pad on M2's gate ring, the cascode feed and the 2 pF capacitor below M2
 ============  =======  ====================================================================
 
-The gate-source MIM sits below left of M1 and the cascode capacitor below M2, with the snubber capacitor on it. The drain bus runs above M2 and clears the snubber resistor. The three 73 um supply squares stand in a row right of the circuit, and the four damped halves and two more squares in a row above, each damped pair with its rppd below it (16.5 ohm at tt, 13 ohm of body and two contacts). The squares' bottom plates are joined on Metal5 and reach the guard rings through a Metal4 rail over M1. VDD runs on TopMetal2 bars across the rows of top plates to a spine on the right. The cell sizes and counts of M1 and M2 are constants at the top of the script.
+The source, middle and drain buses and their bridges run on Metal3 to Metal5. The gate-source MIM sits below left of M1 and the cascode capacitor below M2, with the snubber capacitor on it. The gate plate carries Metal3 and Metal4 over its length and reaches the MIM's top plate through an 8 um square stack and a TopMetal2 strap across the plate, with the gate feed to the left of the stack. The drain bus runs above M2 and clears the snubber resistor, whose drain end is taken along its whole contact head on Metal1 to Metal3 and joined to M2's drain bus on Metal3. The three 73 um supply squares stand in a row right of the circuit, and the four damped halves and two more squares in a row above, each damped pair with its rppd below it (16.5 ohm at tt, 13 ohm of body and two contacts). The squares' bottom plates are joined on Metal5 and reach the guard rings through a 4 um rail of Metal4 to TopMetal1 over M1, which carries the VSS port and runs along the whole top of the first square. VDD runs on TopMetal2 bars across the rows of top plates to a spine on the right. The cell sizes and counts of M1 and M2 are constants at the top of the script.
 
 The bank
 --------
 
-Every arm has a slice of the same width, from the bottom: its two-inverter driver on shared VSS and VDD rails, the 20 kohm gate resistor, the switch as rows of its two-finger units sharing their sources, with a substrate tie under each row, and the MIM units. A dummy slice with a shorted switch and MIM stands at each end. The slices run arm 1, 2, 3, 5, 4 from the left, so that the arms with the lowest Ron sit nearest the VSS port in the middle of the bank. Each row's sources rise along the whole row to a VSS strap of Metal4 to TopMetal2 that runs under every switch row across the bank, and every source and drain strip has four Via1s. Each arm's drains climb to its MIM's bottom plate on a 4 um riser of Metal2 and Metal3. Arms on the pad reach a TopMetal2 bus above the MIMs and arms on the core plane one below them. Cdc is at the left, tapped along a whole side on each plate: its bottom plate on a Metal5 and TopMetal2 column on its left that carries the pad port and rises to the pad bus, and its top plate on a TopMetal2 tab over its right side that carries the plane port and joins the plane bus. A lossy arm's series rppd sits above its MIM and reaches its own bus, on the right of the MIM when that is the plane bus. The arms are constants at the top of the script, where a MIM may be given as a number of units, which are drawn on a near-square grid over one bottom plate, and the slices widen to hold the widest grid.
+Every arm has a slice of the same width, from the bottom: its two-inverter driver on shared VSS and VDD rails, the 20 kohm gate resistor, the switch as rows of at most 16 of its two-finger units sharing their sources, with a substrate tie under each row, and the MIM units. A dummy slice with a shorted switch and MIM stands at each end. The slices run arm 1, 2, 3, 5, 4 from the left, so that the arms with the lowest Ron sit nearest the VSS port in the middle of the bank. Each row's sources rise along the whole row to a VSS strap that runs across the bank, of Metal4 over every switch row and of Metal4 to TopMetal2 below them. Every source strip has four Via1s and every drain strip five. An arm's rows hang down from the top row, whose drains climb along the whole row to Metal5, since the strap's Metal4 stops 0.8 um below them. That Metal5 fills the space up to the MIM's bottom plate across the plate's whole width. The lower rows join the top row's drains on a riser of Metal2 and Metal3 at their left, 4 um wide for each row. Arms on the pad reach a TopMetal2 bus above the MIMs and arms on the core plane one below them. Cdc is at the left, tapped along a whole side on each plate: its bottom plate on a Metal5 and TopMetal2 column on its left that carries the pad port and rises to the pad bus, and its top plate on a TopMetal2 tab over its right side that carries the plane port and joins the plane bus. A lossy arm's series rppd sits above its MIM and reaches its own bus, on the right of the MIM when that is the plane bus. The arms are constants at the top of the script, where a MIM may be given as a number of units, which are drawn on a near-square grid over one bottom plate, and the slices widen to hold the widest grid.
 
 Rule measurement
 ----------------
@@ -37,19 +37,21 @@ Rule measurement
 Results
 -------
 
-The figures below come from ``signoff run signoff/lna_core.toml -j 2 --out build/layout_h/lna_core``, ``signoff run signoff/bank.toml -j 2 --out build/layout_h/bank`` and ``make rules``, with the core of 60 M1 fingers and 16 M2 fingers in single arrays with their end dummies, its 1.22 pF gate-source MIM (28.5 um square) and the 40 pF undamped supply decoupling, and with the bank of 7 um MIM units and 10 um switch units as ``cells/bank.sp`` has it. Both configurations end in SIGNOFF PASS, and the bank's planted resistor-length fault fails its LVS.
+The figures below come from ``signoff run signoff/lna_core.toml -j 2 --out build/layout_h2/lna_core``, ``signoff run signoff/bank.toml -j 2 --out build/layout_h2/bank`` and ``make rules``, with the core of 60 M1 fingers and 16 M2 fingers in single arrays with their end dummies, its 1.22 pF gate-source MIM (28.5 um square) and the 40 pF undamped supply decoupling, and with the bank of 7 um MIM units and 10 um switch units as ``cells/bank.sp`` has it. Both configurations end in SIGNOFF PASS, and the bank's planted resistor-length fault fails its LVS.
 
 =============================  ======================  ======================
 figure                         lna_core                bank
 =============================  ======================  ======================
 area of the bounding box       62926 um2               50904 um2
-extracted wiring capacitance   755 fF                  777 fF
+extracted wiring capacitance   796 fF                  806 fF
 DRC errors (kit deck)          0                       0
 LVS                            match                   match
-LU.b, worst (at most 20 um)    10.868 um, mid-finger   6.240 um, arm 3's upper
+LU.b, worst (at most 20 um)    10.868 um, mid-finger   6.240 um, top of arm 1's
                                in M1's array           switch row
 M1.e, worst (at least 0.22)    0.360 um                none within 0.44 um
-M2.e, worst (at least 0.24)    0.250 um                none within 0.48 um
+M2.e, worst (at least 0.24)    0.280 um                none within 0.48 um
+M4.f, worst (at least 0.6)     none within 1.2 um      0.800 um, the strap's
+                                                       Metal4 below a top row
 other wide-line rules          none within twice       none within twice
                                the rule                the rule (TM2.bR 5.000 um)
 =============================  ======================  ======================
@@ -57,40 +59,71 @@ other wide-line rules          none within twice       none within twice
 ============================================================  =======  ========  ========  ========
 row (extracted layout, capacitance only)                      tt       ss_hot    ss_cold   ff_cold
 ============================================================  =======  ========  ========  ========
-core gain at 2.44 GHz, at least 14 dB (``core_gain``)         18.14    17.85     18.58     18.19
-bank through-state available gain, at least -0.3 dB           -0.198   -0.216    -0.211    -0.183
+core gain at 2.44 GHz, at least 14 dB (``core_gain``)         18.15    17.86     18.60     18.21
+bank through-state available gain, at least -0.3 dB           -0.205   -0.223    -0.218    -0.190
 ============================================================  =======  ========  ========  ========
 
-The through state's loss adds straight to the normal-mode NF, so its row holds the bank to -0.3 dB rather than the -3 dB that the plan allows every state. The whole amplifier with this core and bank reads, in normal mode at 2.44 GHz (``signoff sim signoff/blans.toml noise sp``, extracted core and bank with capacitance only, runs in ``build/layout_h/blans_noise_tt``, ``blans_noise_corners``, ``blans_sp_tt`` and ``blans_sp_corners``):
-
-=================================  =======  ========  ========  ========
-figure                             tt       ss_hot    ss_cold   ff_cold
-=================================  =======  ========  ========  ========
-NF, normal mode (dB)               2.657    3.230     2.366     2.209
-S11, in band (dB)                  -11.35   -11.54    -12.24    -11.19
-mu, lowest over every path         1.095    1.137     1.128     1.068
-=================================  =======  ========  ========  ========
+The through state's loss adds straight to the normal-mode NF, so its row holds the bank to -0.3 dB rather than the -3 dB that the plan allows every state. The whole amplifier with this core and bank reads, in normal mode at 2.44 GHz and tt, an NF of 2.686 dB, S11 of -11.22 dB and a lowest mu of 1.095 over every path, and each of these rows is met (``signoff sim signoff/blans.toml noise sp --corner tt -j 2``, extracted core and bank with capacitance only, run in ``build/layout_h2/blans_noise_sp_tt``). The earlier layout read 2.657 dB, -11.35 dB and 1.095. The wiring capacitance rose by 41 fF in the core and 29 fF in the bank with the wider wiring, and we did not separate what of the 0.029 dB of NF it makes. With wire resistance the same change of layout lowers the NF, as the next section shows. The other corners were not run on this layout. On the earlier one they read an NF of 3.230, 2.366 and 2.209 dB, S11 of -11.54, -12.24 and -11.19 dB and mu of 1.137, 1.128 and 1.068 at ss_hot, ss_cold and ff_cold.
 
 Wire resistance
 ---------------
 
-CI extracts capacitance only, so ``make rc-record`` measures the wire resistance of both blocks outside CI. ``layout/rc_record.py`` writes copies of ``signoff/bank.toml`` and ``signoff/lna_core.toml`` with ``parasitics = "rc"`` to ``build/rc_record``, runs ``bank_through`` at tt and ss_hot and ``core_gain`` at tt through ``signoff sim`` on them, and solves the extracted resistor networks at DC. A path between two sets of device terminals is read with the current shared equally among the terminals of each set, since every MIM unit and switch unit carries the same current. Each arm's Ron comes from an operating point of its switch units from ``cells/bank.sp`` at the corner, on with 1 mA into the drain. The through path from the RFIN pad to the core plane must stay under 0.3 ohm, because each ohm there moves the extracted Fmin by about 0.095 dB at tt and the tables do not hold it, and each arm's return to VSS under a fifth of its switch's Ron. The record prints ``rc record: met`` only when the through gain, the through path and every return hold, and exits non-zero otherwise.
+CI extracts capacitance only, so ``make rc-record`` measures the wire resistance of both blocks outside CI. ``layout/rc_record.py`` writes copies of ``signoff/bank.toml``, ``signoff/lna_core.toml`` and ``signoff/blans.toml`` with ``parasitics = "rc"`` for the drawn blocks to ``build/rc_record``. It runs ``bank_through`` at tt and ss_hot and ``core_gain`` at tt through ``signoff sim`` on them, ``core_gain`` at tt on ``signoff/lna_core.toml`` itself, and solves the extracted resistor networks at DC. A path between two sets of device terminals is read with the current shared equally among the terminals of each set, since every MIM unit and switch unit carries the same current. Each arm's Ron comes from an operating point of its switch units from ``cells/bank.sp`` at the corner, on with 1 mA into the drain. The through path from the RFIN pad to the core plane must stay under 0.3 ohm, because each ohm there moves the extracted Fmin by about 0.095 dB at tt and the tables do not hold it. Each arm's return to VSS and its path from the MIM plates to the switch drains, both in series with Ron, must each stay under a fifth of the switch's Ron at tt. The core must lose less than 0.3 dB of gain at tt to its wires. The record then runs the whole amplifier's ``noise`` bench at tt and ss_hot and its ``extract`` bench at each corner alone, with ``--samples 0``, and checks that each run carried both blocks with their wire resistors. It prints ``rc record: met`` only when the through gain, the through path, every return and plate path and the core's loss hold and the extract bench gave its figures, and exits non-zero otherwise.
 
-The run of ``make rc-record`` on this layout printed:
+The bank
+~~~~~~~~
 
-====  ========  ==========  =============  ===========  ===================
-arm   Ron tt    Ron ss_hot  return to VSS  Ron/5 at tt  MIM plate to switch
-====  ========  ==========  =============  ===========  ===================
-1     4.154     5.747       0.628          0.831        1.130
-2     3.278     4.532       0.416          0.656        1.142
-3     1.481     2.045       0.191          0.296        0.904
-4     4.795     6.637       0.763          0.959        0.979
-5     2.394     3.308       0.418          0.479        0.859
-====  ========  ==========  =============  ===========  ===================
+The run of ``make rc-record`` on this layout printed, in ohm:
 
-All figures are in ohm. The through path holds 0.138 ohm (0.103 ohm from the pad port to Cdc's bottom plate and 0.034 ohm from its top plate to the plane port). With wire resistance the bank's through-state available gain reads -0.246 dB at tt and -0.266 dB at ss_hot, against -0.198 and -0.216 dB with capacitance only. On the first drawn bank, whose arms returned through thin Metal1 strips joined to the rail only at the bank's ends and whose Cdc had one small tab on its bottom plate, the same reading was -0.67 dB at tt and -0.70 dB at ss_hot. M1's gate path from the gate port to its 60 working fingers reads 0.919 ohm and its source path 0.381 ohm. The core's gain at tt falls from 18.14 dB with capacitance only to 17.17 dB with wire resistance.
+====  ========  ==========  =============  ===================  ===========  =====================
+arm   Ron tt    Ron ss_hot  return to VSS  MIM plate to switch  Ron/5 at tt  plate path before
+====  ========  ==========  =============  ===================  ===========  =====================
+1     4.154     5.747       0.619          0.423                0.831        1.130
+2     3.278     4.532       0.397          0.386                0.656        1.142
+3     1.481     2.045       0.198          0.239                0.296        0.904
+4     4.795     6.637       0.748          0.487                0.959        0.979
+5     2.394     3.308       0.409          0.320                0.479        0.859
+====  ========  ==========  =============  ===================  ===========  =====================
 
-The path from each arm's MIM plates to its switch drains, 0.86 to 1.14 ohm, is in series with Ron as well, and neither CI nor the tables see it. It is 27% of Ron for arm 1 and 61% for arm 3 at tt.
+The last column is the earlier layout, whose returns read 0.628, 0.416, 0.191, 0.763 and 0.418 ohm. We split each plate path at the nodes of its resistor network, reading for every node the resistance to the plates and to the drains, whose sum equals the whole path at the nodes on it. On arm 3 the drains' side held 0.28 ohm and the plates' side under 0.02 ohm, and the remaining 0.6 ohm lay in the 4 um riser and its via stack to Metal5. The switch rows now hang from a top row whose drains climb along the whole row to Metal5, and the lower rows join on wider risers, as the section on the bank describes. The through path holds 0.138 ohm (0.103 ohm from the pad port to Cdc's bottom plate and 0.034 ohm from its top plate to the plane port). With wire resistance the bank's through-state available gain reads -0.252 dB at tt and -0.272 dB at ss_hot, against -0.205 and -0.223 dB with capacitance only. The earlier layout read -0.246 and -0.266 dB. On the first drawn bank, whose arms returned through thin Metal1 strips joined to the rail only at the bank's ends and whose Cdc had one small tab on its bottom plate, the same reading was -0.67 dB at tt and -0.70 dB at ss_hot.
+
+The core
+~~~~~~~~
+
+The core's gain at tt reads 18.154 dB with capacitance only and 17.876 dB with wire resistance, a loss of 0.277 dB. On the earlier layout it fell from 18.14 to 17.17 dB. To find where, we copied the ``core_gain`` deck of the RC run at tt and set every wire resistor of one net to 0.1 mohm at a time. The gain that each net gives back is:
+
+==================  ===========  ==========  ================================================================
+net                 before (dB)  after (dB)  what carried the loss and what we changed
+==================  ===========  ==========  ================================================================
+vss                 0.364        0.078       1.8 to 2.1 ohm from the port to the MIMs on VSS, most of it along the 2.5 um Metal4 rail, in the return of the decoupling that carries Ld's current. The rail is now 4 um of Metal4 to TopMetal1 along the whole first square, and those paths read 0.27 to 0.61 ohm
+source              0.271        0.106       0.38 ohm from M1's fingers to the port, in series with Ls. The buses are 7.5 um wide on Metal2 to Metal5 and the bus under the array is 6 um
+drain               0.163        0.034       5.8 ohm from the port to the snubber's 0.3 um contact head, added to its 50 ohm. The head is stacked to Metal3 along its length and joined to M2's drain bus, 0.91 ohm now
+gate                0.095        0.026       3.2 ohm to the gate-source MIM's top plate through a 3 um stack and two TopVia2s, now 0.41 ohm through an 8 um stack and a strap across the plate
+middle              0.070        0.065       M1's drain strips and the bridge to M2, now on Metal2 to Metal5
+snubber             0.054        0.034       1.3 ohm from the snubber's far head to its MIM, which the wider stack and plate contact hardly moved
+vdd                 0.008        0.011       the supply bars on TopMetal2
+cascode gate        -0.076       -0.081      shorting these wires lowers the gain
+==================  ===========  ==========  ================================================================
+
+With every wire resistor shorted the deck reads 18.159 dB, against 18.154 dB from the capacitance-only extraction. M1's gate path from the gate port to its 60 working fingers still reads 0.919 ohm. The extraction joins every finger's gate in one node of the kit's gate ring, and the resistance lies between the Metal2 plate and that ring, so the plate's added Metal3 and Metal4 did not move it. Its source path reads 0.151 ohm, against 0.381 ohm before.
+
+The whole amplifier
+~~~~~~~~~~~~~~~~~~~
+
+With both blocks RC-extracted the whole amplifier reads a normal-mode NF of 2.976 dB at tt and 3.599 dB at ss_hot (``make rc-record``, runs in ``build/rc_record/blans``), against 2.686 dB at tt with capacitance only. The same run with the gate stack 8 by 3 um and no Metal3 or Metal4 on the gate plate read 3.014 and 3.649 dB. The amplifier was not run with RC-extracted blocks on the earlier layout. We copied the RC ``noise`` deck at tt and set the wire resistors of one net to 0.1 mohm at a time, as for the core's gain. The core's wires make 0.246 dB of the NF, of which M1's gate net makes 0.095 dB, the source 0.050 dB, VSS 0.039 dB and the middle node 0.011 dB, and the bank's wires make 0.051 dB. With the 8 by 3 um gate stack the gate net made 0.144 dB, of which the 1.1 ohm path to the gate-source MIM made 0.078 dB and the 0.92 ohm path to the fingers 0.067 dB. CI sees none of this, since it extracts capacitance only, and neither do the tables.
+
+The ``extract`` bench reads the RC circuit through the tables, which come from the capacitance-only circuit, so its errors show the bias of the wires:
+
+==========================  ===================  ====================
+figure at tt                RC-extracted blocks  capacitance only
+==========================  ===================  ====================
+Fmin error (dB)             0.095                0.053
+Gamma_opt error             0.083                0.024
+Rn error (%)                7.24                 4.30
+tables match                0.0269               0.0288
+==========================  ===================  ====================
+
+The RC figures come from ``build/rc_record/blans_extract_tt`` and the others from ``signoff sim signoff/blans.toml extract --corner tt --samples 0 -j 2`` in ``build/layout_h2/blans_extract_tt``. The tables on this branch were made from the earlier bank, so the tables-match row reads off in both runs until they are remade from this one. With wire resistance the Rn error at tt exceeds the row's 5%, and the scatter rows at tt read a Gamma_opt error of 0.107 against 0.1 and 20.5% of refused draws against 1%, where the capacitance-only run reads 0.059 and none. At ss_hot the bench refuses the readings, since state 5 reads 5.610 dB, outside the window of 4.655 to 5.547 dB that the tables allow, so it gives no figure there. The record therefore ends in ``rc record: MISSED amplifier extract at ss_hot``, and ``signoff/pending`` holds the row.
 
 Body capacitance of the resistors
 ---------------------------------
@@ -100,19 +133,19 @@ The extraction gives each rppd body a net of its own, tied off by a 1e15 ohm res
 Extracted wiring capacitance
 ----------------------------
 
-The extraction of the core (``signoff extract signoff/lna_core.toml lna_core``) with its single M1 array gives 755 fF of wiring capacitance in all. The nodes that load the input match carry:
+The extraction of the core (``signoff extract signoff/lna_core.toml lna_core``) with its single M1 array and the wider wiring of the wire-resistance changes gives 796 fF of wiring capacitance in all. The nodes that load the input match carry:
 
 ============  =========  ==============================================================
 node          total      largest terms
 ============  =========  ==============================================================
-gate          99 fF      50 fF to VSS, 23 fF to the source, 19 fF to the middle node
-source        240 fF     198 fF to the middle node, 23 fF to the gate, 13 fF to VSS
-middle        267 fF     198 fF to the source, 37 fF to the drain, 19 fF to the gate
-drain         52 fF      37 fF to the middle node, 7 fF to VSS, 5 fF to the cascode gate
-cascode gate  41 fF      25 fF to VSS, 6 fF to the middle node, 5 fF to the drain
+gate          119 fF     55 fF to VSS, 36 fF to the source, 21 fF to the middle node
+source        263 fF     205 fF to the middle node, 36 fF to the gate, 16 fF to VSS
+middle        278 fF     205 fF to the source, 38 fF to the drain, 21 fF to the gate
+drain         58 fF      38 fF to the middle node, 10 fF to VSS, 5 fF to the cascode gate
+cascode gate  42 fF      25 fF to VSS, 6 fF to the middle node, 5 fF to the drain
 ============  =========  ==============================================================
 
-Most of the 198 fF from the middle node to the source lies between the interleaved source and drain strips of M1's fingers. M1's stack extracted alone with 1.5 um end buses gave 190 fF, and with the kit's Metal2 strips kept it gave 366 fF.
+Most of the 205 fF from the middle node to the source lies between the interleaved source and drain strips of M1's fingers. M1's stack extracted alone with 1.5 um end buses gave 190 fF, and with the kit's Metal2 strips kept it gave 366 fF.
 
 On the earlier core with three M1 cells the schematic read 17.83 dB of core gain at tt (``signoff sim signoff/lna_core.toml core_gain --corner tt --schematic``), 2 dB under the extracted 19.81 dB. The schematic's transistors take the kit's default ``pre_layout=1``, which adds the model's own estimate of the layout's parasitics, while the extracted netlist sets ``pre_layout=0`` and carries the extracted capacitance instead. This was not taken again on the single arrays. In the ``core_gain`` fixture the tank peaks near 2.8 GHz, because the test buffer and its wiring are not on RFOUT.
 
