@@ -50,6 +50,8 @@ LU.b, worst (at most 20 um)    10.868 um, mid-finger   6.240 um, top of arm 1's
                                in M1's array           switch row
 M1.e, worst (at least 0.22)    0.360 um                none within 0.44 um
 M2.e, worst (at least 0.24)    0.280 um                none within 0.48 um
+M3.e and M4.e, worst (0.24)    0.280 um, gate plate    none within 0.48 um
+                               beside M1's source bus
 M4.f, worst (at least 0.6)     none within 1.2 um      0.800 um, the strap's
                                                        Metal4 below a top row
 other wide-line rules          none within twice       none within twice
