@@ -392,7 +392,8 @@ The ``sp`` bench now terminates every port as the chip uses it. S11 and the path
 
 The figures below come from ``signoff sim signoff/blans.toml BENCH`` at the four corners, with the core and bank extracted and the other blocks as schematics.
 
-=====================================================  ========  ========  =========  ========
+=====================================================  ========  ========  =========  =
+
 figure                                                 tt        ss_hot    ss_cold    ff_cold
 =====================================================  ========  ========  =========  ========
 lowest mu, every path, state and termination (``sp``)  1.093     1.131     1.126      1.060
@@ -407,3 +408,18 @@ buffer term, highest state (``extract``)               0.0044    0.0107    0.005
 The lowest mu belongs to the path from RFIN to TESTOUT near 2.24 GHz at ff_cold. Behind the filter it is set by the follower's output, which reflects 0.93 of the tester's wave there, and not by the supply (a 1 pH supply lead raises it only to 1.066). Normal mode and test mode now read the same gain within 0.1 dB, so there was no gain to spend on a lower core current, and supply power at tt stays at 7.22 mW.
 
 The buffer term at ss_hot rose from 0.0076 to 0.0107 against the project's 0.01, because the test-mode gain to RFOUT no longer carries the supply's feedback. We tried five changes, each with ``.noise`` of the whole circuit in test mode on the schematic of the buffer, at ss_hot unless stated (the changes are given on the term before the typical table's available gain, 0.0126 for state 3 on this circuit). A series resistor of 3 ohm at the output raised mu at ff_cold to 1.20 but raised the term at tt by 83% (55% at 2 ohm). A sink of 14, 20 or 24 ohm moved the term by less than 2%. A follower of 420 or 490 um with Ld retuned lowered it by 9 to 12% but took mu at ff_cold to 1.044 and 1.031. Ld of 3.7 nH lowered it by 10%, and 160 pF on the follower's supply with Ld of 3.75 nH by 7%, but they pushed the ripple at ff_cold to 1.02 and 0.83 dB, and the second leaves the term at 0.0100, while ten mismatch samples at ss_hot spread the present term from 0.0103 to 0.0110. The row stands in the pending list. The tables still hold the buffer term of the previous circuit (0.0026 to 0.0028 at tt, against 0.0036 to 0.0044 now) until they are made again, and every extraction row holds with them at the four corners.
+=======
+Bank drain risers under the VSS strap
+-------------------------------------
+
+Each arm's path from its MIM plates to its switch drains read 0.86 to 1.14 ohm in the RC extraction, up to 61% of the arm's Ron (arm 3 at tt), and splitting the resistor network at its nodes put two thirds of it in the 4 um riser and its via stack up to Metal5. Our first fix drew the switch rows 12 units long, up to four rows an arm, with 16 um risers of Metal2 and Metal3 under the strap's Metal4 and Metal5 filling up to the plate. The paths fell to 0.21 to 0.46 ohm, but each arm's bottom node gained about 45 fF to VSS, and the through state's available gain fell to -0.335 dB at tt with wire resistance and -0.278 dB with capacitance only (``signoff sim`` of ``bank_through`` at tt on the RC copy of ``signoff/bank.toml`` and on the configuration itself). The strap's Metal4 was also 38 um tall, over the 30 um at which metal needs slits. The rows now hang from a top row whose drains climb straight to Metal5 along the whole row, the strap's Metal4 stops below them, and the lower rows join on risers 4 um wide for each row. The paths read 0.24 to 0.49 ohm and the through gain -0.252 dB at tt (``make rc-record``, ``doc/layout.rst``).
+
+Overlapping cut arrays in the core's wider wiring
+-------------------------------------------------
+
+The first drawing of the core's wider wiring failed the kit's DRC in nine rules (``signoff run signoff/lna_core.toml``). Via stacks were drawn over one another where a bus met its column and where the middle bridge crossed M1's and M2's buses, so two Via3 and Via4 arrays on different grids overlapped (V3.a, V3.b, V4.a, V4.b, M4.c1, M5.c1). The 4 um VSS rail had made the Metal1 from M1's guard ring 10.8 um tall, a wide line 0.36 um from the strips (M1.f, which ``make rules`` also reported), and the taller gate stack had pushed the gate feed's top end into the rail (M1.b, M2.b). Metals that a neighbouring stack already joins are now drawn without cuts, the guard ring's Metal1 stops 2.5 um into the rail, and the gate feed keeps its height and moves left of the gate stack, which is now 8 um square.
+
+Amplifier rows marked as schematic
+----------------------------------
+
+The first version of the whole-amplifier run in ``make rc-record`` required every row of ``values.csv`` to come from the layout, as the block runs do. ``signoff sim`` marks every row of a run that holds any block from its schematic (here the coils, the bias, the buffer and the power-down switch) as ``schematic``, so the record would have stopped on a run that was correct. We stopped that run before it ended. The record now accepts that mark for the amplifier and instead reads each bench's ``cells.spice`` at each corner, where the core and the bank must be present with their wire resistors.
