@@ -103,16 +103,28 @@ XMfollower70 supply in source vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1 as=1.7
 * Output DC block, 30 pF (2 ohm against the tester's 50 ohm), four MIMs within rule MIM.g
 * A 5 pF block left TESTOUT nearly lossless at 100 MHz, where mu of the RFIN to TESTOUT path fell to 1.005
 * at ff_cold. At 30 pF the port sees the follower's output resistance down to 100 MHz.
-Xout1 source out cap_cmim w=70.5u l=70.5u
-Xout2 source out cap_cmim w=70.5u l=70.5u
-Xout3 source out cap_cmim w=70.5u l=70.5u
-Xout4 source out cap_cmim w=70.5u l=70.5u
+Xout1 series out cap_cmim w=70.5u l=70.5u
+Xout2 series out cap_cmim w=70.5u l=70.5u
+Xout3 series out cap_cmim w=70.5u l=70.5u
+Xout4 series out cap_cmim w=70.5u l=70.5u
 
-* Sink, 16 ohm of rppd switched to vss, 22 mA at tt
+* Output series resistor, 1 ohm
+* With the choke the sink no longer damps the follower's output at RF, and mu of the RFIN to TESTOUT path
+* fell from 1.060 to 1.034 at 2.37 GHz at ff_cold. One ohm brings it to 1.077 and costs a quarter of what
+* the choke saved at ss_hot. It carries no DC, since the sink takes the current ahead of it.
+Xseries source series vss rppd w=200u l=0.5u
+
+* Sink, a 5 nH choke and 10 ohm of rppd switched to vss, 22 mA at tt
 * A resistor is quieter here than a saturated NMOS. vref sits only about 0.1 V above threshold, so a sink
 * gated by it would run at a high gm/Id, and the follower's low source voltage leaves no room for overdrive.
-* More current barely lowers the term, since the resistor's share stays near 4kT/(2 k V) whatever its value.
-Xsink source sink vss rppd w=36u l=2u
+* The choke lifts the sink to 80 ohm at 2.44 GHz, so that its noise current and its loss of the follower's
+* signal fall about twenty times, and it halved the buffer's term at ss_hot. A choke of 3 nH did nearly as well.
+* The choke is a lumped coil like the others, about 190 um square as four turns of 6 um TopMetal2 at 2.1 um
+* (modified Wheeler estimate), and its 6.4 ohm at DC is taken off the rppd.
+* The model holds the coil's whole loss at 2.44 GHz down to DC. A drawn coil of that size has nearer 4 ohm
+* at DC (estimated from TopMetal2's sheet resistance), so the rppd is to be trimmed again when it is drawn.
+Xchoke source choke coil_q12 l=5n
+Xsink choke sink vss rppd w=36u l=1.115u          $ 10 ohm, with the choke's 6.4 ohm as the former 16 ohm
 * Switch, 18 cells of 20 um, 2 ohm in series with the rppd
 XMsink1 sink sink_gate vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMsink2 sink sink_gate vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
