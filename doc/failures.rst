@@ -407,3 +407,42 @@ buffer term, highest state (``extract``)               0.0044    0.0107    0.005
 The lowest mu belongs to the path from RFIN to TESTOUT near 2.24 GHz at ff_cold. Behind the filter it is set by the follower's output, which reflects 0.93 of the tester's wave there, and not by the supply (a 1 pH supply lead raises it only to 1.066). Normal mode and test mode now read the same gain within 0.1 dB, so there was no gain to spend on a lower core current, and supply power at tt stays at 7.22 mW.
 
 The buffer term at ss_hot rose from 0.0076 to 0.0107 against the project's 0.01, because the test-mode gain to RFOUT no longer carries the supply's feedback. We tried five changes, each with ``.noise`` of the whole circuit in test mode on the schematic of the buffer, at ss_hot unless stated (the changes are given on the term before the typical table's available gain, 0.0126 for state 3 on this circuit). A series resistor of 3 ohm at the output raised mu at ff_cold to 1.20 but raised the term at tt by 83% (55% at 2 ohm). A sink of 14, 20 or 24 ohm moved the term by less than 2%. A follower of 420 or 490 um with Ld retuned lowered it by 9 to 12% but took mu at ff_cold to 1.044 and 1.031. Ld of 3.7 nH lowered it by 10%, and 160 pF on the follower's supply with Ld of 3.75 nH by 7%, but they pushed the ripple at ff_cold to 1.02 and 0.83 dB, and the second leaves the term at 0.0100, while ten mismatch samples at ss_hot spread the present term from 0.0103 to 0.0110. The row stands in the pending list. The tables still hold the buffer term of the previous circuit (0.0026 to 0.0028 at tt, against 0.0036 to 0.0044 now) until they are made again, and every extraction row holds with them at the four corners.
+
+We then took the sink's own noise away at RF. A 5 nH choke (the lumped ``coil_q12``, 77 ohm at 2.44 GHz) now sits between the follower's source and the sink's rppd, and the rppd went from 2 to 1.115 um in length, so that its 10 ohm and the coil model's 6.4 ohm keep the sink at 16.4 ohm and 22 mA at tt. The coil model holds its loss at 2.44 GHz down to DC, and a drawn coil of that size would have nearer 4 ohm at DC, so the rppd is to be trimmed again when the top level is drawn. The choke is about 190 um square as four turns of 6 um TopMetal2 at 2.1 um spacing, which we estimated with the modified Wheeler formula.
+
+On the merged circuit, with main's rebuilt model and layout, ``signoff sim signoff/blans.toml extract --corner ss_hot`` gave a term of 0.0114. We tried the changes below with ``.noise`` of the extract bench's tester readings in state 3, the highest, at ss_hot, and with ``sp``'s deck cut to the state 0 paths at ff_cold, both on the netlists of those signoff runs.
+
+==============================================  ======================  ========================
+change                                          term at ss_hot          lowest mu at ff_cold
+==============================================  ======================  ========================
+none                                            0.0114                  1.060
+choke of 5 nH                                   0.0057                  1.034 at 2.37 GHz
+choke of 3 nH                                   0.0064                  1.036
+choke of 5 nH, 50, 100 or 200 ohm across it     not run                 1.046, 1.041, 1.038
+choke of 5 nH, 1 ohm in series at the output    0.0071                  1.077
+choke of 5 nH, 2 ohm in series at the output    0.0085                  1.110
+==============================================  ======================  ========================
+
+We take it that the sink's resistance had been damping the follower's output below the tank's resonance, where the tank drives the gate from an inductive impedance, since without it mu of the path from RFIN to TESTOUT fell under the project's 1.05 there. Even 50 ohm across the choke, which would let much of the sink's noise back, left mu at 1.046, so we kept the choke and put 1 ohm of rppd (200 by 0.5 um) between the follower's source and the DC block, where it carries no DC.
+
+The figures below come from ``signoff sim signoff/blans.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 2 --samples 0`` with the core and bank extracted and the other blocks as schematics, in ``build/h_buffer2`` for ``extract`` and ``build/h_buffer2_BENCH`` for the others.
+
+=====================================================  =========  =========  =========  =========
+figure                                                 tt         ss_hot     ss_cold    ff_cold
+=====================================================  =========  =========  =========  =========
+buffer term, highest state (``extract``)               0.0031     0.0072     0.0037     0.0016
+lowest mu, every path, state and termination (``sp``)  1.115      1.131      1.130      1.075
+S11, highest in band (``sp``)                          -10.20 dB  -10.52 dB  -11.14 dB  -9.92 dB
+normal-mode gain, lowest in band (``ac``)              22.15 dB   21.29 dB   22.09 dB   22.62 dB
+ripple, normal mode (``ac``)                           0.35 dB    0.32 dB    0.33 dB    0.65 dB
+NF at 2.44 GHz, normal and test mode (``noise``)       2.68 dB    3.25 dB    2.38 dB    2.23 dB
+supply power, normal mode (``power``)                  7.22 mW    6.52 mW    6.36 mW    7.88 mW
+normal-mode gain at 2.44 GHz (``whole``)               22.51 dB   21.59 dB   22.40 dB   23.22 dB
+test-mode gain at 2.44 GHz, state 0 (``whole``)        21.76 dB   21.06 dB   21.80 dB   22.26 dB
+=====================================================  =========  =========  =========  =========
+
+The buffer term now holds at every corner, and the row left the pending list. The ``settle`` rows and, at tt, the ``model`` rows hold as well (``build/h_buffer2_settle`` and ``build/h_buffer2_model``).
+
+Test mode no longer reads the same gain to RFOUT as normal mode. The follower now follows its gate more closely, so less of its gate capacitance loads the tank, and in test mode the tank peaks at 2.525 GHz in place of 2.45 GHz at tt. In ``.ac`` of the extract bench's netlist at tt, the test-mode gain at 2.44 GHz fell from 22.54 to 21.71 dB to RFOUT and rose from 18.04 to 19.08 dB to TESTOUT, and ``whole`` reads test mode 0.75 dB under normal mode. No row judges that difference, and the extraction's errors at tt hold, but the core sees a tank in test mode that is tuned higher than in normal mode.
+
+The tables still hold the buffer term of an earlier circuit and the bank of an earlier layout. In the same ``extract`` run, tables_match reads 0.029 at tt against 0.002, scatter_fmin 0.104 dB at ss_hot against 0.1 dB (0.110 dB before the choke) and scatter_gamma_opt_stretch 0.103 at ss_hot against 0.1 (the same before the choke), so these wait for the tables to be made again.
