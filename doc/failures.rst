@@ -408,7 +408,7 @@ The lowest mu belongs to the path from RFIN to TESTOUT near 2.24 GHz at ff_cold.
 
 The buffer term at ss_hot rose from 0.0076 to 0.0107 against the project's 0.01, because the test-mode gain to RFOUT no longer carries the supply's feedback. We tried five changes, each with ``.noise`` of the whole circuit in test mode on the schematic of the buffer, at ss_hot unless stated (the changes are given on the term before the typical table's available gain, 0.0126 for state 3 on this circuit). A series resistor of 3 ohm at the output raised mu at ff_cold to 1.20 but raised the term at tt by 83% (55% at 2 ohm). A sink of 14, 20 or 24 ohm moved the term by less than 2%. A follower of 420 or 490 um with Ld retuned lowered it by 9 to 12% but took mu at ff_cold to 1.044 and 1.031. Ld of 3.7 nH lowered it by 10%, and 160 pF on the follower's supply with Ld of 3.75 nH by 7%, but they pushed the ripple at ff_cold to 1.02 and 0.83 dB, and the second leaves the term at 0.0100, while ten mismatch samples at ss_hot spread the present term from 0.0103 to 0.0110. The row stands in the pending list. The tables still hold the buffer term of the previous circuit (0.0026 to 0.0028 at tt, against 0.0036 to 0.0044 now) until they are made again, and every extraction row holds with them at the four corners.
 
-We then took the sink's own noise away at RF. A 5 nH choke (the lumped ``coil_q12``, 77 ohm at 2.44 GHz) now sits between the follower's source and the sink's rppd, and the rppd went from 2 to 1.115 um in length, so that its 10 ohm and the coil model's 6.4 ohm keep the sink at 16.4 ohm and 22 mA at tt. The coil model holds its loss at 2.44 GHz down to DC, and a drawn coil of that size would have nearer 4 ohm at DC, so the rppd is to be trimmed again when the top level is drawn. The choke is about 190 um square as four turns of 6 um TopMetal2 at 2.1 um spacing, which we estimated with the modified Wheeler formula.
+We then took the sink's own noise away at RF. A 5 nH choke (the lumped ``coil_q12``, 77 ohm at 2.44 GHz) now sits between the follower's source and the sink's rppd, and the rppd went from 2 to 1.115 um in length, so that its 10 ohm and the coil model's 6.4 ohm keep the sink at 16.4 ohm and 22 mA at tt. Since the coil model's resistance does not follow the rppd's corners, test mode's supply current moved from 21.3 to 21.7 mA at ss_hot and from 36.5 to 35.6 mA at ff_cold, and stayed at 28.2 mA at tt (operating point of the extract bench's readings deck). The coil model holds its loss at 2.44 GHz down to DC, and a drawn coil of that size would have nearer 4 ohm at DC, so the rppd is to be trimmed again when the top level is drawn. The choke is about 190 um square as four turns of 6 um TopMetal2 at 2.1 um spacing, which we estimated with the modified Wheeler formula.
 
 On the merged circuit, with main's rebuilt model and layout, ``signoff sim signoff/blans.toml extract --corner ss_hot`` gave a term of 0.0114. We tried the changes below with ``.noise`` of the extract bench's tester readings in state 3, the highest, at ss_hot, and with ``sp``'s deck cut to the state 0 paths at ff_cold, both on the netlists of those signoff runs.
 
