@@ -110,7 +110,7 @@ Xout4 series out cap_cmim w=70.5u l=70.5u
 
 * Output series resistor, 1 ohm
 * With the choke the sink no longer damps the follower's output at RF, and mu of the RFIN to TESTOUT path
-* fell from 1.060 to 1.034 at 2.37 GHz at ff_cold. One ohm brings it to 1.077 and costs a quarter of what
+* fell from 1.060 to 1.034 at 2.37 GHz at ff_cold. One ohm of rppd brings it to 1.075 and costs a quarter of what
 * the choke saved at ss_hot. It carries no DC, since the sink takes the current ahead of it.
 Xseries source series vss rppd w=200u l=0.5u
 
