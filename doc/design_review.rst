@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of BLANS was read against the specification by reviewers who had no part in it, before any circuit existed, a second reading of the plan and specification added one case later, and a review of the revised bank added findings 11 to 16. Each finding below was worked by hand arithmetic or small numeric fits, not by simulation, and the plan was corrected for it. The last column says where the covering test or run stands today.
+The plan of BLANS was read against the specification by reviewers who had no part in it, before any circuit existed, a second reading of the plan and specification added one case later, a review of the revised bank added findings 11 to 16, a third round after the drawn core and bank added findings 17 to 26, and a review of the changes planned for them added findings 27 to 29. Findings 1 to 16 were worked by hand arithmetic or small numeric fits, not by simulation. Findings 17 to 29 come from single bench runs and numeric models in the reviewers' own copies of the built design. The plan was corrected for each. The last column says where the covering test or run stands today.
 
 .. list-table::
    :header-rows: 1
