@@ -8,7 +8,7 @@ LAYOUTS := build/layout/lna_core.gds build/layout/bank.gds
 MODEL := build/model/blans.osdi
 RECORD_CORNERS ?= tt
 
-.PHONY: all rtl logic layout rules pictures plots test signoff tables select crossings mismatch flow model model-record rc-record
+.PHONY: all rtl logic layout rules pictures plots test signoff tables select crossings mismatch flow model model-record rc-record tables-rc
 
 all: rtl
 	signoff sim signoff/blans.toml whole extract --corner tt --samples 0
@@ -37,9 +37,14 @@ pictures: layout
 rules: layout
 	$(PYTHON) layout/measure_rules.py $(LAYOUTS)
 
-# wire resistance of the drawn bank and core from an RC extraction, and the whole amplifier with both, outside CI, in build/rc_record
+# wire resistance of the drawn bank and core from an RC extraction, tables/rc from it, and the whole amplifier
+# with both blocks RC-extracted reading tables/rc at the four corners, outside CI, in build/rc_record
 rc-record: layout
 	$(PYTHON) layout/rc_record.py
+
+# the tester's tables from the RC netlists that make rc-record leaves under build/rc_record
+tables-rc: layout
+	$(PYTHON) tables/make_tables.py --rc
 
 # the datasheet's plots in doc/, from one run of the benches that draw them at the four corners
 # With --corner, signoff sim also judges the rows held to tt at the other corners, where they miss and make it

@@ -1,5 +1,6 @@
 """BLANS extract: the reference grid on the core, six tester readings on the whole circuit, the extractor, and the errors."""
 
+import argparse
 import cmath
 import math
 import os
@@ -114,6 +115,10 @@ def write_smith(path, gammas, readings, reference_gamma, reference_fmin_db, resu
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", default="tables",
+                        help="folder of typical.csv and bounds.toml, from the project's root (default tables)")
+    tables_folder = ROOT / parser.parse_args().tables
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
@@ -133,8 +138,8 @@ def main():
                          "and the readings, so they do not see the same mismatch draw")
     states = source_states(header, netlist, folder / "network")
 
-    table = tables.read_tables(ROOT / "tables/typical.csv")
-    bounds = tables.read_bounds(ROOT / "tables/bounds.toml")
+    table = tables.read_tables(tables_folder / "typical.csv")
+    bounds = tables.read_bounds(tables_folder / "bounds.toml")
     try:
         result = fit.extract(at_testout, temp_k, table, bounds)
     except ExtractionError as error:

@@ -271,11 +271,11 @@ def cell_files(names, cells=ROOT / "cells", extracted=(), extracted_folder=EXTRA
     return files
 
 
-def cells_text(names, cells=ROOT / "cells", extracted=()):
-    return "".join(path.read_text() + "\n" for path in cell_files(names, cells, extracted))
+def cells_text(names, cells=ROOT / "cells", extracted=(), extracted_folder=EXTRACTED):
+    return "".join(path.read_text() + "\n" for path in cell_files(names, cells, extracted, extracted_folder))
 
 
-def corner_files(corner, folder, cells=ROOT / "cells", names=CELLS, extracted=()):
+def corner_files(corner, folder, cells=ROOT / "cells", names=CELLS, extracted=(), extracted_folder=EXTRACTED):
     """Header and netlist for a named corner (or a Corner), straight from the kit's model files."""
     if isinstance(corner, str):
         corners = read_corners()
@@ -286,7 +286,7 @@ def corner_files(corner, folder, cells=ROOT / "cells", names=CELLS, extracted=()
     header = folder / "header.spice"
     header.write_text(corner.header())
     netlist = folder / "cells.spice"
-    netlist.write_text(cells_text(names, cells, extracted))
+    netlist.write_text(cells_text(names, cells, extracted, extracted_folder))
     return header, netlist
 
 

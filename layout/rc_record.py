@@ -2,7 +2,9 @@
 
 Copies of signoff/bank.toml, signoff/lna_core.toml and signoff/blans.toml with parasitics = "rc" go to
 build/rc_record. Both blocks run through signoff sim, the resistances come from the extracted resistor networks
-by a DC solve, and the whole amplifier runs its noise and extract benches with both blocks RC-extracted.
+by a DC solve, tables/make_tables.py --rc makes tables/rc from the blocks' RC netlists, and the whole amplifier
+runs its noise and extract benches with both blocks RC-extracted, its extract bench reading tables/rc. The
+extract figures are held to the extract rows of signoff/blans.toml.
 """
 import argparse
 import csv
@@ -10,6 +12,8 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -17,15 +21,23 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "rc_record"
 CORNERS = ["tt", "ss_hot"]
+AMPLIFIER_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+RC_TABLES = "tables/rc"
+EXTRACT_COMMAND = 'command = "python3 benches/extract.py"'
 ARMS = 5
 THROUGH_GAIN_MIN = -0.3     # dB, the bank's through_gain row
 THROUGH_PATH_MAX = 0.3      # ohm, pad to core plane
 ARM_SHARE = 0.2             # of the switch's Ron, for each arm's return to VSS and its MIM-to-drain path
 CORE_LOSS_MAX = 0.3         # dB, core gain with capacitance only less core gain with wire resistance
-# rows of the whole amplifier's benches that the record prints, with the bench's figure names
-AMPLIFIER_ROWS = [("nf", "NF, normal mode", "dB"), ("fmin_error", "Fmin error", "dB"),
-                  ("gamma_opt_error", "Gamma_opt error", ""), ("rn_error", "Rn error", "%"),
-                  ("tables_match", "tables match", "")]
+# figures of the whole amplifier's benches that the record prints
+AMPLIFIER_FIGURES = [("noise.nf_db", "NF, normal mode", "dB"), ("extract.fmin_error_db", "Fmin error", "dB"),
+                     ("extract.gamma_opt_error", "Gamma_opt error", ""), ("extract.rn_error_pct", "Rn error", "%"),
+                     ("extract.rms_fmin_error_db", "RMS Fmin error, 0.05 dB scatter", "dB"),
+                     ("extract.rms_gamma_opt_error", "RMS Gamma_opt error, 0.05 dB scatter", ""),
+                     ("extract.refused_pct", "refused, 0.05 dB scatter", "%"),
+                     ("extract.hull_margin", "hull margin", ""),
+                     ("extract.table_gamma_difference", "tables match (Gamma_s difference)", ""),
+                     ("extract.buffer_term_max", "buffer term", "")]
 
 
 class RecordError(Exception):
@@ -47,12 +59,48 @@ def rc_copy(name):
 
 
 def amplifier_copy():
-    """signoff/blans.toml with both drawn blocks' parasitics = "c" turned to "rc", written to build/rc_record."""
+    """signoff/blans.toml with both drawn blocks' parasitics = "c" turned to "rc" and the extract bench reading
+    tables/rc, written to build/rc_record."""
     text = (ROOT / "signoff" / "blans.toml").read_text()
     text, count = re.subn(r'^parasitics = "c"$', 'parasitics = "rc"', text, flags=re.M)
     if count != 2:
         raise RecordError(f'signoff/blans.toml: {count} cells with parasitics = "c", expected the core and the bank')
+    text, count = re.subn(rf"^{re.escape(EXTRACT_COMMAND)}$", f'{EXTRACT_COMMAND[:-1]} --tables {RC_TABLES}"',
+                          text, flags=re.M)
+    if count != 1:
+        raise RecordError(f"signoff/blans.toml: {count} lines {EXTRACT_COMMAND}, expected one")
     return write_copy("blans", text)
+
+
+def extract_rows():
+    """The rows of signoff/blans.toml and the file that it includes whose figure the extract bench prints."""
+    config = tomllib.loads((ROOT / "signoff" / "blans.toml").read_text())
+    rows = list(config.get("spec", []))
+    include = config.get("include")
+    if include:
+        for name in [include] if isinstance(include, str) else include:
+            rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    rows = [row for row in rows if row.get("figure", "").startswith("extract.")]
+    for row in rows:
+        if "max" not in row and "min" not in row:
+            raise RecordError(f"row {row['name']} has neither max nor min")
+    if not rows:
+        raise RecordError("signoff/blans.toml holds no extract rows")
+    return rows
+
+
+def make_tables():
+    command = [sys.executable, "tables/make_tables.py", "--rc"]
+    print("$ " + " ".join(command[1:]), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (OUT / "make_tables.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RecordError(f"make_tables.py --rc failed ({done.returncode}), see {OUT / 'make_tables.log'}: "
+                          f"{done.stderr.strip()[-500:]}")
+    for name in ("typical.csv", "bounds.toml"):
+        path = ROOT / RC_TABLES / name
+        if not path.is_file() or "--rc" not in path.read_text().splitlines()[0]:
+            raise RecordError(f"{path} was not written by make_tables.py --rc")
 
 
 def simulate(config, benches, corners, out, options=(), netlist="layout"):
@@ -64,7 +112,8 @@ def simulate(config, benches, corners, out, options=(), netlist="layout"):
                "--out", str(out.relative_to(ROOT)), *options]
     print("$ " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(done.stdout.rstrip())
+    (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
+    print(done.stdout.rstrip(), flush=True)
     # signoff sim exits 1 when a row is missed, which its own lines above report
     if done.returncode not in (0, 1):
         raise RecordError(f"signoff sim {' '.join(benches)} failed ({done.returncode}): {done.stderr.strip()[-500:]}")
@@ -262,29 +311,74 @@ def switch_ron(run_deck, folder):
     return ron
 
 
+def extract_figures(out, corner):
+    """The extract bench's printed figures at one corner, from its command.log; none when it refused."""
+    log = out / "spec" / "extract" / corner / "command.log"
+    if not log.exists():
+        raise RecordError(f"{log} is missing")
+    text = log.read_text()
+    figures = {f"extract.{name}": float(value)
+               for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M) if not name.startswith("#")}
+    if "extract.fmin_error_db" not in figures:
+        lines = text.strip().splitlines()
+        return {}, lines[-1] if lines else f"{log} is empty"
+    return figures, ""
+
+
+def judge(rows, figures, corners):
+    """Each extract row at each corner where it holds: (row, corner, figure, limit text, verdict)."""
+    results = []
+    for row in rows:
+        if row.get("stretch") or row.get("samples"):
+            continue
+        for corner in row.get("corners", corners):
+            if corner not in corners:
+                continue
+            value = figures[corner].get(row["figure"])
+            limits = []
+            holds = value is not None
+            if "max" in row:
+                limits.append(f"at most {row['max']}")
+                holds = holds and value <= row["max"]
+            if "min" in row:
+                limits.append(f"at least {row['min']}")
+                holds = holds and value >= row["min"]
+            results.append((row["name"], corner, value, " and ".join(limits), "met" if holds else "MISSED"))
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
     failed = []
+    rows = extract_rows()
 
     bank_config, core_config, amplifier_config = rc_copy("bank"), rc_copy("lna_core"), amplifier_copy()
-    gain = simulate(bank_config, ["bank_through"], CORNERS, OUT / "bank")
-    core_gain = simulate(core_config, ["core_gain"], ["tt"], OUT / "lna_core")
+    # The two block runs leave the RC netlists that tables/make_tables.py --rc reads.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        bank_job = pool.submit(simulate, bank_config, ["bank_through"], CORNERS, OUT / "bank", ["-j", "1"])
+        core_job = pool.submit(simulate, core_config, ["core_gain"], ["tt"], OUT / "lna_core", ["-j", "1"])
+        gain, core_gain = bank_job.result(), core_job.result()
     core_gain_c = simulate(ROOT / "signoff" / "lna_core.toml", ["core_gain"], ["tt"], OUT / "lna_core_c")
     bank = bank_resistances(Extracted(OUT / "bank/spec/bank_through/tt/cells.spice", "bank"))
     core = core_resistances(Extracted(OUT / "lna_core/spec/core_gain/tt/cells.spice", "lna_core"))
     ron = {corner: switch_ron(OUT / f"bank/spec/bank_through/{corner}/run.sp", OUT / "ron" / corner)
            for corner in CORNERS}
-    # The extract bench runs one corner at a time, since a corner where it gives no figure leaves the
-    # rows of every corner of that run out of values.csv.
-    options = ["--samples", "0", "-j", "2"]
-    amplifier = simulate(amplifier_config, ["noise"], CORNERS, OUT / "blans", options, netlist="schematic")
-    amplifier_layouts(OUT / "blans", "noise", CORNERS)
-    for corner in CORNERS:
-        out = OUT / f"blans_extract_{corner}"
-        amplifier.update(simulate(amplifier_config, ["extract"], [corner], out, options, netlist="schematic"))
-        amplifier_layouts(out, "extract", [corner])
+    make_tables()
+
+    # The extract figures come from each corner's log, since a corner where the extractor refuses the
+    # readings gives no figure and leaves rows out of values.csv.
+    amplifier = simulate(amplifier_config, ["noise", "extract"], AMPLIFIER_CORNERS, OUT / "blans",
+                         ["--samples", "0", "-j", "2"], netlist="schematic")
+    for bench in ("noise", "extract"):
+        amplifier_layouts(OUT / "blans", bench, AMPLIFIER_CORNERS)
+    figures, refusals = {}, {}
+    for corner in AMPLIFIER_CORNERS:
+        figures[corner], refusals[corner] = extract_figures(OUT / "blans", corner)
+        nf = amplifier.get(("nf", corner))
+        if nf:
+            figures[corner]["noise.nf_db"] = max(nf)
 
     print("\nRC extraction of the drawn bank and core (layout/rc_record.py)")
     for corner in CORNERS:
@@ -310,26 +404,29 @@ def main(argv=None):
     print(f"core gain at tt: {without:.3f} dB with capacitance only, {with_wire:.3f} dB with wire resistance, "
           f"a loss of {without - with_wire:.3f} dB (under {CORE_LOSS_MAX}) {verdict}")
     print(f"M1 ({core['fingers']} fingers and {core['dummies']} dummies): gate path {core['gate']:.3f} ohm, source path {core['source']:.3f} ohm")
-    print("whole amplifier, core and bank RC-extracted (signoff sim noise, extract --samples 0):")
-    # The extract bench stops when a state's NF lies outside the window that the tables allow, and then
-    # gives no figure at that corner. The record says why and counts it as missed.
-    for corner in CORNERS:
-        if ("fmin_error", corner) not in amplifier:
-            log = OUT / f"blans_extract_{corner}" / "spec" / "extract" / corner / "command.log"
-            reason = log.read_text().strip().splitlines()[-1] if log.exists() else f"{log} is missing"
-            print(f"  extract at {corner} gave no figures: {reason}")
-            failed.append(f"amplifier extract at {corner}")
-    for row, text, unit in AMPLIFIER_ROWS:
-        values = []
-        for corner in CORNERS:
-            if row != "nf" and ("fmin_error", corner) not in amplifier:
-                continue
-            found = figures_of(amplifier, row, corner, "build/rc_record/blans")
-            span = f"{min(found):.4g}" if len(found) == 1 else f"{min(found):.4g} to {max(found):.4g}"
-            values.append(f"{span} {unit}".rstrip() + f" at {corner}")
-        print(f"  {text}: {', '.join(values) or 'none'}")
-    if failed:
-        print("rc record: MISSED " + ", ".join(failed))
+
+    print(f"\nwhole amplifier, core and bank RC-extracted, extract reading {RC_TABLES} (signoff sim noise extract --samples 0):")
+    for corner in AMPLIFIER_CORNERS:
+        if refusals[corner]:
+            print(f"  extract at {corner} gave no figures: {refusals[corner]}")
+    print("  " + f"{'figure':<38}" + "".join(f"{corner:>10}" for corner in AMPLIFIER_CORNERS))
+    for name, text, unit in AMPLIFIER_FIGURES:
+        cells = "".join(f"{figures[corner][name]:10.4g}" if name in figures[corner] else f"{'none':>10}"
+                        for corner in AMPLIFIER_CORNERS)
+        print(f"  {(text + (' (' + unit + ')' if unit else '')):<38}{cells}")
+    print("extract rows of signoff/blans.toml on this run (stretch and mismatch rows are not judged here):")
+    extract_failed = []
+    for name, corner, value, limits, verdict in judge(rows, figures, AMPLIFIER_CORNERS):
+        shown = "no figure" if value is None else f"{value:.5g}"
+        print(f"  {name:<26} {corner:<8} {shown:>10}  {limits:<14} {verdict}")
+        if verdict != "met":
+            extract_failed.append(f"{name} at {corner}")
+    wire = "met" if not failed else "MISSED " + ", ".join(failed)
+    print(f"rc record, wire resistance: {wire}")
+    extract = "met" if not extract_failed else "MISSED " + ", ".join(extract_failed)
+    print(f"rc record, extract with {RC_TABLES}: {extract}")
+    if failed or extract_failed:
+        print("rc record: MISSED")
         return 1
     print("rc record: met")
     return 0

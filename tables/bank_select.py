@@ -239,9 +239,9 @@ def printed(log, names):
     return values
 
 
-def cells_text(names=ALL_CELLS, extracted=()):
+def cells_text(names=ALL_CELLS, extracted=(), extracted_folder=noise_grid.EXTRACTED):
     try:
-        return noise_grid.cells_text(names, extracted=extracted)
+        return noise_grid.cells_text(names, extracted=extracted, extracted_folder=extracted_folder)
     except noise_grid.GridError as error:
         raise SystemExit(f"bank_select: {error}")
 
@@ -286,13 +286,15 @@ class StateData:
     df_buffer: float = float("nan")
 
 
-def source_text(bank_text, extracted=()):
-    return bank_text + cells_text(extracted=extracted) + (ROOT / "cells/blans.sp").read_text()
+def source_text(bank_text, extracted=(), extracted_folder=noise_grid.EXTRACTED):
+    return bank_text + cells_text(extracted=extracted, extracted_folder=extracted_folder) + \
+        (ROOT / "cells/blans.sp").read_text()
 
 
-def bank_states(corner, bank_text, name, folder, extracted=()):
+def bank_states(corner, bank_text, name, folder, extracted=(), extracted_folder=noise_grid.EXTRACTED):
     """Ys at the core plane and Ga of each state for the bank in bank_text, at one corner."""
-    return states_from(corner.header(), source_text(bank_text, extracted), folder, f"states_{name}_{corner.name}")
+    return states_from(corner.header(), source_text(bank_text, extracted, extracted_folder), folder,
+                       f"states_{name}_{corner.name}")
 
 
 def states_from(header, sources, folder, name):
@@ -305,14 +307,14 @@ def states_from(header, sources, folder, name):
     return states
 
 
-def buffer_deck(header, zs_list, extracted=()):
+def buffer_deck(header, zs_list, extracted=(), extracted_folder=noise_grid.EXTRACTED):
     """F at TESTOUT and at RFOUT for each source impedance at the core plane, in one session.
 
     The source is a noiseless resistor with an ideal series L and C, as in the core's own grid, with its
     290 K noise added in F, and the difference of the two is the buffer's added noise at the core plane.
     """
     inductance = (max(z.imag for z in zs_list) + Z0) / OMEGA
-    lines = ["* buffer term at the core plane", header, cells_text(extracted=extracted),
+    lines = ["* buffer term at the core plane", header, cells_text(extracted=extracted, extracted_folder=extracted_folder),
              (ROOT / "cells/blans.sp").read_text()]
     lines.append(f"""Vsupply supply 0 {{vdd}}
 Lsupply supply supply_lead 1n
@@ -345,18 +347,19 @@ op""")
     return "\n".join(lines) + "\n", names
 
 
-def buffer_terms(corner, data, folder, extracted=()):
+def buffer_terms(corner, data, folder, extracted=(), extracted_folder=noise_grid.EXTRACTED):
     """Fill df_buffer of every bank and state at one corner."""
     keys = [(name, state) for name in data for state in STATES]
-    deck, names = buffer_deck(corner.header(), [1 / data[name][state].ys for name, state in keys], extracted)
+    deck, names = buffer_deck(corner.header(), [1 / data[name][state].ys for name, state in keys], extracted,
+                              extracted_folder)
     values = printed(run_ngspice(deck, folder, f"buffer_{corner.name}"), names)
     for n, (name, state) in enumerate(keys):
         data[name][state].df_buffer = values[f"ftest_{n}"] - values[f"fout_{n}"]
 
 
-def core_parameters(corner, folder, extracted=()):
+def core_parameters(corner, folder, extracted=(), extracted_folder=noise_grid.EXTRACTED):
     try:
-        header, netlist = noise_grid.corner_files(corner, folder, extracted=extracted)
+        header, netlist = noise_grid.corner_files(corner, folder, extracted=extracted, extracted_folder=extracted_folder)
         result = noise_grid.noise_parameters(header, netlist, folder)
     except noise_grid.GridError as error:
         raise SystemExit(f"bank_select: the core's grid at {corner.name} failed: {error}")

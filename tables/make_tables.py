@@ -4,6 +4,7 @@
 import argparse
 import itertools
 import math
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,6 +24,9 @@ from extractor.tables import Bounds  # noqa: E402
 WINDOW_MARGIN_DB = 0.15
 # Misread input must fall at least this far outside the honest window
 MISREAD_GAP_DB = 0.25
+# RC extraction of the drawn blocks, where make rc-record (layout/rc_record.py) leaves it
+RC_NETLISTS = {name: ROOT / "build" / "rc_record" / name / "netlists" / f"{name}.spice" for name in noise_grid.DRAWN}
+RC_FOLDER = ROOT / "build" / "rc_record" / "extracted"
 
 
 def window_corners(corners):
@@ -36,15 +40,41 @@ def window_corners(corners):
     return runs
 
 
-def run(corners, bank_text, folder, extracted):
+def rc_netlists():
+    """The RC netlists of the drawn blocks, checked against the layouts and copied into a folder of their own."""
+    RC_FOLDER.mkdir(parents=True, exist_ok=True)
+    for name, path in RC_NETLISTS.items():
+        gds = ROOT / "build" / "layout" / f"{name}.gds"
+        if not path.is_file():
+            raise SystemExit(f"make_tables: {path.relative_to(ROOT)} is missing; run make rc-record")
+        if not gds.is_file():
+            raise SystemExit(f"make_tables: {gds.relative_to(ROOT)} is missing; run make layout")
+        if path.stat().st_mtime < gds.stat().st_mtime:
+            raise SystemExit(f"make_tables: {path.relative_to(ROOT)} is older than {gds.relative_to(ROOT)}; "
+                             "run make rc-record")
+        lines = path.read_text().splitlines()
+        start = next((i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {name} ")), None)
+        if start is None:
+            raise SystemExit(f"make_tables: {path.relative_to(ROOT)} has no subcircuit {name}")
+        body = itertools.takewhile(lambda line: not line.lower().startswith(".ends"), lines[start + 1:])
+        if not any(line[:1] in "Rr" for line in body):
+            raise SystemExit(f"make_tables: {path.relative_to(ROOT)} has no wire resistors in {name}")
+        shutil.copy2(path, RC_FOLDER / f"{name}.spice")
+    return RC_FOLDER
+
+
+def run(corners, bank_text, folder, extracted, extracted_folder):
     """States, buffer terms and core parameters of the committed bank at each corner."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        states = {c.name: pool.submit(bank_select.bank_states, c, bank_text, "bank", folder / c.name, extracted)
+        states = {c.name: pool.submit(bank_select.bank_states, c, bank_text, "bank", folder / c.name, extracted,
+                                      extracted_folder)
                   for c in corners}
-        grids = {c.name: pool.submit(bank_select.core_parameters, c, folder / c.name / "grid", extracted)
+        grids = {c.name: pool.submit(bank_select.core_parameters, c, folder / c.name / "grid", extracted,
+                                     extracted_folder)
                  for c in corners}
         data = {name: job.result() for name, job in states.items()}
-        buffers = [pool.submit(bank_select.buffer_terms, c, {"bank": data[c.name]}, folder / c.name, extracted)
+        buffers = [pool.submit(bank_select.buffer_terms, c, {"bank": data[c.name]}, folder / c.name, extracted,
+                               extracted_folder)
                    for c in corners]
         cores = {name: job.result() for name, job in grids.items()}
         for job in buffers:
@@ -60,30 +90,48 @@ def readings_csv(nf_db, temp_k, first_line):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default=str(ROOT / "build/bank/tables"), help="run folder for decks and logs")
+    parser.add_argument("--folder", help="run folder for decks and logs (default build/bank/tables, "
+                        "or build/rc_record/tables with --rc)")
     parser.add_argument("--test-cases", action="store_true",
                         help="also write the corner readings, tables and bounds into tests/cases")
     parser.add_argument("--extracted", nargs="*", choices=noise_grid.DRAWN, metavar="CELL",
                         help="simulate these drawn cells (default: lna_core and bank) from build/extracted")
+    parser.add_argument("--rc", action="store_true",
+                        help="simulate the drawn core and bank from their RC extraction under build/rc_record "
+                        "and write tables/rc")
     args = parser.parse_args()
-    folder = Path(args.folder)
-    extracted = tuple(noise_grid.DRAWN if args.extracted == [] else args.extracted or ())
+    if args.rc and (args.extracted is not None or args.test_cases):
+        parser.error("--rc takes both drawn cells from the RC extraction, and makes no test cases")
+    folder = Path(args.folder or ROOT / ("build/rc_record/tables" if args.rc else "build/bank/tables"))
+    extracted = tuple(noise_grid.DRAWN if args.extracted == [] or args.rc else args.extracted or ())
+    extracted_folder = rc_netlists() if args.rc else noise_grid.EXTRACTED
+    out = ROOT / "tables" / ("rc" if args.rc else "")
+    out.mkdir(exist_ok=True)
+    table_name = (out / "typical.csv").relative_to(ROOT)
 
     # The drawn bank, or the committed candidate with its wire-load estimates
     if "bank" in extracted:
-        bank_text = bank_select.cells_text(("bank",), extracted)
+        bank_text = bank_select.cells_text(("bank",), extracted, extracted_folder)
     else:
         bank_text = bank_select.committed(bank_select.candidates()).netlist(estimates=True)
-    source = (" and ".join(f"build/extracted/{name}.spice" for name in extracted) + " (extracted layout)"
-              if extracted else "schematics with wire-load estimates")
+    if args.rc:
+        source = (" and ".join(str(RC_NETLISTS[name].relative_to(ROOT)) for name in extracted)
+                  + " (RC extraction of the layout, wire resistance and capacitance)")
+    elif extracted:
+        source = " and ".join(f"build/extracted/{name}.spice" for name in extracted) + " (extracted layout)"
+    else:
+        source = "schematics with wire-load estimates"
     locked = list(noise_grid.read_corners().values())
     extra = [c for c in window_corners(locked)
              if (c.process, c.temp, c.vdd) not in {(k.process, k.temp, k.vdd) for k in locked}]
-    data, cores = run(locked + extra, bank_text, folder, extracted)
+    data, cores = run(locked + extra, bank_text, folder, extracted, extracted_folder)
 
     # Typical table
     typical = bank_select.table_rows(data["tt"])
-    command = "tables/make_tables.py" + (" --extracted " + " ".join(extracted) if extracted else "")
+    if args.rc:
+        command = "tables/make_tables.py --rc"
+    else:
+        command = "tables/make_tables.py" + (" --extracted " + " ".join(extracted) if extracted else "")
     lines = [f"# Generated at tt by {command} from {source}, with the other cells' schematics.",
              "# Ys = gs_s + j bs_s at the core plane toward the 50 ohm port (S), ga linear, df_buffer linear F at the core plane.",
              "state,gs_s,bs_s,ga,df_buffer"]
@@ -142,7 +190,7 @@ def main():
     run_note = f"{command} from {source}"
     text = [
         f"# Generated by {run_note}.",
-        f"# Twice the design-matrix condition number of tables/typical.csv ({condition_max / 2:.2f})",
+        f"# Twice the design-matrix condition number of {table_name} ({condition_max / 2:.2f})",
         f"condition_max = {condition_max:.2f}",
         f"# Worst corner residual with the typical tables ({residuals[worst]:.5f} dB RMS at {worst}); the extractor adds",
         "# the stated reading scatter's share.",
@@ -157,8 +205,8 @@ def main():
         f"window_margin_db = {WINDOW_MARGIN_DB}",
     ]
     bounds_text = "\n".join(text) + "\n"
-    (ROOT / "tables/typical.csv").write_text(typical_text)
-    (ROOT / "tables/bounds.toml").write_text(bounds_text)
+    (out / "typical.csv").write_text(typical_text)
+    (out / "bounds.toml").write_text(bounds_text)
     print(typical_text + bounds_text, end="")
 
     if args.test_cases:
