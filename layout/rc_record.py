@@ -30,7 +30,7 @@ THROUGH_PATH_MAX = 0.3      # ohm, pad to core plane
 ARM_SHARE = 0.2             # of the switch's Ron, for each arm's return to VSS and its MIM-to-drain path
 CORE_LOSS_MAX = 0.3         # dB, core gain with capacitance only less core gain with wire resistance
 # figures of the whole amplifier's benches that the record prints
-AMPLIFIER_FIGURES = [("noise.nf_db", "NF, normal mode", "dB"), ("extract.fmin_error_db", "Fmin error", "dB"),
+AMPLIFIER_FIGURES = [("noise.nf_db", "NF, higher of normal and test mode", "dB"), ("extract.fmin_error_db", "Fmin error", "dB"),
                      ("extract.gamma_opt_error", "Gamma_opt error", ""), ("extract.rn_error_pct", "Rn error", "%"),
                      ("extract.rms_fmin_error_db", "RMS Fmin error, 0.05 dB scatter", "dB"),
                      ("extract.rms_gamma_opt_error", "RMS Gamma_opt error, 0.05 dB scatter", ""),
