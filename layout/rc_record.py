@@ -30,7 +30,8 @@ THROUGH_PATH_MAX = 0.3      # ohm, pad to core plane
 ARM_SHARE = 0.2             # of the switch's Ron, for each arm's return to VSS and its MIM-to-drain path
 CORE_LOSS_MAX = 0.3         # dB, core gain with capacitance only less core gain with wire resistance
 # figures of the whole amplifier's benches that the record prints
-AMPLIFIER_FIGURES = [("noise.nf_db", "NF, higher of normal and test mode", "dB"), ("extract.fmin_error_db", "Fmin error", "dB"),
+AMPLIFIER_FIGURES = [("noise.nf_db", "NF, higher of normal and test mode", "dB"),
+                     ("extract.fmin_error_db", "Fmin error", "dB"),
                      ("extract.gamma_opt_error", "Gamma_opt error", ""), ("extract.rn_error_pct", "Rn error", "%"),
                      ("extract.rms_fmin_error_db", "RMS Fmin error, 0.05 dB scatter", "dB"),
                      ("extract.rms_gamma_opt_error", "RMS Gamma_opt error, 0.05 dB scatter", ""),
@@ -326,10 +327,10 @@ def extract_figures(out, corner):
 
 
 def judge(rows, figures, corners):
-    """Each extract row at each corner where it holds: (row, corner, figure, limit text, verdict)."""
+    """Each extract row at each corner where it holds: (row, corner, figure, limit text, verdict, gates)."""
     results = []
     for row in rows:
-        if row.get("stretch") or row.get("samples"):
+        if row.get("samples"):
             continue
         for corner in row.get("corners", corners):
             if corner not in corners:
@@ -343,7 +344,10 @@ def judge(rows, figures, corners):
             if "min" in row:
                 limits.append(f"at least {row['min']}")
                 holds = holds and value >= row["min"]
-            results.append((row["name"], corner, value, " and ".join(limits), "met" if holds else "MISSED"))
+            verdict = "met" if holds else "MISSED"
+            if row.get("stretch"):
+                verdict = f"{verdict.lower()} (stretch, gates nothing)"
+            results.append((row["name"], corner, value, " and ".join(limits), verdict, not row.get("stretch")))
     return results
 
 
@@ -414,13 +418,16 @@ def main(argv=None):
         cells = "".join(f"{figures[corner][name]:10.4g}" if name in figures[corner] else f"{'none':>10}"
                         for corner in AMPLIFIER_CORNERS)
         print(f"  {(text + (' (' + unit + ')' if unit else '')):<38}{cells}")
-    print("extract rows of signoff/blans.toml on this run (stretch and mismatch rows are not judged here):")
+    print("extract rows of signoff/blans.toml on this run:")
     extract_failed = []
-    for name, corner, value, limits, verdict in judge(rows, figures, AMPLIFIER_CORNERS):
+    for name, corner, value, limits, verdict, gates in judge(rows, figures, AMPLIFIER_CORNERS):
         shown = "no figure" if value is None else f"{value:.5g}"
         print(f"  {name:<26} {corner:<8} {shown:>10}  {limits:<14} {verdict}")
-        if verdict != "met":
+        if gates and verdict != "met":
             extract_failed.append(f"{name} at {corner}")
+    for row in rows:
+        if row.get("samples"):
+            print(f"  {row['name']:<26} not run here: mismatch with {row['samples']} samples, and this record runs none")
     wire = "met" if not failed else "MISSED " + ", ".join(failed)
     print(f"rc record, wire resistance: {wire}")
     extract = "met" if not extract_failed else "MISSED " + ", ".join(extract_failed)
