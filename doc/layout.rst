@@ -70,7 +70,9 @@ The through state's loss adds straight to the normal-mode NF, so its row holds t
 Wire resistance
 ---------------
 
-CI extracts capacitance only, so ``make rc-record`` measures the wire resistance of both blocks outside CI. ``layout/rc_record.py`` writes copies of ``signoff/bank.toml``, ``signoff/lna_core.toml`` and ``signoff/blans.toml`` with ``parasitics = "rc"`` for the drawn blocks to ``build/rc_record``. It runs ``bank_through`` at tt and ss_hot and ``core_gain`` at tt through ``signoff sim`` on them, ``core_gain`` at tt on ``signoff/lna_core.toml`` itself, and solves the extracted resistor networks at DC. A path between two sets of device terminals is read with the current shared equally among the terminals of each set, since every MIM unit and switch unit carries the same current. Each arm's Ron comes from an operating point of its switch units from ``cells/bank.sp`` at the corner, on with 1 mA into the drain. The through path from the RFIN pad to the core plane must stay under 0.3 ohm, because each ohm there moves the extracted Fmin by about 0.095 dB at tt and the tables do not hold it. Each arm's return to VSS and its path from the MIM plates to the switch drains, both in series with Ron, must each stay under a fifth of the switch's Ron at tt. The core must lose less than 0.3 dB of gain at tt to its wires. The record then runs the whole amplifier's ``noise`` bench at tt and ss_hot and its ``extract`` bench at each corner alone, with ``--samples 0``, and checks that each run carried both blocks with their wire resistors. It prints ``rc record: met`` only when the through gain, the through path, every return and plate path and the core's loss hold and the extract bench gave its figures, and exits non-zero otherwise.
+CI extracts capacitance only, so ``make rc-record`` measures the wire resistance of both blocks outside CI. ``layout/rc_record.py`` writes copies of ``signoff/bank.toml``, ``signoff/lna_core.toml`` and ``signoff/blans.toml`` with ``parasitics = "rc"`` for the drawn blocks to ``build/rc_record``. It runs ``bank_through`` at tt and ss_hot and ``core_gain`` at tt through ``signoff sim`` on them, ``core_gain`` at tt on ``signoff/lna_core.toml`` itself, and solves the extracted resistor networks at DC. A path between two sets of device terminals is read with the current shared equally among the terminals of each set, since every MIM unit and switch unit carries the same current. Each arm's Ron comes from an operating point of its switch units from ``cells/bank.sp`` at the corner, on with 1 mA into the drain. The through path from the RFIN pad to the core plane must stay under 0.3 ohm, because each ohm there moves the extracted Fmin by about 0.095 dB at tt. Each arm's return to VSS and its path from the MIM plates to the switch drains, both in series with Ron, must each stay under a fifth of the switch's Ron at tt. The core must lose less than 0.3 dB of gain at tt to its wires.
+
+The block runs leave the RC netlists in ``build/rc_record/bank/netlists/bank.spice`` and ``build/rc_record/lna_core/netlists/lna_core.spice``. The record then runs ``tables/make_tables.py --rc``, which checks that both netlists exist, are newer than their GDS and hold wire resistors, and makes ``tables/rc/typical.csv`` and ``tables/rc/bounds.toml`` from them as ``make tables`` does from the capacitance-only extraction (``make tables-rc`` runs this step alone). Last it runs the whole amplifier's ``noise`` and ``extract`` benches with both blocks RC-extracted at tt, ss_hot, ss_cold and ff_cold with ``--samples 0``, its extract bench reading ``tables/rc`` (``benches/extract.py --tables tables/rc`` in the copy of ``signoff/blans.toml``). It checks that each run carried both blocks with their wire resistors and reads each corner's figures from the bench's log. The extract figures are held to the rows of ``signoff/blans.toml`` and ``signoff/blans.limits.toml`` whose figure the extract bench prints, read from those files, each at the corners that the row names. Stretch rows are printed and gate nothing, and the two mismatch rows are not run, since the record runs no samples. It prints ``rc record: met`` only when the block checks and every extract row hold, and exits non-zero otherwise.
 
 The bank
 ~~~~~~~~
@@ -92,7 +94,7 @@ The last column is the earlier layout, whose returns read 0.628, 0.416, 0.191, 0
 The core
 ~~~~~~~~
 
-The core's gain at tt reads 18.154 dB with capacitance only and 17.876 dB with wire resistance, a loss of 0.277 dB. On the earlier layout it fell from 18.14 to 17.17 dB. To find where, we copied the ``core_gain`` deck of the RC run at tt and set every wire resistor of one net to 0.1 mohm at a time. The gain that each net gives back is:
+The core's gain at tt read 18.154 dB with capacitance only and 17.876 dB with wire resistance, a loss of 0.277 dB, before ``cells/blans.sp`` centred Ld at 3.8 nH. The record's run described under the whole amplifier reads 16.731 and 16.465 dB, a loss of 0.266 dB. On the earlier layout the gain fell from 18.14 to 17.17 dB. To find where, we copied the ``core_gain`` deck of the RC run at tt and set every wire resistor of one net to 0.1 mohm at a time. The gain that each net gives back is:
 
 ==================  ===========  ==========  ================================================================
 net                 before (dB)  after (dB)  what carried the loss and what we changed
