@@ -462,3 +462,15 @@ Amplifier rows marked as schematic
 ----------------------------------
 
 The first version of the whole-amplifier run in ``make rc-record`` required every row of ``values.csv`` to come from the layout, as the block runs do. ``signoff sim`` marks every row of a run that holds any block from its schematic (here the coils, the bias, the buffer and the power-down switch) as ``schematic``, so the record would have stopped on a run that was correct. We stopped that run before it ended. The record now accepts that mark for the amplifier and instead reads each bench's ``cells.spice`` at each corner, where the core and the bank must be present with their wire resistors.
+
+Tables without the wires' resistance
+------------------------------------
+
+The tables held the bank from its capacitance-only extraction, which is what CI simulates, while the part has wire resistance too. ``make rc-record`` runs the whole amplifier with both blocks RC-extracted, and with those tables its extract bench refused the readings at ss_hot, because state 5 read 5.610 dB against a window of 4.655 to 5.547 dB, and at tt it gave an Rn error of 7.24% against the row's 5% and refused 20.5% of the draws with 0.05 dB of scatter. So a tester reading a real part with the committed tables would have refused honest parts and read a biased Rn. The wires between the pad and the core plane shift every state's source admittance and loss, which the tables did not hold. Widening the bank's returns and plate paths and the core's wiring lowered the resistance but could not remove it.
+
+``tables/make_tables.py --rc`` now makes a second set, ``tables/rc``, from the RC netlists that the record leaves, and the record reads the RC-extracted amplifier with it at the four corners. These are the tables for a tester. CI keeps ``tables/typical.csv``, made from the capacitance-only extraction that its own benches simulate, since the RC tables on that circuit give an RMS Fmin error of 0.135 dB at ff_cold under 0.05 dB of scatter against the row's 0.1 dB, and a difference of 0.020 in Gamma_s at tt against the 0.002 of ``tables_match`` (``signoff sim`` of ``extract`` at the four corners with ``--samples 0`` on a copy of ``signoff/blans.toml`` whose extract bench reads ``tables/rc``, run in ``build/rc_tables_on_c_run``).
+
+Gate-feed fault that no longer applied
+--------------------------------------
+
+The core's wider wiring moved the gate feed in ``layout/lna_core.py``, and ``tests/faults/feed_resistor.patch`` still held the line that placed it before, so neither ``git apply`` nor ``patch`` could apply it. Its four fault entries would then have failed to run. We found it when we applied the patch to a copy of the project by hand. The patch now moves the feed from its present place, the copy's extraction of the patched core matches its schematic (``signoff extract signoff/lna_core.toml lna_core``), and ``signoff sim signoff/blans.toml noise model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`` on that copy misses ``nf_budget`` and ``model_nf_budget`` at ss_hot with 4.549 and 4.545 dB. The fault raises the NF by 0.78 to 1.27 dB over the four corners.
