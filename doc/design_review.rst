@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of BLANS was read against the specification by reviewers who had no part in it, before any circuit existed, a second reading of the plan and specification added one case later, a review of the revised bank added findings 11 to 16, a third round after the drawn core and bank added findings 17 to 26, and a review of the changes planned for them added findings 27 to 29. Findings 1 to 16 were worked by hand arithmetic or small numeric fits, not by simulation. Findings 17 to 29 come from single bench runs and numeric models in the reviewers' own copies of the built design. The plan was corrected for each. The last column says where the covering test or run stands today.
+The plan of BLANS was read against the specification by reviewers who had no part in it, before any circuit existed. A second reading of the plan and specification added one case later, and a review of the revised bank added findings 11 to 16. A third round after the drawn core and bank added findings 17 to 26, a review of the changes planned for them added findings 27 to 29, and a run of the test mode with a tester's port that is not exactly 50 ohm added findings 30 to 33. Findings 1 to 16 were worked by hand arithmetic or small numeric fits, not by simulation. Findings 17 to 33 come from single bench runs and numeric models in the reviewers' own copies of the built design. The plan was corrected for each. The last column says where the covering test or run stands today, and each figure in it names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +109,105 @@ The plan of BLANS was read against the specification by reviewers who had no par
      - A real low-frequency loss at TESTOUT for mu of at least 1.05, and tighter step control while the tone is on.
      - ``sp`` on the extracted circuit with a project row at 1.05; ``whole`` and ``settle`` against ``ac`` at tt.
      - Met. mu is 1.068 or more on the extracted circuit, and at tt ``whole`` reads 0.014 dB under ``ac`` in normal mode, with ``settle`` within 0.05 dB of it (``doc/failures.rst``).
+   * - 17
+     - The ``sp`` bench judged the path from RFIN to TESTOUT with a 50 ohm port on RFOUT, which swamped the tank. With RFOUT at the 250 fF mixer alone, mu of that path was 0.941 at 2.51 GHz at ff_cold and under 1 from 2.37 to 2.51 GHz in every state. The follower's drain current moved VDD through the 1 nH supply lead and reached the tank through Ld.
+     - binding row missed
+     - Every port is terminated as the chip uses it, and the follower's drain takes its own supply through 12 ohm of rppd with 80 pF of MIM.
+     - ``sp`` at every corner with RFOUT at the mixer alone on the paths that do not end there, TESTOUT at 50 ohm in test mode and both open and at 50 ohm in normal mode, against the project's row of 1.05; ``ac`` in normal mode with TESTOUT open and at 50 ohm.
+     - Met. The lowest mu over every path, state and termination is @MU_LOW@, and S11 is @S11_HIGH@ or lower at the four corners (@RUN@). The note "Test path unstable on the mixer load" in ``doc/failures.rst`` has the attempts and the follower's headroom.
+   * - 18
+     - The model's figures came from whole-chip runs in the fixture that judged it, and its compared source was one of the points its noise parameters were fitted to, so its NF agreement read 0.00000 at every corner. At 2.36 GHz it was off by up to 0.114 dB in NF and 0.96 dB in gain.
+     - a check that cannot fail
+     - ``model/parameters.py`` composes each case from block runs, the core's three-port and noise parameters at the core plane, each state's input network and the buffer, at 2.36, 2.44 and 2.5 GHz, and the Verilog-A interpolates between them. A fault on the model's own path is aimed at ``model_nf``.
+     - ``model`` at every corner against the whole transistor circuit at the three frequencies and between them, with project rows at the band edges; the fault ``model_cascade``.
+     - Met. ``model_nf`` reads @MODEL_NF@ dB, the band-edge NF rows @MODEL_EDGE@ dB and every case, state and port within @MODEL_CASES@ dB (@RUN@). The fault is caught.
+   * - 19
+     - Each arm's switch sources returned to VSS through thin Metal1 strips joined to the rail only at the bank's ends (6.8 to 8.7 ohm against Ron of 1.5 to 4.1 ohm), and Cdc's bottom plate had one small tab. The through state's available gain read -0.67 dB at tt with wire resistance against -0.17 dB with capacitance only.
+     - lost margin the rows cannot see
+     - Every switch row rises to a wide VSS strap under the rows, and Cdc is tapped along a whole side of each plate.
+     - ``make rc-record``, outside CI, recorded in ``doc/layout.rst``.
+     - Met. The through path holds @THROUGH_OHM@ ohm, every arm's return and plate path is under a fifth of its Ron, and the through state's gain reads @THROUGH_TT@ dB at tt and @THROUGH_SS@ dB at ss_hot (@RC_RUN@).
+   * - 20
+     - Guard bars cut M1's finger array every 15 fingers, so the end dummies sat beyond a bar and 6 of the 60 fingers bordered a bar. M2 had no dummies.
+     - mismatch and edge effects not as drawn
+     - M1 is one cell of 62 fingers with a dummy finger at each end inside one guard ring, and M2 one cell of 18 with its own end dummies.
+     - ``signoff/lna_core.toml`` (DRC, LVS and its row); the mismatch rows of ``extract``.
+     - Met. The core passes its configuration, and the mismatch rows read @MISMATCH_FMIN@ dB in Fmin and @MISMATCH_GAMMA@ in Gamma_opt at worst over ten samples a corner (@RUN@).
+   * - 21
+     - The rule script passed a Metal1 line whose edge carried 5 nm jogs at 0.200 um from a neighbour, and counted any P+ Activ outside an NWell as a substrate tie.
+     - a rule measured wrongly
+     - Runs are measured on merged metal with sub-grid steps smoothed, and a tie must carry a contact under Metal1.
+     - Both layouts as tests in ``tests/test_measure_rules.py``, which fail on the earlier script.
+     - The tests pass.
+   * - 22
+     - The off follower loaded the tank in normal mode, so the gain from the pad read 24.48 dB in normal mode against 27.19 dB in the test-mode through state.
+     - lost normal-mode gain
+     - In normal mode a PMOS ties the follower's source to its filtered supply, and Ld went from 4.1 to 3.8 nH to centre the tank again. Most of the difference was the supply feedback of finding 17, which the filter removed.
+     - ``ac``, ``noise`` and ``whole`` in both modes at every corner; ``power`` at tt.
+     - Met. Normal mode reads @WHOLE_NORMAL@ dB and the test-mode through state @WHOLE_TEST@ dB at 2.44 GHz and tt (``whole``), and supply power at tt is @POWER_TT@ mW against 7.45 mW before. In test mode the tank now peaks near 2.525 GHz at tt, which the datasheet states.
+   * - 23
+     - RFIN and TESTOUT have no ESD device, so Cdc ties the RFIN pad through Lg to M1's thin-oxide gate.
+     - the part fails qualification
+     - The kit's diodes on both RF pads with a supply clamp, counted in the input network from which the states and tables are made.
+     - ``sp``, ``noise`` and ``extract`` with the diodes in place, and their layout.
+     - Open, listed as ``esd_pads``.
+   * - 24
+     - M1 runs at a low current density and Cex adds 20 fF to each finger, so the effective fT is about 5.9 GHz and NF is about 1 dB above what the process reaches near 6 mA.
+     - half the NF margin
+     - Raise the through state's resistance arm by arm within its ceiling (finding 27) and lower Cex as far as the hull allows.
+     - ``noise`` and the ``extract`` rows at every corner.
+     - Open, listed as ``nf_geometry``. NF is @NF_TT@ dB at tt and @NF_SS@ dB at ss_hot (@RUN@).
+   * - 25
+     - Resistor bodies extract as nets of their own tied off by a very large resistor, so their capacitance (16.8 fF on the tank's damping resistor) seemed to leave the RF nodes.
+     - tank centre off by what the body holds
+     - Find whether the kit's rppd model holds its body capacitance.
+     - Reading the kit's rppd model, recorded in ``doc/layout.rst``.
+     - Closed. The kit's rppd model carries its body capacitance, half at each end, so the floating body net that the extraction drops is a copy that would otherwise count twice, and no ``tool:`` row is needed.
+   * - 26
+     - A bank changed without its tables passed CI, the logic runner's failing paths were never exercised, the buffer term differed between two runs, and the cascode bias PMOS ran in triode at ss_hot.
+     - weak checks, and a bias that follows the supply
+     - The ``extract`` bench compares the bank's states at tt with the tables, failing sequencers are test cases, the buffer term's spread was found, and the PMOS has headroom.
+     - ``tables_match`` at tt with the fault ``bank_mim_tables``; ``tests/test_logic.py`` with ``tests/cases/sequencer_broken.sv`` and ``sequencer_stuck.sv``; two ``extract`` runs of one commit; ``power`` and ``noise`` at ss_hot.
+     - Met. ``tables_match`` reads @TABLES_MATCH@ at tt, the runs of one commit agree in every figure and the earlier figure came from an uncommitted tree, and the PMOS has 0.227 V against a Vdsat of 0.155 V at ss, 1.08 V and 85 C (``doc/failures.rst``).
+   * - 27
+     - Cutting the bank's off capacitance cannot bring the through state near 55 ohm. With the pad, the ESD and the drawn wiring, switches of no capacitance give 50.2 ohm, and Ron at 10% of each arm's reactance costs about 0.11 dB of RMS Fmin error at ss_hot.
+     - the NF targets cannot be met this way
+     - The ceiling is stated, Ron and off capacitance are budgeted arm by arm, and the NF targets are estimates.
+     - The selection table at the four corners; ``noise`` at every corner.
+     - Open with finding 24, listed as ``nf_geometry``.
+   * - 28
+     - A switched series element in the through path costs more NF in its Ron and capacitance than it recovers.
+     - the lever fails
+     - Dropped from the plan.
+     - None needed.
+     - Closed.
+   * - 29
+     - At tt each ohm between the pad and the core plane that the tables do not hold moves Fmin by 0.095 dB, Gamma_opt by 0.027 and Rn by 6.4%, and CI, which extracts capacitance only, cannot see it.
+     - a bias CI cannot see
+     - The through path holds under 0.3 ohm and each arm's return under a fifth of its Ron. CI stays with capacitance-only extraction, so ``make rc-record`` measures both outside CI after every layout change and its figures are recorded with the run.
+     - ``make rc-record``, recorded in ``doc/layout.rst``.
+     - Met in the record (@RC_RUN@). Wire resistance is measured outside CI because every configuration in ``signoff/`` extracts capacitance only, as the plan sets, so a later layout change that brings resistance back is caught only when the record is run again. The record also makes the tester's tables (``tables/rc``) from the RC extraction and runs the ``extract`` rows on the RC-extracted amplifier with them. @RC_EXTRACT@
+   * - 30
+     - The extractor takes the tester's port as exactly 50 ohm. A port of 60 ohm (VSWR 1.2) at tt gives an Fmin error of 0.157 dB, Rn 45% off and 4.25% of honest readings refused.
+     - the test mode fails on an ordinary production port
+     - Tables as two-ports of the input network, with the tester's source reflection an input of the extractor.
+     - ``extract`` rows with a VSWR 1.2 port in two phases at every corner; extractor tests with known answers.
+     - Open, listed as ``tester_port``.
+   * - 31
+     - A reading window set from a few port phases refuses honest parts at other phases, about 10% at VSWR 1.2.
+     - breaks the 1% refusal budget
+     - The window shifts by the change the tables predict for the given reflection, and reflections beyond VSWR 1.3 are refused.
+     - Extractor tests at every phase of the circle.
+     - Open, listed as ``tester_port``.
+   * - 32
+     - A mismatched port moves the states off Gamma_opt. The hull margin at tt falls from 0.069 matched to 0.015 at VSWR 1.3.
+     - budget missed at VSWR 1.3
+     - The selection scores the hull and scatter over the whole VSWR 1.3 circle, and the bench runs the two worst phases at 1.2.
+     - The selection table; the ``extract`` rows with a mismatched port.
+     - Open, listed as ``tester_port``.
+   * - 33
+     - The noise source's hot and cold reflections differ, and 0.03 of difference moves Fmin by 0.05 to 0.06 dB at tt.
+     - bias near the tt row with scatter
+     - The datasheet gives the bias per 0.01 of difference and bounds it at 0.01, and the readings are uncorrected Y-factor figures at the stated reflection.
+     - The datasheet's test-mode section.
+     - Open, listed as ``tester_port``.

@@ -19,11 +19,11 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, with the 
 
 | file | block |
 |---|---|
-| `cells/lna_core.sp` | M1 (1210/0.13 um in 60 single RF fingers) with a 1.22 pF gate-source MIM, M2 cascode (220/0.13 um in 16 RF fingers), damped tank, snubber, gate feed, decoupling |
-| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.13 nH), Ls (0.7 nH) and Ld (4.1 nH) |
+| `cells/lna_core.sp` | M1 (1210/0.13 um in 60 RF fingers of one array, with a dummy finger at each end) with a 1.22 pF gate-source MIM, M2 cascode (220/0.13 um in 16 RF fingers with end dummies), damped tank, snubber, gate feed, decoupling |
+| `cells/coil_q12.sp` | lumped coil with Q = 12 at 2.44 GHz, used for Lg (3.13 nH), Ls (0.7 nH), Ld (3.8 nH) and the buffer sink's choke (5 nH) |
 | `cells/lna_bias.sp` | reference mirror with replica cascode, RC filter, cascode bias, reference for the buffer sink |
 | `cells/bank.sp` | Cdc and five shunt arms built from one 7 um cap_cmim unit and one NMOS switch unit (one arm with rppd), each arm with its own driver; typed out by `tables/bank_select.py`, which also ranks the candidate banks in `tables/bank_select.txt` |
-| `cells/test_buffer.sp` | NMOS source follower and sink, output DC block into TESTOUT |
+| `cells/test_buffer.sp` | NMOS source follower on its own filtered supply (12 ohm, 80 pF), a PMOS that holds its source in normal mode, a sink behind a 5 nH choke, and a 1 ohm series resistor and DC block into TESTOUT |
 | `cells/powerdown.sp` | TEST_EN inverter, pass gate and clamp on the buffer's sink bias |
 | `cells/blans.sp` | top level, with the pad and the wire-load estimates between the blocks, and the input network (pad, bank, plane wire) on which the states are measured |
 | `rtl/sequencer.sv` | state register on STROBE, arm decoder and STATE output |
@@ -56,11 +56,13 @@ The sequencer steps 0, 1, 2, 3, 4, 5 and back to 0 on each rising STROBE edge wh
 
 The six states surround the core's Gamma_opt. The through state lies 0.16 to 0.18 from Gamma_opt on its inductive side, three lossless arms at the pad and one at the core plane fan the other states out to 0.44 from it on the capacitive side, and one RC arm at the core plane (80 ohm of rppd and 1.34 pF, omega RC 1.66) adds conductance, so that Gamma_opt lies 0.058 or more inside the hull of the states at every corner. The RC arm is what opens the states to an 88 degree wedge at the through state. Lossless arms behind Cdc span only 40 degrees, and without the RC arm Gamma_opt lies outside the hull (`rc_none` in `tables/bank_select.txt`). The drawn bank's wiring holds the through state's resistance at the core plane to 38 ohm, so a 1.22 pF gate-source MIM in the core lowers Ropt there to 26 ohm.
 
-The extractor reads the readings as a CSV file with the columns `state,nf_db,temp_k`:
+The extractor reads the readings as a CSV file with the columns `state,nf_db,temp_k`. A tester reads the part with the tables made from the RC extraction of the drawn core and bank:
 
-    python3 -m extractor readings.csv --tables tables/typical.csv --bounds tables/bounds.toml --scatter 0.05
+    python3 -m extractor readings.csv --tables tables/rc/typical.csv --bounds tables/rc/bounds.toml --scatter 0.05
 
-`--scatter` is the tester's RMS reading scatter in dB, 0.05 by default. For each state the extractor removes the bank's loss at die temperature and the buffer's term by Friis, using `tables/typical.csv`, fits F = A + B(Gs + Bs^2/Gs) + C/Gs + D(Bs/Gs) by least squares and prints Fmin, Rn, Gopt, Bopt and Gamma_opt. It refuses, with a message and a non-zero exit:
+The part's wires have resistance as well as capacitance, and the tables must hold it (`doc/layout.rst`, "Wire resistance"). `make rc-record` makes `tables/rc/` and checks every extraction row with it on the RC-extracted amplifier at the four corners. `tables/typical.csv` and `tables/bounds.toml` hold the same figures from the capacitance-only extraction that CI simulates, and CI's `extract` bench reads with them.
+
+`--scatter` is the tester's RMS reading scatter in dB, 0.05 by default. For each state the extractor removes the bank's loss at die temperature and the buffer's term by Friis, using the tables, fits F = A + B(Gs + Bs^2/Gs) + C/Gs + D(Bs/Gs) by least squares and prints Fmin, Rn, Gopt, Bopt and Gamma_opt. It refuses, with a message and a non-zero exit:
 
 - fewer than four states, or a design matrix whose condition number is above the bound in `tables/bounds.toml`;
 - garbled or repeated readings, an unknown state, or a column without its unit;
