@@ -14,7 +14,7 @@ BLANS is a 2.4 GHz low-noise amplifier for the radio of a wearable medical patch
      TEST_EN, STROBE, RSTN --> sequencer (SystemVerilog) --> arm1..arm5 to the bank's drivers, STATE[2:0]
      TEST_EN --> powerdown: buffer sink off and its bias clamped in normal mode
 
-The core and the bank are drawn. Every analog figure in this datasheet outside the model's section is simulated on their extracted layouts (capacitance only), with the bias, buffer, power-down and coils as schematics. The coils are lumped models with a Q of 12. The top level is not drawn, so the pad (100 fF to VSS) and the wires between the blocks (10 to 30 fF each) are our estimates in ``cells/blans.sp``.
+The core and the bank are drawn. Every analog figure in this datasheet is simulated on their extracted layouts with capacitance only, as CI runs them, with the bias, buffer, power-down and coils as schematics, unless it says otherwise. The wires' resistance, which CI does not extract, raises the NF by about 0.3 dB, and the section on wire resistance below gives the figures with it. The coils are lumped models with a Q of 12. The top level is not drawn, so the pad (100 fF to VSS) and the wires between the blocks (10 to 30 fF each) are our estimates in ``cells/blans.sp``.
 
 Ports
 -----
@@ -64,60 +64,80 @@ The crossings between these corners (fast and hot at low supply, and transistors
 Results
 -------
 
-Every figure below comes from one run, ``signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/datasheet`` after ``make layout`` and ``make rtl``, which took 46 minutes on two cores. We call it the datasheet run. It simulates the core and the bank from their extracted layouts and the other blocks as schematics, and each row is read at the corners that it names. The first 22 rows are the specification's (``signoff/blans.limits.toml``) and the rest are the project's own (``signoff/blans.toml``). A row marked "tt only" is judged at tt alone. The rows of the model, the logic and the flow come from their own runs, named in their sections below. The model's figures are the model's against the extracted core and bank, and the logic's and the flow's are from the RTL and from the routed sequencer.
+Every figure below comes from one commit. The analog rows come from ``signoff sim signoff/blans.toml ac noise sp power extract iip3 model --corner tt,ss_hot,ss_cold,ff_cold -j 5 --out build/datasheet`` after ``make layout``, which took 20 minutes on five cores, and the ``settle`` and ``whole`` rows from the same command with those benches alone, in ``build/datasheet_settle`` and ``build/datasheet_whole`` (16 and 5 minutes on two cores), after ``make rtl``. We call these the datasheet run. The logic and flow rows come from ``signoff sim signoff/blans.toml logic flow --corner tt``. The run simulates the core and the bank from their extracted layouts and the other blocks as schematics, and each row is judged at the corners that it names. The first 22 rows are the specification's (``signoff/blans.limits.toml``) and the rest are the project's own (``signoff/blans.toml``). A row marked "tt only" is judged at tt alone. The datasheet run drew 10 mismatch samples at every corner, since ``signoff sim`` draws them at every corner that it is given.
 
-=============================  =======================================================================  ================  ===================  ===========================
-row                            figure (bench)                                                           limit             tt                   worst
-=============================  =======================================================================  ================  ===================  ===========================
-``gain``                       gain to RFOUT, lowest in the band (``ac``)                               at least 14 dB    22.49 dB             21.48 dB at ss_hot
-``nf``                         NF at 2.44 GHz, through state, normal and test mode (``noise``)          at most 5.0 dB    2.60 dB              3.16 dB at ss_hot
-``s11``                        S11, highest in the band (``sp``)                                        at most -7 dB     -11.01 dB            -10.95 dB at ff_cold
-``mu``                         mu from 0.1 to 10 GHz, lowest over the modes, states and paths (``sp``)  above 1           1.095                1.068 at ff_cold
-``power``                      supply power in normal mode (``power``)                                  at most 8.5 mW    7.45 mW              tt only
-``fmin_error``                 Fmin error against the reference grid (``extract``)                      at most 0.3 dB    0.006 dB             0.071 dB at ss_hot
-``fmin_error_tt``              the same, at tt                                                          at most 0.1 dB    0.006 dB             tt only
-``gamma_opt_error``            Gamma_opt error against the reference grid (``extract``)                 at most 0.15      0.002                0.063 at ss_hot
-``gamma_opt_error_tt``         the same, at tt                                                          at most 0.1       0.002                tt only
-``fmin_error_mismatch``        Fmin error, 10 mismatch samples at tt (``extract``)                      at most 0.1 dB    0.0018 to 0.0069 dB  0.0069 dB, sample 5
-``gamma_opt_error_mismatch``   Gamma_opt error, 10 mismatch samples at tt (``extract``)                 at most 0.1       0.0016 to 0.0072     0.0072, sample 7
-``settle``                     gain error 1 us after each STROBE edge (``settle``)                      at most 0.1 dB    0.029 dB             0.046 dB at ff_cold
-``function_tt``                transient gain of the whole circuit with its sequencer (``whole``)       at least 14 dB    22.71 dB             tt only
-``function``                   the same, at every corner                                                at least 14 dB    22.71 dB             21.80 dB at ss_hot
-``model_nf``                   model against the transistors on NF at 2.44 GHz (``model``)              at most 0.3 dB    0.00000 dB           0.00000 dB, every corner
-``logic_bench``                failures of the sequencer's self-checking bench (``logic``)              0                 0                    tt only
-``logic_reset``                unknown outputs after reset in Icarus (``logic``)                        0                 0                    tt only
-``flow_violations``            violations after routing (``flow``)                                      0                 0                    tt only
-``flow_setup_slack``           worst setup slack, slow and fast, 5% derate (``flow``)                   at least 0 ns     98.71 ns             tt only
-``flow_hold_slack``            worst hold slack, slow and fast, 5% derate (``flow``)                    at least 0 ns     0.182 ns             tt only
-``iip3``                       IIP3, two tones of -25 dBm (``iip3``), stretch                           at least -10 dBm  3.87 dBm             tt only
-``ripple``                     gain ripple in the band (``ac``), stretch                                at most 1 dB      0.24 dB              0.43 dB at ss_cold
-``state_codes``                STATE codes off the expected sequence (``whole``)                        0                 0                    0 at every corner
-``mu_margin``                  mu as above, with the project's margin (``sp``)                          at least 1.05     1.095                1.068 at ff_cold
-``scatter_fmin``               RMS Fmin error, 0.05 dB of scatter (``extract``)                         at most 0.1 dB    0.033 dB             0.071 dB at ss_hot
-``scatter_gamma_opt``          RMS Gamma_opt error, 0.05 dB of scatter (``extract``)                    at most 0.15      0.044                0.077 at ss_hot
-``scatter_gamma_opt_tt``       the same, at tt                                                          at most 0.1       0.044                tt only
-``scatter_gamma_opt_stretch``  the same at every corner, stretch                                        at most 0.1       0.044                0.077 at ss_hot
-``scatter_refused``            honest readings refused, 0.05 dB of scatter (``extract``)                at most 1%        0%                   0.25% at ss_hot and ss_cold
-``hull_margin``                Gamma_opt inside the hull of the six states (``extract``)                at least 0.05     0.071                0.059 at ff_cold
-``rn_error_tt``                Rn error without scatter, at tt (``extract``)                            at most 5%        0.17%                tt only
-``rn_error``                   Rn error without scatter, passive corners (``extract``)                  at most 22%       not judged           14.8% at ff_cold
-``buffer_term_tt``             buffer term in F at the core plane, highest state, at tt (``extract``)   at most 0.005     0.0029               tt only
-``buffer_term``                the same, at every corner                                                at most 0.01      0.0029               0.0076 at ss_hot
-``nf_budget``                  NF as above, with the project's margin (``noise``)                       at most 3.8 dB    2.60 dB              3.16 dB at ss_hot
-``s11_budget``                 S11 as above, with the project's margin (``sp``)                         at most -9 dB     -11.01 dB            -10.95 dB at ff_cold
-``gain_budget``                gain as above, with the project's margin (``ac``)                        at least 18 dB    22.49 dB             21.48 dB at ss_hot
-``model_own_nf``               the model's own NF, through state, normal and test mode (``model``)      at most 5.0 dB    2.60 dB              3.16 dB at ss_hot
-``model_nf_budget``            the same, with the project's margin (``model``)                          at most 3.8 dB    2.60 dB              3.16 dB at ss_hot
-=============================  =======================================================================  ================  ===================  ===========================
+=============================  =====================================================================================  ================  ====================  ============================
+row                            figure (bench)                                                                         limit             tt                    worst
+=============================  =====================================================================================  ================  ====================  ============================
+``gain``                       gain to RFOUT, lowest in the band (``ac``)                                             at least 14 dB    22.13 dB              21.21 dB at ss_hot
+``nf``                         NF at 2.44 GHz, through state, normal and test mode (``noise``)                        at most 5.0 dB    2.703 dB              3.283 dB at ss_hot
+``s11``                        S11, highest in the band (``sp``)                                                      at most -7 dB     -10.12 dB             -9.840 dB at ff_cold
+``mu``                         mu from 0.1 to 10 GHz, lowest over the modes, states, paths and terminations (``sp``)  at least 1        1.116                 1.076 at ff_cold
+``power``                      supply power in normal mode (``power``)                                                at most 8.5 mW    7.216 mW              tt only
+``fmin_error``                 Fmin error against the reference grid (``extract``)                                    at most 0.3 dB    0.014 dB              0.072 dB at ss_hot
+``fmin_error_tt``              the same, at tt                                                                        at most 0.1 dB    0.014 dB              tt only
+``gamma_opt_error``            Gamma_opt error against the reference grid (``extract``)                               at most 0.15      0.0015                0.065 at ss_hot
+``gamma_opt_error_tt``         the same, at tt                                                                        at most 0.1       0.0015                tt only
+``fmin_error_mismatch``        Fmin error, 10 mismatch samples (``extract``)                                          at most 0.1 dB    0.011 dB to 0.015 dB  0.075 dB at ss_hot, sample 6
+``gamma_opt_error_mismatch``   Gamma_opt error, 10 mismatch samples (``extract``)                                     at most 0.1       0.0017 to 0.007       0.068 at ss_hot, sample 5
+``settle``                     gain error 1 us after each STROBE edge (``settle``)                                    at most 0.1 dB    0.024 dB              0.033 dB at ff_cold
+``function_tt``                transient gain of the whole circuit with its sequencer (``whole``)                     at least 14 dB    21.74 dB              tt only
+``function``                   the same, at every corner                                                              at least 14 dB    21.74 dB              21.03 dB at ss_hot
+``model_nf``                   model against the transistors, NF at 2.44 GHz, through state (``model``)               at most 0.3 dB    0.0039 dB             0.0039 dB at tt
+``logic_bench``                failures of the sequencer's self-checking bench (``logic``)                            at most 0         0                     tt only
+``logic_reset``                unknown outputs after reset in Icarus (``logic``)                                      at most 0         0                     tt only
+``flow_violations``            violations after routing (``flow``)                                                    at most 0         0                     tt only
+``flow_setup_slack``           worst setup slack, slow and fast, 5% derate (``flow``)                                 at least 0 ns     98.71 ns              tt only
+``flow_hold_slack``            worst hold slack, slow and fast, 5% derate (``flow``)                                  at least 0 ns     0.182 ns              tt only
+``iip3``                       IIP3, two tones of -25 dBm (``iip3``), stretch                                         at least -10 dBm  2.436 dBm             tt only
+``ripple``                     gain ripple in the band (``ac``), stretch                                              at most 1 dB      0.317 dB              0.598 dB at ff_cold
+``state_codes``                STATE codes off the expected sequence (``whole``)                                      at most 0         0                     0, every corner
+``mu_margin``                  mu as above, with the project's margin (``sp``)                                        at least 1.05     1.116                 1.076 at ff_cold
+``scatter_fmin``               RMS Fmin error, 0.05 dB of scatter (``extract``)                                       at most 0.1 dB    0.031 dB              0.071 dB at ss_hot
+``scatter_gamma_opt``          RMS Gamma_opt error, 0.05 dB of scatter (``extract``)                                  at most 0.15      0.046                 0.080 at ss_hot
+``scatter_gamma_opt_tt``       the same, at tt                                                                        at most 0.1       0.046                 tt only
+``scatter_gamma_opt_stretch``  the same at every corner, stretch                                                      at most 0.1       0.046                 0.080 at ss_hot
+``scatter_refused``            honest readings refused, 0.05 dB of scatter (``extract``)                              at most 1%        0.00%                 0.25% at ss_cold and ss_hot
+``hull_margin``                Gamma_opt inside the hull of the six states (``extract``)                              at least 0.05     0.086                 0.052 at ss_cold
+``rn_error_tt``                Rn error without scatter, at tt (``extract``)                                          at most 5%        0.12%                 tt only
+``rn_error``                   Rn error without scatter, passive corners (``extract``)                                at most 22%       not judged            14.3% at ff_cold
+``tables_match``               largest Gamma_s difference of the bank from the tables, at tt (``extract``)            at most 0.002     0                     tt only
+``buffer_term_tt``             buffer term in F at the core plane, highest state, at tt (``extract``)                 at most 0.005     0.0032                tt only
+``buffer_term``                the same, at every corner                                                              at most 0.01      0.0032                0.0072 at ss_hot
+``nf_budget``                  NF as above, with the project's margin (``noise``)                                     at most 3.8 dB    2.703 dB              3.283 dB at ss_hot
+``s11_budget``                 S11 as above, with the project's margin (``sp``)                                       at most -9 dB     -10.12 dB             -9.840 dB at ff_cold
+``gain_budget``                gain as above, with the project's margin (``ac``)                                      at least 18 dB    22.13 dB              21.21 dB at ss_hot
+``model_own_nf``               the model's own NF, through state, normal and test mode (``model``)                    at most 5.0 dB    2.699 dB              3.279 dB at ss_hot
+``model_nf_budget``            the same, with the project's margin (``model``)                                        at most 3.8 dB    2.699 dB              3.279 dB at ss_hot
+``model_nf_2p36``              model against transistors, through-state NF at 2.36 GHz (``model``)                    at most 0.3 dB    0.0044 dB             0.0047 dB at ff_cold
+``model_nf_2p5``               the same at 2.5 GHz                                                                    at most 0.3 dB    0.0034 dB             0.0036 dB at ff_cold
+``model_nf_2p36_aim``          the same at 2.36 GHz, aim, stretch                                                     at most 0.1 dB    0.0044 dB             0.0047 dB at ff_cold
+``model_nf_2p5_aim``           the same at 2.5 GHz, aim, stretch                                                      at most 0.1 dB    0.0034 dB             0.0036 dB at ff_cold
+``model_gain_2p36``            model against transistors, through-state gain at 2.36 GHz (``model``)                  at most 0.5 dB    0.0034 dB             0.0043 dB at ff_cold
+``model_gain_2p5``             the same at 2.5 GHz                                                                    at most 0.5 dB    0.0021 dB             0.0031 dB at ff_cold
+``model_nf_cases``             worst NF error to RFOUT over the seven cases, 2.44 GHz (``model``)                     at most 0.3 dB    0.0097 dB             0.015 dB at ss_hot
+``model_nf_cases_2p36``        the same at 2.36 GHz                                                                   at most 0.3 dB    0.0097 dB             0.015 dB at ss_hot
+``model_nf_cases_2p5``         the same at 2.5 GHz                                                                    at most 0.3 dB    0.0097 dB             0.015 dB at ss_hot
+``model_nf_testout``           worst NF error to TESTOUT over the six states, 2.44 GHz (``model``)                    at most 0.3 dB    0.01 dB               0.015 dB at ss_hot
+``model_nf_testout_2p36``      the same at 2.36 GHz                                                                   at most 0.3 dB    0.010 dB              0.015 dB at ss_hot
+``model_nf_testout_2p5``       the same at 2.5 GHz                                                                    at most 0.3 dB    0.0099 dB             0.015 dB at ss_hot
+``model_nf_between``           worst NF error between the model's frequencies (``model``)                             at most 0.3 dB    0.010 dB              0.016 dB at ss_hot
+``model_gain_between``         worst gain error between the model's frequencies (``model``)                           at most 0.5 dB    0.053 dB              0.053 dB at ss_cold
+=============================  =====================================================================================  ================  ====================  ============================
 
-These figures equal those of the clean-clone CI run (``.ci/run``, ``signoff run signoff/blans.toml``) in every row. The lowest mu belongs to the path from RFIN to TESTOUT in test mode. Supply power is judged at tt only, and the same bench gives 8.23 mW at ff_cold.
+Every row is met. The lowest mu belongs to the path from RFIN to TESTOUT at ff_cold with RFOUT at the mixer alone. Supply power is judged at tt only, and the same bench gives 7.88 mW at ff_cold. Most of the mismatch rows' worst figure is the corner's own error without mismatch (0.072 dB in Fmin and 0.065 in Gamma_opt at ss_hot).
 
-The datasheet run also drew 10 mismatch samples at each of the other three corners, since ``signoff sim`` draws them at every corner that it is given. There the worst Fmin error was 0.075 dB (ss_hot, sample 10) and the worst Gamma_opt error 0.067 (ss_hot, sample 7), both inside the 0.1 that the mismatch rows hold at tt. Most of it is the corner's own error without mismatch (0.071 dB and 0.063 at ss_hot).
+Wire resistance
+~~~~~~~~~~~~~~~
+
+CI extracts capacitance only. ``make rc-record`` runs both drawn blocks and the whole amplifier with wire resistance as well, outside CI (``doc/layout.rst``). On this commit it reads an NF of 2.993 dB at tt and 3.618 dB at ss_hot in place of 2.703 and 3.283 dB, so the part should be expected about 0.3 dB above the rows above. The through path from the RFIN pad to the core plane holds 0.138 ohm, and the bank's through-state gain reads -0.252 dB at tt and -0.272 dB at ss_hot. The tester's tables, ``tables/rc``, come from this extraction. With them every extraction row holds on the RC-extracted amplifier except the hull margin at ss_cold, 0.048 against the project's 0.05, which stands in ``signoff/pending``.
 
 Test mode
 ---------
 
 In normal mode (TEST_EN low) every arm of the bank is off, the buffer's sink is off and STATE reads 0. In test mode the sequencer steps the bank through six source states on STROBE, and the tester reads the noise figure at TESTOUT in each of them. The through state 0 is the normal-mode input network, and states 1 to 5 switch one arm each. The six states surround the core's Gamma_opt at the core plane (see the Smith charts under Plots), which is what lets a fit of six readings find it.
+
+In test mode the follower loads the tank less than in normal mode, so the tank peaks near 2.525 GHz at tt in place of 2.445 GHz. In the datasheet run the ``whole`` bench reads the test-mode gain to RFOUT at 2.44 GHz 0.50 to 0.93 dB under normal mode (21.74 against 22.46 dB at tt), and no row judges that difference. The NF in the through state stays within 0.003 dB of normal mode at every corner (``noise``), so the test mode sees the same core.
 
 Tester sequence
 ~~~~~~~~~~~~~~~
@@ -140,7 +160,7 @@ gain at 2.44 GHz 1 us after an edge, against its final value    within 0.1 dB (r
 STROBE in the benches                                           200 ps edges through 50 ohm
 ==============================================================  ====================================
 
-The ``settle`` bench gives STROBE edges every 3 us, 100 ns high, and the ``whole`` bench every 200 ns, 50 ns high. In the datasheet run the gain 1 us after an edge lay within 0.029 dB of its final value at tt and 0.046 dB at ff_cold, the worst corner.
+The ``settle`` bench gives STROBE edges every 3 us, 100 ns high, and the ``whole`` bench every 200 ns, 50 ns high. In the datasheet run the gain 1 us after an edge lay within 0.024 dB of its final value at tt and 0.033 dB at ff_cold, the worst corner.
 
 Readings file
 ~~~~~~~~~~~~~
@@ -150,35 +170,37 @@ The tester writes its six readings as a CSV file with the columns ``state,nf_db,
 ::
 
     state,nf_db,temp_k
-    0,2.60585,300.15
-    1,2.75797,300.15
-    2,2.86066,300.15
-    3,3.71055,300.15
-    4,2.66503,300.15
-    5,4.55240,300.15
+    0,2.70984,300.15
+    1,2.88906,300.15
+    2,2.99817,300.15
+    3,3.89056,300.15
+    4,2.81614,300.15
+    5,4.70056,300.15
 
 Extractor
 ~~~~~~~~~
 
-We read the file with
+A tester reads the part with the tables made from the RC extraction of the drawn core and bank:
 
 ::
 
-    python3 -m extractor readings.csv --tables tables/typical.csv --bounds tables/bounds.toml --scatter 0.05
+    python3 -m extractor readings.csv --tables tables/rc/typical.csv --bounds tables/rc/bounds.toml --scatter 0.05
+
+``tables/typical.csv`` and ``tables/bounds.toml`` hold the same figures from the capacitance-only extraction. They belong to the circuit that CI simulates, and the readings above come from that circuit, so we read them here with ``--tables tables/typical.csv --bounds tables/bounds.toml``.
 
 ``--scatter`` is the tester's RMS reading scatter in dB, 0.05 by default, which sets the reading window and the residual bound. For each state the extractor removes the bank's loss at die temperature and the buffer's term by Friis, using the bank's tables at typical, fits F = A + B(Gs + Bs^2/Gs) + C/Gs + D(Bs/Gs) by least squares, and prints the noise parameters at the core plane. On the file above it prints
 
 ::
 
-    fmin_db = 2.3113
-    rn_ohm = 15.6012
-    gopt_ms = 17.0944
-    bopt_ms = 19.2252
-    gamma_opt_mag = 0.4654
-    gamma_opt_deg = -108.802
+    fmin_db = 2.4069
+    rn_ohm = 16.8897
+    gopt_ms = 16.4465
+    bopt_ms = 19.1876
+    gamma_opt_mag = 0.4738
+    gamma_opt_deg = -107.273
     residual_db = 0.0000
 
-against the reference grid's Fmin of 2.3056 dB and Gamma_opt of 0.4669 at -108.84 deg at tt. The extractor refuses a set of readings with a message on standard error (``extractor: refused: ...``) and exit status 1 when it finds any of these:
+against the reference grid's Fmin of 2.3926 dB and Gamma_opt of 0.4752 at -107.31 deg at tt. The extractor refuses a set of readings with a message on standard error (``extractor: refused: ...``) and exit status 1 when it finds any of these:
 
 - fewer than four states, or a design matrix whose condition number is above the bound in ``tables/bounds.toml``
 - garbled or repeated rows, an unknown state, or a column without its unit
@@ -187,7 +209,7 @@ against the reference grid's Fmin of 2.3056 dB and Gamma_opt of 0.4669 at -108.8
 - a fit residual above its bound
 - a result that is not finite and positive, F at the core plane below 1, or C/B - Bopt^2 not positive
 
-The window on state 5 catches linear F typed as dB and dB read as linear F, because either lands at least 1.0 dB outside it. Garbled input is refused with its line, for example ``'x3.71055' is not a number`` when the reading of state 3 is mistyped.
+The window on state 5 catches linear F typed as dB and dB read as linear F, because either lands at least 1.0 dB outside it. Garbled input is refused with its line, for example ``'x3.89056' is not a number`` when the reading of state 3 is mistyped.
 
 Accuracy
 ~~~~~~~~
@@ -197,30 +219,30 @@ The ``extract`` bench adds seeded Gaussian scatter (400 draws, seed 1) to the si
 ========================================  ========  ========  ========  ========  ===============================
 figure                                    tt        ss_hot    ss_cold   ff_cold   limit
 ========================================  ========  ========  ========  ========  ===============================
-RMS Fmin error, 0.05 dB scatter (dB)      0.033     0.071     0.036     0.054     at most 0.1
-RMS Gamma_opt error, 0.05 dB scatter      0.044     0.077     0.069     0.065     at most 0.15, 0.1 at tt
+RMS Fmin error, 0.05 dB scatter (dB)      0.031     0.071     0.037     0.045     at most 0.1
+RMS Gamma_opt error, 0.05 dB scatter      0.046     0.080     0.071     0.068     at most 0.15, 0.1 at tt
 honest readings refused, 0.05 dB scatter  0.00%     0.25%     0.25%     0.00%     at most 1%
-RMS Fmin error, 0.02 dB scatter (dB)      0.014     0.071     0.030     0.036
-RMS Gamma_opt error, 0.02 dB scatter      0.016     0.065     0.049     0.043
+RMS Fmin error, 0.02 dB scatter (dB)      0.018     0.072     0.034     0.026
+RMS Gamma_opt error, 0.02 dB scatter      0.017     0.067     0.051     0.044
 honest readings refused, 0.02 dB scatter  0.00%     0.00%     0.00%     0.00%
-Fmin error without scatter (dB)           0.006     0.071     0.029     0.032     at most 0.3, 0.1 at tt
-Gamma_opt error without scatter           0.002     0.063     0.045     0.040     at most 0.15, 0.1 at tt
-Rn error without scatter                  0.2%      6.7%      10.9%     14.8%     at most 5% at tt, 22% elsewhere
-hull margin of Gamma_opt                  0.071     0.080     0.071     0.059     at least 0.05
-through state from Gamma_opt              0.170     0.177     0.166     0.161
+Fmin error without scatter (dB)           0.014     0.072     0.034     0.021     at most 0.3, 0.1 at tt
+Gamma_opt error without scatter           0.002     0.065     0.047     0.041     at most 0.15, 0.1 at tt
+Rn error without scatter                  0.1%      6.8%      11.0%     14.3%     at most 5% at tt, 22% elsewhere
+hull margin of Gamma_opt                  0.086     0.062     0.052     0.074     at least 0.05
+through state from Gamma_opt              0.144     0.152     0.142     0.139
 ========================================  ========  ========  ========  ========  ===============================
 
-At tt the tables are exact, so the error comes from the scatter alone and falls from 0.033 to 0.014 dB when the scatter falls from 0.05 to 0.02 dB. At the other corners the typical tables do not see the corner's MIM, rppd and switch resistance, and that error stays whatever the scatter. At ss_hot it makes almost all of the 0.071 dB. Rn comes out off by up to 15% at the passive corners, because a common MIM shift d scales every state's offset from the through state and reads as Rn (1 + d)^2, which no bank avoids. A tester with 0.02 dB of scatter therefore gains most at tt and least at ss_hot.
+At tt the tables are exact, so the error comes mostly from the scatter and falls from 0.031 to 0.018 dB when the scatter falls from 0.05 to 0.02 dB. At the other corners the typical tables do not see the corner's MIM, rppd and switch resistance, and that error stays whatever the scatter. At ss_hot it makes almost all of the 0.071 dB. Rn comes out off by up to 14% at the passive corners, because a common MIM shift d scales every state's offset from the through state and reads as Rn (1 + d)^2, which no bank avoids. A tester with 0.02 dB of scatter therefore gains most at tt and least at ss_hot.
 
 The noise parameters of the core at the core plane from the reference grid and from the extractor on the six simulated readings (reference / extracted) are:
 
 =======  =============  =============  =============  =============  =========================================
 corner   Fmin (dB)      Rn (ohm)       Gopt (mS)      Bopt (mS)      Gamma_opt
 =======  =============  =============  =============  =============  =========================================
-tt       2.306 / 2.311  15.63 / 15.60  17.07 / 17.09  19.29 / 19.23  0.467 at -108.8 deg / 0.465 at -108.8 deg
-ss_hot   2.798 / 2.869  20.88 / 22.28  16.26 / 17.44  20.00 / 17.60  0.491 at -108.3 deg / 0.430 at -106.9 deg
-ss_cold  2.026 / 2.055  14.11 / 15.64  16.05 / 17.01  19.38 / 17.75  0.483 at -106.7 deg / 0.439 at -106.1 deg
-ff_cold  1.919 / 1.887  12.16 / 10.36  17.59 / 17.50  18.46 / 20.24  0.444 at -108.7 deg / 0.478 at -111.3 deg
+tt       2.393 / 2.407  16.87 / 16.89  16.42 / 16.45  19.24 / 19.19  0.475 at -107.3 deg / 0.474 at -107.3 deg
+ss_hot   2.903 / 2.975  22.48 / 24.00  15.72 / 16.96  19.98 / 17.57  0.499 at -107.1 deg / 0.436 at -105.6 deg
+ss_cold  2.112 / 2.145  15.29 / 16.97  15.45 / 16.51  19.40 / 17.79  0.493 at -105.5 deg / 0.446 at -104.9 deg
+ff_cold  1.995 / 1.973  13.15 / 11.27  16.88 / 16.61  18.47 / 20.20  0.454 at -107.0 deg / 0.490 at -109.4 deg
 =======  =============  =============  =============  =============  =========================================
 
 Layout rules
@@ -244,11 +266,11 @@ Coordinates are in um in the block's own cell. The tightest space is 0.250 um be
 Plots
 -----
 
-``make plots`` runs ``signoff sim signoff/blans.toml ac noise sp extract settle --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet`` and then ``doc/plots.py build/datasheet``, which draws the PNGs below from the run's ``spec/values.csv`` and the curves that the benches write into their run folders. The benches' printed figures are the same with and without these curves. The committed plots were drawn from the datasheet run, which holds these benches among others (see Results), and every curve comes from the extracted core and bank.
+``make plots`` runs ``signoff sim signoff/blans.toml ac noise sp extract settle --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet`` and then ``doc/plots.py build/datasheet``, which draws the PNGs below from the run's ``spec/values.csv`` and the curves that the benches write into their run folders. The benches' printed figures are the same with and without these curves. The committed plots were drawn by ``doc/plots.py`` from the datasheet run, its ``ac``, ``noise``, ``sp`` and ``extract`` benches from ``build/datasheet`` and ``settle`` from ``build/datasheet_settle``, and every curve comes from the extracted core and bank with capacitance only.
 
 .. figure:: frequency.png
 
-   Gain from the source's available voltage to RFOUT (``ac``), S11 at the 50 ohm port (``sp``) and NF to RFOUT (``noise``) from 2.3 to 2.6 GHz at the four corners. The band is shaded and the specification's limits are dotted. The NF in the test-mode through state (dashed) lies within 0.004 dB of normal mode, so the two curves overlap.
+   Gain from the source's available voltage to RFOUT (``ac``), S11 at the 50 ohm port (``sp``) and NF to RFOUT (``noise``) from 2.3 to 2.6 GHz at the four corners. The band is shaded and the specification's limits are dotted. The NF in the test-mode through state (dashed) lies within 0.003 dB of normal mode, so the two curves overlap.
 
 .. figure:: states.png
 
@@ -269,37 +291,40 @@ Plots
 Model
 -----
 
-``model/blans.va`` is a Verilog-A model of the whole of BLANS at 2.44 GHz, compiled by OpenVAF, with the pins of the top cell. For normal mode and each of the six test states it holds the input admittance at RFIN, the voltage gains to RFOUT and TESTOUT, the noise parameters at RFIN as a correlated noise pair, and the buffer's own noise at TESTOUT. The ``model`` bench takes these figures from the transistors at the corner it runs at, with the core and the bank extracted, and runs the model on the same fixture. ``doc/model.rst`` gives the equations and the parameters.
+``model/blans.va`` is a Verilog-A model of the whole of BLANS, compiled by OpenVAF, with the pins of the top cell. For normal mode and each of the six test states it holds the input admittance at RFIN, the voltage gains to RFOUT and TESTOUT, the noise parameters at RFIN as a correlated noise pair, and the buffer's own noise at TESTOUT, at 2.36, 2.44 and 2.5 GHz with a quadratic between them. ``model/parameters.py`` composes these figures from runs of the blocks at the bench's corner: the core's noise parameters at the core plane, each state's input network from the RFIN pad to the core plane, and the buffer, with the core and the buffer joined as three-ports at RFOUT and at the supply. No figure comes from a run of the whole chip. The ``model`` bench then runs the model and the whole transistor circuit in the same fixture and compares them. ``doc/model.rst`` gives the equations, the composition and the figures of every case.
 
-The figures below come from ``signoff sim signoff/blans.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 3`` after ``make layout``, the model against the extracted core and bank.
+The figures below come from the datasheet run, the model against the extracted core and bank.
 
-============================================  ========  ========  ========  ========  =====================
-figure                                        tt        ss_hot    ss_cold   ff_cold   limit
-============================================  ========  ========  ========  ========  =====================
-NF of the model, through state (dB)           2.5989    3.1609    2.3019    2.1559    at most 5.0, 3.8
-model against transistors, NF to RFOUT (dB)   0.00000   0.00000   0.00000   0.00000   at most 0.3
-worst NF error at TESTOUT, six states (dB)    0.00002   0.00002   0.00001   0.00001
-worst gain error, RFOUT and TESTOUT (dB)      0.00000   0.00000   0.00000   0.00000
-============================================  ========  ========  ========  ========  =====================
+================================================  ========  ========  ========  ========  =====================
+figure                                            tt        ss_hot    ss_cold   ff_cold   limit
+================================================  ========  ========  ========  ========  =====================
+NF of the model, through state (dB)               2.6993    3.2791    2.4035    2.2459    at most 5.0, 3.8
+model against transistors, NF at 2.44 GHz (dB)    0.0039    0.0036    0.0029    0.0038    at most 0.3
+the same at 2.36 and 2.5 GHz (dB)                 0.0044    0.0040    0.0031    0.0047    at most 0.3, aim 0.1
+gain at 2.36 and 2.5 GHz (dB)                     0.0034    0.0027    0.0028    0.0043    at most 0.5
+worst NF error, every case and output (dB)        0.0101    0.0151    0.0106    0.0078    at most 0.3
+worst NF error between the frequencies (dB)       0.0102    0.0156    0.0110    0.0077    at most 0.3
+worst gain error between the frequencies (dB)     0.053     0.052     0.053     0.046     at most 0.5
+================================================  ========  ========  ========  ========  =====================
 
-At one frequency a linear noisy two-port is described exactly by these figures, so the agreement shows that the bench reads them consistently and that ngspice sees the noise pair as the formula has it. It says nothing about other frequencies or large signals. The gains are taken from the voltage at the RFIN pad. At tt the gain to RFOUT from there is 24.48 dB in normal mode and 27.19 dB in the test-mode through state.
+The model follows the transistors within 0.016 dB on NF and 0.054 dB on gain over the band at every corner. What remains is what the composition leaves out, such as the supply loop in the noise, and the interpolation between the three frequencies. The gains are taken from the voltage at the RFIN pad.
 
 Band record
 ~~~~~~~~~~~
 
-``make model-record RECORD_CORNERS=tt,ss_hot,ss_cold,ff_cold`` is too long for CI. At each frequency from 2.36 to 2.5 GHz in 10 MHz steps it gives the extractor the model's six readings at TESTOUT, with the corner's figures from 2.44 GHz and the committed tables of the bank at 2.44 GHz, once without scatter and 400 times with 0.05 dB RMS of seeded scatter (seed 1). The truth is the 7 by 7 grid on the extracted core at the core plane at the same frequency. The run took 3 minutes 8 seconds on three cores.
+``make model-record RECORD_CORNERS=tt,ss_hot,ss_cold,ff_cold`` is too long for CI. At each frequency from 2.36 to 2.5 GHz in 10 MHz steps it gives the extractor the model's six readings at TESTOUT and the committed tables of the bank at 2.44 GHz, once without scatter and 400 times with 0.05 dB RMS of seeded scatter (seed 1). The truth is the 7 by 7 grid on the extracted core at the core plane at the same frequency. The run took about 5 minutes on two cores.
 
 =======  ====================  ==================  ===============  ===============  ===============
 corner   worst Fmin error      worst Gamma_opt     worst RMS Fmin   worst RMS        worst refused
          without scatter (dB)  error               error (dB)       Gamma_opt error
 =======  ====================  ==================  ===============  ===============  ===============
-tt       0.059 at 2.36 GHz     0.036 at 2.36 GHz   0.062            0.060            0%
-ss_hot   0.141 at 2.36 GHz     0.079 at 2.5 GHz    0.137            0.089            0.50%
-ss_cold  0.084 at 2.36 GHz     0.064 at 2.5 GHz    0.080            0.080            0.25%
-ff_cold  0.061 at 2.5 GHz      0.063 at 2.36 GHz   0.077            0.084            0%
+tt       0.025 at 2.5 GHz      0.016 at 2.36 GHz   0.044            0.052            0%
+ss_hot   0.094 at 2.5 GHz      0.074 at 2.5 GHz    0.090            0.086            0.25%
+ss_cold  0.051 at 2.5 GHz      0.057 at 2.5 GHz    0.050            0.075            0.25%
+ff_cold  0.047 at 2.36 GHz     0.056 at 2.36 GHz   0.070            0.089            0%
 =======  ====================  ==================  ===============  ===============  ===============
 
-The model keeps each state's Fmin, Rn and Gopt at their 2.44 GHz values while the truth moves with frequency (Fmin at tt is 2.245 dB at 2.36 GHz and 2.351 dB at 2.5 GHz), so most of the error at the band edges is the model's and not the test mode's. At 2.44 GHz the record gives the ``extract`` bench's own errors.
+The model's readings follow the transistors within 0.016 dB over the band, so these errors are the extractor's. Fmin rises by 0.09 to 0.14 dB over the band, and the extracted Fmin rises 0.03 to 0.07 dB faster, which we put down mostly to the tables, since they hold each state at 2.44 GHz alone. A tester that reads the part away from 2.44 GHz should expect these errors, and no row judges them there.
 
 Logic
 -----

@@ -392,8 +392,7 @@ The ``sp`` bench now terminates every port as the chip uses it. S11 and the path
 
 The figures below come from ``signoff sim signoff/blans.toml BENCH`` at the four corners, with the core and bank extracted and the other blocks as schematics.
 
-=====================================================  ========  ========  =========  =
-
+=====================================================  ========  ========  =========  ========
 figure                                                 tt        ss_hot    ss_cold    ff_cold
 =====================================================  ========  ========  =========  ========
 lowest mu, every path, state and termination (``sp``)  1.093     1.131     1.126      1.060
@@ -474,3 +473,12 @@ Gate-feed fault that no longer applied
 --------------------------------------
 
 The core's wider wiring moved the gate feed in ``layout/lna_core.py``, and ``tests/faults/feed_resistor.patch`` still held the line that placed it before, so neither ``git apply`` nor ``patch`` could apply it. Its four fault entries would then have failed to run. We found it when we applied the patch to a copy of the project by hand. The patch now moves the feed from its present place, the copy's extraction of the patched core matches its schematic (``signoff extract signoff/lna_core.toml lna_core``), and ``signoff sim signoff/blans.toml noise model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`` on that copy misses ``nf_budget`` and ``model_nf_budget`` at ss_hot with 4.549 and 4.545 dB. The fault raises the NF by 0.78 to 1.27 dB over the four corners.
+
+Hull margin at ss_cold with wire resistance
+-------------------------------------------
+
+With the tester's tables made from the RC extraction, ``make rc-record`` holds every extract row on the RC-extracted amplifier but one. Gamma_opt lies 0.048 inside the hull of the states at ss_cold, against the project's 0.05, while CI's capacitance-only run reads 0.052 there. The wires move Gamma_opt and the states by different amounts, and the margin falls by 0.004 to 0.008 at every corner. The row therefore holds in CI only because CI sees no wire resistance.
+
+We drew two other banks on a branch and ran each through ``signoff run signoff/bank.toml`` (DRC, LVS and the bank's rows, all passed) and ``make rc-record``. ``pad_large`` of ``tables/bank_select.txt``, which scored best among the candidates that keep the placement rules, read a margin of 0.046 at ss_cold with wire resistance. A nearer set, Cdc of 3.70 pF with pad arms of 11, 16 and 36 units and their switches scaled with them, read 0.084, 0.062, 0.053 and 0.056 at tt, ss_hot, ss_cold and ff_cold with wire resistance and met the whole record. But on the capacitance-only circuit that CI runs its margin read 0.0485 at ff_cold (``signoff sim signoff/blans.toml extract`` at the four corners), so CI would miss a row that it meets today. Its through state also sat 0.126 from Gamma_opt, under the plan's 0.15, and its through-state gain with wire resistance was -0.299 dB at ss_hot against the bank row's -0.3 dB. A smaller Cdc helps ss_cold and costs ff_cold, and a larger third arm costs the through gain, so no near set kept both circuits over 0.05. Four switch rows in the third arm also made the VSS strap's Metal4 35 um tall, which needs slits (Slt.c.M4), and that bank split it over the second row with bridges.
+
+The committed bank stays, and the record's miss stands in ``signoff/pending`` as ``rc_record_extract``. The selection script scores every candidate but the drawn one from its schematic with wire-load estimates, and the drawn banks sat about 0.025 nearer Gamma_opt than their estimates. A set that holds both circuits needs estimates that match the RC extraction, and it comes with the ESD work, which moves every state again.

@@ -114,20 +114,26 @@ With every wire resistor shorted the deck reads 18.159 dB, against 18.154 dB fro
 The whole amplifier
 ~~~~~~~~~~~~~~~~~~~
 
-With both blocks RC-extracted the whole amplifier reads a normal-mode NF of 2.976 dB at tt and 3.599 dB at ss_hot (``make rc-record``, runs in ``build/rc_record/blans``), against 2.686 dB at tt with capacitance only. The same run with the gate stack 8 by 3 um and no Metal3 or Metal4 on the gate plate read 3.014 and 3.649 dB. The amplifier was not run with RC-extracted blocks on the earlier layout. We copied the RC ``noise`` deck at tt and set the wire resistors of one net to 0.1 mohm at a time, as for the core's gain. The core's wires make 0.246 dB of the NF, of which M1's gate net makes 0.095 dB, the source 0.050 dB, VSS 0.039 dB and the middle node 0.011 dB, and the bank's wires make 0.051 dB. With the 8 by 3 um gate stack the gate net made 0.144 dB, of which the 1.1 ohm path to the gate-source MIM made 0.078 dB and the 0.92 ohm path to the fingers 0.067 dB. CI sees none of this, since it extracts capacitance only, and neither do the tables.
+With both blocks RC-extracted the whole amplifier reads an NF of 2.993 dB at tt and 3.618 dB at ss_hot, the higher of normal and test mode (``make rc-record``, runs in ``build/rc_record/blans``), against 2.703 and 3.283 dB with capacitance only (the datasheet run). In an earlier record on this layout, which read 2.976 dB at tt, we copied the RC ``noise`` deck at tt and set the wire resistors of one net to 0.1 mohm at a time, as for the core's gain. The core's wires made 0.246 dB of the NF, of which M1's gate net made 0.095 dB, the source 0.050 dB, VSS 0.039 dB and the middle node 0.011 dB, and the bank's wires made 0.051 dB. With an 8 by 3 um gate stack the gate net had made 0.144 dB. CI sees none of this, since it extracts capacitance only.
 
-The ``extract`` bench reads the RC circuit through the tables, which come from the capacitance-only circuit, so its errors show the bias of the wires:
+The tables that CI's ``extract`` bench reads come from the capacitance-only circuit. With those tables the RC-extracted amplifier was refused at ss_hot and read an Rn error of 7.24% at tt (``doc/failures.rst``, "Tables without the wires' resistance"). The record therefore makes the tester's tables, ``tables/rc``, from the RC netlists and reads the RC-extracted amplifier with them. Its figures beside CI's, the capacitance-only circuit with ``tables/typical.csv`` from the datasheet run, are:
 
-==========================  ===================  ====================
-figure at tt                RC-extracted blocks  capacitance only
-==========================  ===================  ====================
-Fmin error (dB)             0.095                0.053
-Gamma_opt error             0.083                0.024
-Rn error (%)                7.24                 4.30
-tables match                0.0269               0.0288
-==========================  ===================  ====================
+======================================  =================  =================  =================  =================
+figure, RC with tables/rc (CI)          tt                 ss_hot             ss_cold            ff_cold
+======================================  =================  =================  =================  =================
+NF, normal and test mode (dB)           2.993 (2.703)      3.618 (3.283)      2.683 (2.406)      2.500 (2.250)
+Fmin error (dB)                         0.011 (0.014)      0.077 (0.072)      0.036 (0.034)      0.031 (0.021)
+Gamma_opt error                         0.001 (0.002)      0.070 (0.065)      0.053 (0.047)      0.052 (0.041)
+Rn error (%)                            0.03 (0.12)        8.0 (6.8)          13.0 (11.0)        15.1 (14.3)
+RMS Fmin error, 0.05 dB scatter (dB)    0.031 (0.031)      0.074 (0.071)      0.039 (0.037)      0.052 (0.045)
+RMS Gamma_opt error, 0.05 dB scatter    0.044 (0.046)      0.084 (0.080)      0.073 (0.071)      0.073 (0.068)
+refused, 0.05 dB scatter                0% (0%)            0.25% (0.25%)      0.25% (0.25%)      0% (0%)
+hull margin                             0.080 (0.086)      0.057 (0.062)      **0.048** (0.052)  0.066 (0.074)
+tables match at tt                      0.0002 (0.0000)
+buffer term, highest state              0.0035 (0.0032)    0.0080 (0.0072)    0.0041 (0.0037)    0.0018 (0.0016)
+======================================  =================  =================  =================  =================
 
-The RC figures come from ``build/rc_record/blans_extract_tt`` and the others from ``signoff sim signoff/blans.toml extract --corner tt --samples 0 -j 2`` in ``build/layout_h2/blans_extract_tt``. The tables on this branch were made from the earlier bank, so the tables-match row reads off in both runs until they are remade from this one. With wire resistance the Rn error at tt exceeds the row's 5%, and the scatter rows at tt read a Gamma_opt error of 0.107 against 0.1 and 20.5% of refused draws against 1%, where the capacitance-only run reads 0.059 and none. At ss_hot the bench refuses the readings, since state 5 reads 5.610 dB, outside the window of 4.655 to 5.547 dB that the tables allow, so it gives no figure there. The record therefore ends in ``rc record: MISSED amplifier extract at ss_hot``, and ``signoff/pending`` holds the row.
+Every extract row holds on the RC-extracted amplifier with ``tables/rc`` except the hull margin at ss_cold, 0.048 against 0.05. The hull is the states' own, so no table can move it. The wires move Gamma_opt and the states by different amounts, and Gamma_opt lies 0.004 to 0.008 nearer the hull's edge than in CI at every corner. The record therefore ends in ``rc record: MISSED``, and the row stands in ``signoff/pending`` as ``rc_record_extract``, with the banks that we drew to mend it (``doc/failures.rst``, "Hull margin at ss_cold with wire resistance").
 
 Body capacitance of the resistors
 ---------------------------------

@@ -261,31 +261,31 @@ figure                                      what it is
 Results
 -------
 
-Every figure in this section comes from the model against the extracted core and bank (capacitance only), with the other blocks as schematics and the pad and wire estimates of ``cells/blans.sp``. The run was ``signoff sim signoff/blans.toml model --corner tt,ss_hot,ss_cold,ff_cold --out build/doc_model -j 2`` after ``make layout``, and it took 3 minutes 20 seconds on two cores. We call it the model run.
+Every figure in this section comes from the model against the extracted core and bank (capacitance only), with the other blocks as schematics and the pad and wire estimates of ``cells/blans.sp``. The run was the datasheet run, ``signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole model --corner tt,ss_hot,ss_cold,ff_cold -j 5 --out build/datasheet`` after ``make layout``, whose ``model`` bench we call the model run here. ``make model-record`` ran the same bench again and printed the same figures.
 
 ======================================================  ========  ========  ========  ========  =================
 figure                                                  tt        ss_hot    ss_cold   ff_cold   limit
 ======================================================  ========  ========  ========  ========  =================
-NF on the transistors (dB)                              2.6599    3.2340    2.3693    2.2115
-NF of the model, ``nf_db`` (dB)                         2.6608    3.2347    2.3696    2.2125    5.0, 3.8 budget
-through-state NF error at 2.36 GHz (dB)                 0.00208   0.00197   0.00149   0.00222   0.3, aim 0.1
-through-state NF error at 2.44 GHz (dB)                 0.00200   0.00189   0.00144   0.00213   0.3
-through-state NF error at 2.5 GHz (dB)                  0.00194   0.00183   0.00140   0.00208   0.3, aim 0.1
-through-state gain error at 2.36 GHz (dB)               0.00242   0.00447   0.00434   0.00308   0.5
-through-state gain error at 2.44 GHz (dB)               0.00760   0.00810   0.00837   0.00431
-through-state gain error at 2.5 GHz (dB)                0.01196   0.01012   0.01069   0.01132   0.5
-worst NF error to RFOUT, 2.36 GHz (dB)                  0.00460   0.01000   0.00634   0.00222   0.3
-worst NF error to RFOUT, 2.44 GHz (dB)                  0.00485   0.01044   0.00667   0.00213   0.3
-worst NF error to RFOUT, 2.5 GHz (dB)                   0.00499   0.01064   0.00688   0.00208   0.3
-worst NF error to TESTOUT, 2.36 GHz (dB)                0.00410   0.00958   0.00596   0.00153   0.3
-worst NF error to TESTOUT, 2.44 GHz (dB)                0.00494   0.01099   0.00698   0.00191   0.3
-worst NF error to TESTOUT, 2.5 GHz (dB)                 0.00569   0.01198   0.00776   0.00235   0.3
-worst gain error to RFOUT, three frequencies (dB)       0.01662   0.01401   0.01455   0.01661
-worst gain error to TESTOUT, three frequencies (dB)     0.01658   0.01392   0.01451   0.01654
-worst NF error between (dB)                             0.00565   0.01216   0.00789   0.00229   0.3
-worst gain error between (dB)                           0.05005   0.06129   0.05768   0.04663   0.5
+NF on the transistors (dB)                              2.7029    3.2827    2.4065    2.2497
+NF of the model, ``nf_db`` (dB)                         2.6993    3.2791    2.4035    2.2459    5.0, 3.8 budget
+through-state NF error at 2.36 GHz (dB)                 0.00444   0.00396   0.00314   0.00466   0.3, aim 0.1
+through-state NF error at 2.44 GHz (dB)                 0.00393   0.00364   0.00293   0.00384   0.3
+through-state NF error at 2.5 GHz (dB)                  0.00340   0.00347   0.00278   0.00358   0.3, aim 0.1
+through-state gain error at 2.36 GHz (dB)               0.00342   0.00269   0.00283   0.00425   0.5
+through-state gain error at 2.44 GHz (dB)               0.00281   0.00200   0.00210   0.00380
+through-state gain error at 2.5 GHz (dB)                0.00209   0.00198   0.00176   0.00305   0.5
+worst NF error to RFOUT, 2.36 GHz (dB)                  0.00972   0.01476   0.01026   0.00746   0.3
+worst NF error to RFOUT, 2.44 GHz (dB)                  0.00973   0.01493   0.01041   0.00731   0.3
+worst NF error to RFOUT, 2.5 GHz (dB)                   0.00972   0.01496   0.01050   0.00723   0.3
+worst NF error to TESTOUT, 2.36 GHz (dB)                0.01005   0.01506   0.01049   0.00779   0.3
+worst NF error to TESTOUT, 2.44 GHz (dB)                0.00999   0.01513   0.01058   0.00762   0.3
+worst NF error to TESTOUT, 2.5 GHz (dB)                 0.00991   0.01511   0.01063   0.00749   0.3
+worst gain error to RFOUT, three frequencies (dB)       0.00342   0.00490   0.00443   0.00425
+worst gain error to TESTOUT, three frequencies (dB)     0.00283   0.00489   0.00443   0.00255
+worst NF error between (dB)                             0.01016   0.01556   0.01095   0.00774   0.3
+worst gain error between (dB)                           0.05259   0.05212   0.05310   0.04599   0.5
 formula error (dB)                                      0.00001   0.00001   0.00001   0.00001
-core and buffer fit residual (dB)                       0.00001   0.00001   0.00001   0.00001
+core and buffer fit residual (dB)                       0.00001   0.00001   0.00002   0.00001
 ======================================================  ========  ========  ========  ========  =================
 
 The model's NF to RFOUT at 2.44 GHz in each case, in dB, from the same run, with the transistors' in brackets:
@@ -293,47 +293,47 @@ The model's NF to RFOUT at 2.44 GHz in each case, in dB, from the same run, with
 =======  =================  =================  =================  =================
 case     tt                 ss_hot             ss_cold            ff_cold
 =======  =================  =================  =================  =================
-normal   2.6589 (2.6570)    3.2319 (3.2301)    2.3677 (2.3663)    2.2112 (2.2091)
-state0   2.6608 (2.6599)    3.2347 (3.2340)    2.3696 (2.3693)    2.2125 (2.2115)
-state1   2.8410 (2.8425)    3.4807 (3.4851)    2.5600 (2.5627)    2.3643 (2.3646)
-state2   2.9539 (2.9561)    3.6360 (3.6419)    2.6874 (2.6910)    2.4516 (2.4522)
-state3   3.8613 (3.8662)    4.8360 (4.8465)    3.7187 (3.7254)    3.1469 (3.1490)
-state4   2.7687 (2.7708)    3.4429 (3.4484)    2.5354 (2.5388)    2.2800 (2.2806)
-state5   4.6481 (4.6479)    5.3397 (5.3400)    4.2038 (4.2039)    4.0385 (4.0380)
+normal   2.6971 (2.7010)    3.2767 (3.2802)    2.4017 (2.4045)    2.2439 (2.2477)
+state0   2.6993 (2.7029)    3.2791 (3.2827)    2.4035 (2.4065)    2.2459 (2.2497)
+state1   2.8764 (2.8825)    3.5213 (3.5300)    2.5916 (2.5977)    2.3956 (2.4008)
+state2   2.9848 (2.9917)    3.6716 (3.6819)    2.7150 (2.7220)    2.4789 (2.4844)
+state3   3.8742 (3.8839)    4.8521 (4.8670)    3.7302 (3.7406)    3.1584 (3.1657)
+state4   2.8029 (2.8095)    3.4841 (3.4939)    2.5674 (2.5741)    2.3089 (2.3142)
+state5   4.6894 (4.6935)    5.3857 (5.3900)    4.2415 (4.2449)    4.0755 (4.0797)
 =======  =================  =================  =================  =================
 
-The model follows the transistors within 0.012 dB on NF and 0.017 dB on gain at its three frequencies, and within 0.012 dB and 0.061 dB between them, at every corner. The worst NF errors fall on state 3, the state with the largest susceptance, at ss_hot. The formula error shows that ngspice runs the pair and the interpolation as the equations above have them. The model is no longer copied from the transistors' own figures, so at its three frequencies the errors are what the composition leaves out, such as the supply loop in the noise and the network's noise taken from its loss alone. Between them the interpolation adds to the gain error and hardly to the NF error.
+The model follows the transistors within 0.016 dB on NF and 0.005 dB on gain at its three frequencies, and within 0.016 dB and 0.054 dB between them, at every corner. The worst NF errors fall on state 3, the state with the largest susceptance, at ss_hot. The formula error shows that ngspice runs the pair and the interpolation as the equations above have them. The model is not copied from the transistors' own figures, so at its three frequencies the errors are what the composition leaves out, such as the supply loop in the noise and the network's noise taken from its loss alone. Between them the interpolation adds to the gain error and hardly to the NF error.
 
 Planted faults
 --------------
 
-``tests/faults/feed_resistor.patch`` sizes the core's 8 kohm gate feed (``Xfeed`` and ``FEED``) for 8 ohm, in the schematic and the layout alike. The rppd becomes 61.2 um wide and 2 um long, about 9 ohm with its contacts, and the feed moves left in the layout to fit. ``signoff extract signoff/lna_core.toml lna_core`` still matches the patched layout with the patched schematic. The fault enters the core's block run and the transistor circuit alike, so the model follows it. We applied the patch to a copy of the project, ran ``make layout`` and then ``signoff sim signoff/blans.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2``, which took 3 minutes 23 seconds on two cores. The first column comes from the model run.
+``tests/faults/feed_resistor.patch`` sizes the core's 8 kohm gate feed (``Xfeed`` and ``FEED``) for 8 ohm, in the schematic and the layout alike. The rppd becomes 61.2 um wide and 2 um long, about 9 ohm with its contacts, and the feed moves left in the layout to fit. ``signoff extract signoff/lna_core.toml lna_core`` still matches the patched layout with the patched schematic. The fault enters the core's block run and the transistor circuit alike, so the model follows it. We applied the patch to a copy of the project, ran ``make layout`` and then ``signoff sim signoff/blans.toml noise model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2``. The first column comes from the model run.
 
 ========  ===============  ===================  ===================  ==================
 corner    NF without (dB)  NF with fault (dB)   model NF with        ``nf_error_db``
                                                 fault (dB)           with fault (dB)
 ========  ===============  ===================  ===================  ==================
-tt        2.660            3.671                3.672                0.00224
-ss_hot    3.234            **4.501**            **4.502**            0.00207
-ss_cold   2.369            3.403                3.403                0.00166
-ff_cold   2.212            2.987                2.988                0.00243
+tt        2.703            3.716                3.712                0.00450
+ss_hot    3.283            **4.549**            **4.545**            0.00417
+ss_cold   2.407            3.441                3.438                0.00338
+ff_cold   2.250            3.029                3.024                0.00493
 ========  ===============  ===================  ===================  ==================
 
-All four columns are the bench's through-state figures at 2.44 GHz, ``transistor_nf_db`` and ``nf_db``. The fault raises the NF by 0.78 to 1.27 dB, and the model follows it within 0.0025 dB. It does not reach the specification's 5.0 dB at any corner. The entries ``feed_resistor`` and ``feed_resistor_model`` aim at the 3.8 dB budget rows, ``nf_budget`` on the transistors and ``model_nf_budget`` on the model, and the fault's NF at ss_hot lies above 3.8 dB on both. This run missed ``model_nf_budget`` with 4.502 dB. We did not rerun the ``noise`` bench that ``nf_budget`` judges, whose fixture the model bench shares. The entries ``feed_resistor_nf`` and ``feed_resistor_model_own`` aim at the specification's ``nf`` row and the model's own 5.0 dB row. Neither can catch this fault, and both stand in ``signoff/pending`` as listed misses.
+All four columns are the bench's through-state figures at 2.44 GHz, ``transistor_nf_db`` and ``nf_db``. The fault raises the NF by 0.78 to 1.27 dB, and the model follows it within 0.005 dB. It does not reach the specification's 5.0 dB at any corner. The entries ``feed_resistor`` and ``feed_resistor_model`` aim at the 3.8 dB budget rows, ``nf_budget`` on the transistors and ``model_nf_budget`` on the model, and the fault's NF at ss_hot lies above 3.8 dB on both. This run missed ``nf_budget`` with 4.549 dB and ``model_nf_budget`` with 4.545 dB. The entries ``feed_resistor_nf`` and ``feed_resistor_model_own`` aim at the specification's ``nf`` row and the model's own 5.0 dB row. Neither can catch this fault, and both stand in ``signoff/pending`` as listed misses.
 
-``tests/faults/model_cascade.patch`` plants a fault in the composition itself. The cascade refers each later stage's noise to the input through that stage's own chain matrix, C = C1 + T2 C2 T2^H, in place of the chain ahead of it, C = C1 + T1 C2 T1^H. The composed noise parameters then no longer belong to the blocks, while the gains, which come from the chain matrices alone, stay right. The entry ``model_cascade`` aims it at ``model_nf``. We applied the patch to a copy of the project and ran the same ``signoff sim`` command, which took 3 minutes 8 seconds.
+``tests/faults/model_cascade.patch`` plants a fault in the composition itself. The cascade refers each later stage's noise to the input through that stage's own chain matrix, C = C1 + T2 C2 T2^H, in place of the chain ahead of it, C = C1 + T1 C2 T1^H. The composed noise parameters then no longer belong to the blocks, while the gains, which come from the chain matrices alone, stay right. The entry ``model_cascade`` aims it at ``model_nf``. We applied the patch to a copy of the project, ran ``make layout`` and then ``signoff sim signoff/blans.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2``.
 
 ========  ==============  ====================  ===============  ====================
 corner    ``nf_db``       ``transistor_nf_db``  ``nf_error_db``  ``formula_error_db``
           (dB)            (dB)                  (dB)             (dB)
 ========  ==============  ====================  ===============  ====================
-tt        1.959           2.660                 **0.702**        0.231
-ss_hot    2.677           3.234                 **0.559**        0.307
-ss_cold   1.707           2.369                 **0.664**        0.213
-ff_cold   1.470           2.212                 **0.742**        0.174
+tt        2.116           2.703                 **0.590**        0.246
+ss_hot    2.876           3.283                 **0.410**        0.324
+ss_cold   1.848           2.407                 **0.561**        0.227
+ff_cold   1.596           2.250                 **0.657**        0.187
 ========  ==============  ====================  ===============  ====================
 
-The model's NF falls 0.56 to 0.74 dB under the transistors' in the through state, so ``model_nf`` misses at every corner. The band-edge, case, TESTOUT and between rows miss too, with up to 1.64 dB (``model_nf_cases_2p36`` at ss_hot), while the gain rows pass with the figures of the model run. The formula error moves as well, because the bench works its hand formula through the same ``cascade``. ``model_own_nf`` and ``model_nf_budget`` cannot catch this fault, since it lowers the model's NF.
+The model's NF falls 0.41 to 0.65 dB under the transistors' in the through state, so ``model_nf`` misses at every corner. The band-edge, case, TESTOUT and between rows miss too, with up to 1.50 dB (``model_nf_cases_2p5`` at ss_cold), while the gain rows pass with the figures of the model run. The formula error moves as well, because the bench works its hand formula through the same ``cascade``. ``model_own_nf`` and ``model_nf_budget`` cannot catch this fault, since it lowers the model's NF.
 
 The record
 ----------
@@ -345,20 +345,20 @@ The record
 
 Each corner's table lands in ``build/model_record/record/CORNER/record.csv``.
 
-The figures below come from ``make model-record RECORD_CORNERS=tt,ss_hot,ss_cold,ff_cold``, which took 4 minutes 17 seconds on two cores, its ``model`` runs included. Those runs printed the same figures as the model run. The readings come from the model with its figures composed from the extracted core and bank, and the truth from the extracted core.
+The figures below come from ``make model-record RECORD_CORNERS=tt,ss_hot,ss_cold,ff_cold`` on the commit of the datasheet run, which took about 5 minutes on two cores, its ``model`` runs included. Those runs printed the same figures as the model run. The readings come from the model with its figures composed from the extracted core and bank, and the truth from the extracted core.
 
 +---------+---------------------+---------------------+-------------------+-------------------+------------+-----------+------------------+
 | corner  | truth Fmin at 2.36, | extracted Fmin      | worst Fmin error  | worst Gamma_opt   | worst RMS  | worst RMS | worst refused    |
 |         | 2.44 and 2.5 GHz    | without scatter     | (dB)              | error             | Fmin error | Gamma_opt |                  |
 |         | (dB)                | (dB)                |                   |                   | (dB)       | error     |                  |
 +=========+=====================+=====================+===================+===================+============+===========+==================+
-| tt      | 2.306, 2.370, 2.417 | 2.324, 2.409, 2.471 | 0.053 at 2.5 GHz  | 0.034 at 2.5 GHz  | 0.052      | 0.063     | 0%               |
+| tt      | 2.329, 2.393, 2.440 | 2.312, 2.401, 2.466 | 0.025 at 2.5 GHz  | 0.016 at 2.36 GHz | 0.044      | 0.052     | 0%               |
 +---------+---------------------+---------------------+-------------------+-------------------+------------+-----------+------------------+
-| ss_hot  | 2.799, 2.876, 2.934 | 2.863, 2.975, 3.058 | 0.124 at 2.5 GHz  | 0.098 at 2.5 GHz  | 0.115      | 0.112     | 12.5% at 2.5 GHz |
+| ss_hot  | 2.825, 2.903, 2.960 | 2.852, 2.968, 3.055 | 0.094 at 2.5 GHz  | 0.074 at 2.5 GHz  | 0.090      | 0.086     | 0.25%            |
 +---------+---------------------+---------------------+-------------------+-------------------+------------+-----------+------------------+
-| ss_cold | 2.032, 2.092, 2.137 | 2.063, 2.149, 2.213 | 0.076 at 2.5 GHz  | 0.080 at 2.5 GHz  | 0.071      | 0.099     | 2.5% at 2.5 GHz  |
+| ss_cold | 2.052, 2.112, 2.156 | 2.052, 2.141, 2.208 | 0.051 at 2.5 GHz  | 0.057 at 2.5 GHz  | 0.050      | 0.075     | 0.25%            |
 +---------+---------------------+---------------------+-------------------+-------------------+------------+-----------+------------------+
-| ff_cold | 1.922, 1.975, 2.014 | 1.907, 1.977, 2.025 | 0.014 at 2.36 GHz | 0.037 at 2.36 GHz | 0.046      | 0.086     | 0%               |
+| ff_cold | 1.941, 1.995, 2.034 | 1.894, 1.968, 2.019 | 0.047 at 2.36 GHz | 0.056 at 2.36 GHz | 0.070      | 0.089     | 0%               |
 +---------+---------------------+---------------------+-------------------+-------------------+------------+-----------+------------------+
 
 At 2.44 GHz alone the same run gives these errors.
@@ -366,12 +366,12 @@ At 2.44 GHz alone the same run gives these errors.
 ========  ===================  ===============  ===================  ===================
 corner    Fmin error (dB)      Gamma_opt error  RMS Fmin error (dB)  RMS Gamma_opt error
 ========  ===================  ===============  ===================  ===================
-tt        0.040                0.023            0.043                0.057
-ss_hot    0.099                0.085            0.095                0.100
-ss_cold   0.056                0.068            0.054                0.090
-ff_cold   0.003                0.019            0.033                0.066
+tt        0.009                0.000            0.030                0.046
+ss_hot    0.066                0.062            0.065                0.078
+ss_cold   0.029                0.045            0.035                0.069
+ff_cold   0.027                0.042            0.048                0.068
 ========  ===================  ===============  ===================  ===================
 
-No reading without scatter was refused at any frequency. The model's readings at TESTOUT follow the transistors within 0.012 dB at every frequency of the model run, at its three frequencies and between them. Apart from that 0.012 dB, the record's errors are therefore the extractor's and not the model's. At 2.44 GHz they are the extractor's own on this circuit. Away from it the Fmin error falls towards 2.36 GHz and rises towards 2.5 GHz, by 0.035 dB at most (ss_hot), except at ff_cold, where it is smallest near 2.42 GHz.
+No reading without scatter was refused at any frequency, and at most 0.25% of the draws with scatter were refused at any frequency. The model's readings at TESTOUT follow the transistors within 0.016 dB at every frequency of the model run, at its three frequencies and between them. Apart from that, the record's errors are the extractor's and not the model's. At 2.44 GHz they are the extractor's own on this circuit, within 0.007 dB of the ``extract`` bench's figures on the transistors.
 
-The truth's Fmin rises by 0.09 to 0.14 dB over the band, and the extracted Fmin follows it, but rises 0.025 to 0.060 dB faster. Most of that we put down to the tables, which hold each state's source admittance at 2.44 GHz only, while the bank's arms present other admittances at the band edges. No record has been run with tables made at 2.36 or 2.5 GHz, so this share is not yet measured. The rest is the extractor's error at 2.44 GHz, which at ss_hot already lies near the 0.1 dB to which ``scatter_fmin`` holds the RMS Fmin error there. At 2.5 GHz at ss_hot the RMS Fmin error reaches 0.115 dB and 12.5% of the draws with scatter are refused, against the 1% of ``scatter_refused``. No row applies away from 2.44 GHz.
+The truth's Fmin rises by 0.09 to 0.14 dB over the band, and the extracted Fmin follows it, but rises 0.032 to 0.068 dB faster. Most of that we put down to the tables, which hold each state's source admittance at 2.44 GHz only, while the bank's arms present other admittances at the band edges. No record has been run with tables made at 2.36 or 2.5 GHz, so this share is not yet measured. The worst RMS Fmin error over the band, 0.090 dB at 2.5 GHz at ss_hot, stays under the 0.1 dB to which ``scatter_fmin`` holds it at 2.44 GHz, though no row applies away from 2.44 GHz.

@@ -30,9 +30,9 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, with the 
 | `rtl/sequencer_cosim.sv`, `rtl/sequencer_cosim.sp` | the sequencer with one input and one output vector, in ngspice through d_cosim and Icarus |
 | `benches/sequencer_bench.sv`, `benches/sequencer_reset.sv`, `benches/logic.py` | the sequencer's self-checking bench and reset test in Icarus, and the runner that prints their figures |
 | `flow/` | the script, settings and constraints that take the sequencer through the kit's stock OpenROAD flow |
-| `model/blans.va`, `model/parameters.py`, `benches/model.py` | the Verilog-A model of BLANS at 2.44 GHz, its parameter writer, and the bench that fits it to the transistors and compares the two |
+| `model/blans.va`, `model/parameters.py`, `benches/model.py` | the Verilog-A model of BLANS over the band, its composition from runs of the blocks, and the bench that runs the blocks, composes the model and compares it with the transistors |
 | `extractor/` | the noise-parameter extractor (Python package and command line) |
-| `tables/` | the extractor's tables of the bank at typical and its bounds, with the script that makes them |
+| `tables/` | the extractor's tables of the bank at typical and its bounds, from the capacitance-only extraction for CI and from the RC extraction in `tables/rc/` for a tester, with the scripts that make them and choose the bank |
 
 The core and the bank are drawn (`layout/`), and `signoff/blans.toml` simulates both from their extracted layouts, with capacitance only. The top level is not drawn, so the pad (100 fF to VSS) and the wires between the blocks and the coils (a `cparasitic` of 10 to 30 fF each) stay estimates in `cells/blans.sp`. The bench supplies VDD through 1 nH and 0.2 ohm, IBIAS from a 100 uA source with 1 Mohm in parallel, logic inputs through 50 ohm with 200 ps edges, and RFIN through a bondwire of 1 nH and 0.1 ohm.
 
@@ -54,7 +54,7 @@ The core and the bank are drawn (`layout/`), and `signoff/blans.toml` simulates 
 
 The sequencer steps 0, 1, 2, 3, 4, 5 and back to 0 on each rising STROBE edge while TEST_EN is high. RSTN low clears it asynchronously. With TEST_EN low every arm is off, STATE reads 0 and the next STROBE edge clears the register. The tester holds TEST_EN and RSTN steady for 100 ns around each STROBE edge, waits 1 us after each edge and reads the noise figure at TESTOUT.
 
-The six states surround the core's Gamma_opt. The through state lies 0.16 to 0.18 from Gamma_opt on its inductive side, three lossless arms at the pad and one at the core plane fan the other states out to 0.44 from it on the capacitive side, and one RC arm at the core plane (80 ohm of rppd and 1.34 pF, omega RC 1.66) adds conductance, so that Gamma_opt lies 0.058 or more inside the hull of the states at every corner. The RC arm is what opens the states to an 88 degree wedge at the through state. Lossless arms behind Cdc span only 40 degrees, and without the RC arm Gamma_opt lies outside the hull (`rc_none` in `tables/bank_select.txt`). The drawn bank's wiring holds the through state's resistance at the core plane to 38 ohm, so a 1.22 pF gate-source MIM in the core lowers Ropt there to 26 ohm.
+The six states surround the core's Gamma_opt. The through state lies 0.14 to 0.15 from Gamma_opt on its inductive side, three lossless arms at the pad and one at the core plane fan the other states out to 0.42 from it on the capacitive side, and one RC arm at the core plane (80 ohm of rppd and 1.34 pF, omega RC 1.66) adds conductance, so that Gamma_opt lies 0.052 or more inside the hull of the states at every corner. The RC arm is what opens the states to an 88 degree wedge at the through state. Lossless arms behind Cdc span only 40 degrees, and without the RC arm Gamma_opt lies outside the hull (`rc_none` in `tables/bank_select.txt`). The drawn bank's wiring holds the through state's resistance at the core plane to 38 ohm, so a 1.22 pF gate-source MIM in the core lowers Ropt there to 26 ohm.
 
 The extractor reads the readings as a CSV file with the columns `state,nf_db,temp_k`. A tester reads the part with the tables made from the RC extraction of the drawn core and bank:
 
@@ -75,69 +75,25 @@ The reading window comes from slow and fast runs at -20 and 85 C and at both sup
 
 ## Results
 
-Every figure below comes from the extracted core and bank (`make layout`, then extraction with capacitance only by `signoff`), with the other blocks as schematics and the pad and wire-load estimates of `cells/blans.sp`. The locked rows and the project's rows come from one run, `signoff sim signoff/blans.toml ac noise sp power extract iip3 settle whole -j 8`, which took 7 minutes 51 seconds and ran each row at its own corners, the mismatch rows with 10 samples at tt.
+Every figure below comes from the datasheet run (`doc/datasheet.rst`, "Results"), which simulates the extracted core and bank with capacitance only, the other blocks as schematics, and the pad and wire-load estimates of `cells/blans.sp`, at the four corners. Every row of `signoff/blans.toml` is met there. The datasheet gives every row.
 
-| row | limit | worst | at | range over the runs |
-|---|---|---|---|---|
-| gain, lowest over 2.36 to 2.5 GHz (`ac`) | at least 14 dB, 18 dB budget | 21.48 dB | ss_hot | 21.48 to 23.04 dB |
-| NF at 2.44 GHz, through state, normal and test mode (`noise`) | at most 5.0 dB, 3.8 dB budget | 3.16 dB | ss_hot | 2.15 to 3.16 dB |
-| S11, highest over the band (`sp`) | at most -7 dB, -9 dB budget | -10.95 dB | ff_cold | -11.82 to -10.95 dB |
-| mu, lowest from 0.1 to 10 GHz, normal mode, six states, both outputs (`sp`) | above 1, 1.05 project margin | 1.068 | ff_cold | 1.068 to 1.184 |
-| supply power, normal mode (`power`) | at most 8.5 mW | 7.45 mW | tt | |
-| Fmin error against the 7 by 7 grid (`extract`) | at most 0.3 dB, 0.1 at tt | 0.071 dB | ss_hot | 0.006 dB at tt |
-| Gamma_opt error (`extract`) | at most 0.15, 0.1 at tt | 0.063 | ss_hot | 0.002 at tt |
-| Fmin error, 10 mismatch samples at tt (`extract`) | at most 0.1 dB | 0.0069 dB | sample 5 | 0.0018 to 0.0069 dB |
-| Gamma_opt error, 10 mismatch samples at tt (`extract`) | at most 0.1 | 0.0072 | sample 7 | 0.0016 to 0.0072 |
-| gain error 1 us after each STROBE edge (`settle`) | at most 0.1 dB | 0.046 dB | ff_cold | 0.029 dB at tt |
-| transient gain of the whole circuit with its sequencer (`whole`) | at least 14 dB | 21.80 dB | ss_hot | 22.71 dB at tt |
-| STATE codes against the expected sequence (`whole`, the project's own row) | 0 errors | 0 | every corner | |
-| IIP3, two tones of -25 dBm (`iip3`, stretch) | at least -10 dBm | 3.87 dBm | tt | |
-| gain ripple over the band (`ac`, stretch) | at most 1 dB | 0.43 dB | ss_cold | 0.24 dB at tt |
-| buffer term in F at the core plane, highest state (`extract`, the project's own rows) | at most 0.005 at tt, 0.01 | 0.0076 | ss_hot | 0.0029 at tt, from the clean-clone CI run |
+| figure | limit | tt | worst |
+|---|---|---|---|
+| gain, lowest over 2.36 to 2.5 GHz (`ac`) | at least 14 dB, 18 dB budget | 22.13 dB | 21.21 dB at ss_hot |
+| NF at 2.44 GHz, through state, normal and test mode (`noise`) | at most 5.0 dB, 3.8 dB budget | 2.70 dB | 3.28 dB at ss_hot |
+| S11, highest over the band (`sp`) | at most -7 dB, -9 dB budget | -10.12 dB | -9.84 dB at ff_cold |
+| mu, lowest from 0.1 to 10 GHz, every mode, state, path and termination (`sp`) | above 1, 1.05 project margin | 1.116 | 1.076 at ff_cold |
+| supply power, normal mode (`power`) | at most 8.5 mW | 7.22 mW | tt only |
+| RMS Fmin error, 0.05 dB of scatter (`extract`) | at most 0.1 dB | 0.031 dB | 0.071 dB at ss_hot |
+| Fmin error without scatter (`extract`) | at most 0.3 dB, 0.1 at tt | 0.014 dB | 0.072 dB at ss_hot |
+| Gamma_opt error without scatter (`extract`) | at most 0.15, 0.1 at tt | 0.002 | 0.065 at ss_hot |
+| hull margin of Gamma_opt (`extract`) | at least 0.05 | 0.086 | 0.052 at ss_cold |
+| model against transistors, NF at 2.44 GHz (`model`) | at most 0.3 dB | 0.0039 dB | 0.0039 dB at tt |
+| gain error 1 us after each STROBE edge (`settle`) | at most 0.1 dB | 0.024 dB | 0.033 dB at ff_cold |
 
-At tt the transient gain of `whole` in normal mode (22.71 dB) lies 0.014 dB under the `ac` bench's 22.73 dB at 2.44 GHz.
+With wire resistance, which CI does not extract, `make rc-record` reads an NF of 2.99 dB at tt and 3.62 dB at ss_hot, and the extraction rows hold with the tester's tables `tables/rc` except the hull margin at ss_cold, 0.048 against 0.05 (`doc/layout.rst`). The model is composed from block runs and agrees with the transistors within 0.016 dB on NF and 0.054 dB on gain over the band (`doc/model.rst`). `signoff/pending` lists every open item.
 
-The project's own rows for the test mode come from the `extract` bench in the same run. It adds 0.05 dB RMS of seeded Gaussian scatter (400 draws) to the six simulated tester readings, reads them with the typical tables and the default scatter, and compares with the grid at the same corner. The 0.02 dB figures are printed only.
-
-| figure | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| RMS Fmin error, 0.05 dB scatter (dB) | at most 0.1 | 0.033 | 0.071 | 0.036 | 0.054 |
-| RMS Gamma_opt error, 0.05 dB scatter | at most 0.15, 0.1 at tt, 0.1 stretch | 0.044 | 0.077 | 0.069 | 0.065 |
-| honest readings refused, 0.05 dB scatter | at most 1% | 0% | 0.25% | 0.25% | 0% |
-| RMS Fmin error, 0.02 dB scatter (dB) | | 0.014 | 0.071 | 0.030 | 0.036 |
-| RMS Gamma_opt error, 0.02 dB scatter | | 0.016 | 0.065 | 0.049 | 0.043 |
-| hull margin of Gamma_opt | at least 0.05 | 0.071 | 0.080 | 0.071 | 0.059 |
-| through state from Gamma_opt | | 0.170 | 0.177 | 0.166 | 0.161 |
-| Rn error without scatter | at most 5% at tt, 22% elsewhere | 0.2% | 6.7% | 10.9% | 14.8% |
-
-Rn comes out off by up to 15% at the passive corners. A common MIM shift d scales every state's offset from the through state and reads as Rn (1 + d)^2, 21% at 10%, and no bank avoids it. At ss_hot the Fmin error without scatter (0.071 dB) makes most of the RMS figure, because the typical tables do not see the corner's MIM, rppd and switch Ron. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the hull margin falls to 0.046 at ff_hot_low and the Rn error rises to 24.3% at ss_bcs, and both stand in `signoff/pending`.
-
-The noise parameters of the core at the core plane come from the 7 by 7 grid of the `extract` bench in the same run (reference), and from the extractor on the six simulated tester readings with the typical tables (extracted).
-
-| corner | Fmin, reference / extracted (dB) | Rn (ohm) | Gopt (mS) | Bopt (mS) | Gamma_opt, reference / extracted |
-|---|---|---|---|---|---|
-| tt | 2.306 / 2.311 | 15.63 / 15.60 | 17.07 / 17.09 | 19.29 / 19.23 | 0.467 at -108.8 deg / 0.465 at -108.8 deg |
-| ss_hot | 2.798 / 2.869 | 20.88 / 22.28 | 16.26 / 17.44 | 20.00 / 17.60 | 0.491 at -108.3 deg / 0.430 at -106.9 deg |
-| ss_cold | 2.026 / 2.055 | 14.11 / 15.64 | 16.05 / 17.01 | 19.38 / 17.75 | 0.483 at -106.7 deg / 0.439 at -106.1 deg |
-| ff_cold | 1.919 / 1.887 | 12.16 / 10.36 | 17.59 / 17.50 | 18.46 / 20.24 | 0.444 at -108.7 deg / 0.478 at -111.3 deg |
-
-The extract bench takes under a minute a corner on one thread on the extracted core and bank. The reference grid of 49 `.noise` points takes about 20 s of it, the six states' readings at TESTOUT and RFOUT 16 s, the states' admittances on the extracted bank 8 s, and the extraction of the two layouts 3 s.
-
-The lowest mu, 1.068 at ff_cold, belongs to the path from RFIN to TESTOUT in test mode. `signoff/pending` lists every open item.
-
-The model, the logic and the flow have rows of their own. The model's figures come from `signoff sim signoff/blans.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 3` against the extracted core and bank, and the logic's and the flow's from `signoff sim signoff/blans.toml logic flow --corner tt`.
-
-| row | limit | worst | at | notes |
-|---|---|---|---|---|
-| model against transistors, NF to RFOUT in the through state (`model`, `model_nf`) | at most 0.3 dB | 0.00000 dB | every corner | exact at one frequency by construction, `doc/model.rst` |
-| the model's own NF in the through state (`model`, `model_own_nf`, `model_nf_budget`) | at most 5.0 dB, 3.8 dB budget | 3.161 dB | ss_hot | equals the transistors' NF |
-| failed checks of the sequencer's self-checking bench (`logic`, `logic_bench`) | 0 | 0 | | 255 checks |
-| unknown outputs after RSTN falls (`logic`, `logic_reset`) | 0 | 0 | | 7 samples |
-| violations after routing (`flow`, `flow_violations`) | 0 | 0 | | |
-| worst setup slack at the slow and fast corners, 5% derate (`flow`) | at least 0 | 98.71 ns | slow | 1000 ns STROBE period |
-| worst hold slack at the slow and fast corners, 5% derate (`flow`) | at least 0 | 0.182 ns | fast | |
-
-The drawn blocks pass their own configurations, `signoff/lna_core.toml` and `signoff/bank.toml`, with no DRC error and an LVS match at the four corners (`doc/layout.rst`). Four planted faults are in `tests/faults/`. A bank resistor drawn 1.5 times too long fails the bank's LVS, and arm 1 of the bank with half its MIM units, in schematic and layout alike, reads Rn 14.5% high at tt and fails `rn_error_tt` (`signoff run signoff/blans.toml --only faults -j 4`). The same halved arm moves Fmin by only 0.025 dB and Gamma_opt by 0.027, so the Rn row is the one that catches it. A sequencer that steps from state 1 to state 3 gives 86 failures in the logic bench. The core's gate feed sized for 8 ohm in place of 8 kohm raises the NF by 0.8 to 1.4 dB, to 4.51 dB at ss_hot, on the transistors and on the model alike. The 3.8 dB budget rows `nf_budget` and `model_nf_budget` catch it, but the specification's 5.0 dB row `nf` and the model's own 5.0 dB row do not, and those two fault entries stand in `signoff/pending` as listed misses.
+The drawn blocks pass their own configurations, `signoff/lna_core.toml` and `signoff/bank.toml`, with no DRC error and an LVS match at the four corners (`doc/layout.rst`). Five planted faults are in `tests/faults/`. A bank resistor drawn 1.5 times too long fails the bank's LVS. Arm 1 of the bank with half its MIM units, in schematic and layout alike, fails `rn_error_tt` and `tables_match`. A sequencer that steps from state 1 to state 3 gives 86 failures in the logic bench. A cascade in the model's composition that refers noise through the wrong chain matrix fails `model_nf`. The core's gate feed sized for 8 ohm in place of 8 kohm raises the NF by 0.78 to 1.27 dB, to 4.55 dB at ss_hot, on the transistors and on the model alike. The 3.8 dB budget rows `nf_budget` and `model_nf_budget` catch it, but the specification's 5.0 dB row `nf` and the model's own 5.0 dB row do not, and those two fault entries stand in `signoff/pending` as listed misses.
 
 ## Running it
 
@@ -150,6 +106,7 @@ On a fresh machine with the tools of this repository's CI (ngspice, Icarus Veril
     make model    # the Verilog-A model compiled by OpenVAF into build/model
     make model-record RECORD_CORNERS=tt,ss_hot,ss_cold,ff_cold   # the extraction over the band on the model, outside CI
     make plots    # the datasheet's plots in doc/, from one signoff sim at the four corners (about 15 minutes on two cores)
+    make rc-record   # both drawn blocks and the amplifier with wire resistance, and the tester's tables in tables/rc, outside CI (about 20 minutes)
 
 The bank and its tables are regenerated by two scripts, each in a few minutes on two cores. With `--extracted` both simulate the core and the bank from `build/extracted`, which `signoff extract signoff/lna_core.toml lna_core` and `signoff extract signoff/bank.toml bank` write from the layouts. The selection then uses the drawn bank for the candidate that `cells/bank.sp` holds, and gives every other candidate its schematic with a wire-load estimate read from the drawn bank.
 
