@@ -246,7 +246,7 @@ def figures_of(fit):
 
 def core_run(header, netlist, folder):
     """The core at the core plane, with the mixer's 250 fF on RFOUT: the extract bench's grid for its noise
-    parameters, and 1 A into the core plane, RFOUT and the supply behind its lead for its impedances."""
+    parameters, and 1 A into the core plane, RFOUT and the supply behind its bondwire for its impedances."""
     impedances, inductance, capacitances = noise_grid.sources(noise_grid.grid())
     text = (f"* BLANS model bench: the core at the core plane\n"
             f"{noise_grid.circuit(header, netlist, inductance)}"

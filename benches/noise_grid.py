@@ -103,8 +103,8 @@ def circuit(header, netlist, inductance):
 
 * supply and bias, as on the bench
 Vsupply supply 0 {{vdd}}
-Lsupply supply supply_lead 1n
-Rsupply supply_lead vdd 0.2 noisy=0
+Lsupply supply supply_bondwire 1n
+Rsupply supply_bondwire vdd 0.2 noisy=0
 Ibias 0 ibias 100u
 Rbias ibias 0 1meg noisy=0
 

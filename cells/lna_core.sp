@@ -118,7 +118,7 @@ Xsnubber_cap snubber vss cap_cmim w=14u l=14u
 
 * Supply decoupling, 2 x 10 pF damped and 40 pF undamped
 * Each damped half has 16.5 ohm in series at tt (13 ohm of body and two contacts), so the 20 pF and the 1 nH
-* supply lead ring at 1.1 GHz with a Q near 0.85.
+* supply bondwire ring at 1.1 GHz with a Q near 0.85.
 * Each 10 pF is drawn as two MIMs, because rule MIM.g allows 5625 um2 a device.
 Xsupply_a1 vdd supply_a cap_cmim w=81.6u l=40.8u
 Xsupply_a2 vdd supply_a cap_cmim w=81.6u l=40.8u

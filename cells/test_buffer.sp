@@ -2,8 +2,8 @@
 .subckt test_buffer in out vsink vdd vss
 
 * Follower's own supply, 12 ohm and 80 pF
-* The follower's 15 to 30 mA must stay off the tank's supply, because through the 1 nH supply lead and Ld it
-* fed RFOUT back and took mu of the RFIN to TESTOUT path to 0.94 at ff_cold. Behind the filter, a supply lead
+* The follower's 15 to 30 mA must stay off the tank's supply, because through the 1 nH supply bondwire and Ld it
+* fed RFOUT back and took mu of the RFIN to TESTOUT path to 0.94 at ff_cold. Behind the filter, a supply bondwire
 * of 1 pH in place of 1 nH raises that mu only from 1.060 to 1.066 at ff_cold. Ten MIMs of 8 pF within rule MIM.g.
 * Headroom at ss, 1.08 V and 85 C: 15.2 mA, Vds 0.56 V against Vdsat 0.24 V (0.47 V against 0.29 V at ff_cold).
 Xsupply_filter vdd supply vss rppd w=48u l=2u          $ 12 ohm, 0.34 V at 30 mA at ff_cold

@@ -27,32 +27,32 @@ bench        blocks that it exercises
 Results
 -------
 
-The figures come from ``make crossings`` with the core and the bank simulated from their extracted layouts (``make layout``, capacitance only), the other blocks as schematics with the estimated pad and wire loads of ``cells/blans.sp``, and the tables as committed. The run took 4 minutes 21 seconds on two cores.
+The figures come from ``make crossings`` on commit 9db7ea3, whose circuits are those of the datasheet run, with the core and the bank simulated from their extracted layouts (``make layout``, capacitance only), the other blocks as schematics with the estimated pad and wire loads of ``cells/blans.sp``, and the tables as committed. The run took 7 minutes 21 seconds on two cores, beside other runs. Its ``noise`` bench read normal mode with TESTOUT at 50 ohm only, as it did before it gained the reading with TESTOUT open.
 
 ================================================  ===============  ===============  ===============  ==============================
 row (bench)                                       ff_hot_low       ss_bcs           ff_wcs           limit
 ================================================  ===============  ===============  ===============  ==============================
-gain, lowest in band (``ac``)                     22.22 dB         22.31 dB         21.99 dB         at least 14 dB, 18 dB budget
-NF at 2.44 GHz, normal and test mode (``noise``)  2.92 dB          2.90 dB          2.36 dB          at most 5.0 dB, 3.8 dB budget
-S11, highest in band (``sp``)                     -10.27 dB        -10.54 dB        -11.45 dB        at most -7 dB, -9 dB budget
-mu, lowest over paths and states (``sp``)         1.087            1.100            1.093            at least 1.05
-Fmin error (``extract``)                          0.009 dB         0.026 dB         0.009 dB         at most 0.3 dB
-Gamma_opt error (``extract``)                     0.021            0.024            0.014            at most 0.15
-RMS Fmin error, 0.05 dB scatter (``extract``)     0.038 dB         0.040 dB         0.035 dB         at most 0.1 dB
-RMS Gamma_opt error, 0.05 dB scatter              0.056            0.069            0.040            at most 0.15, 0.1 stretch
+gain, lowest in band (``ac``)                     21.73 dB         21.70 dB         21.82 dB         at least 14 dB, 18 dB budget
+NF at 2.44 GHz, normal and test mode (``noise``)  3.07 dB          3.05 dB          2.45 dB          at most 5.0 dB, 3.8 dB budget
+S11, highest in band (``sp``)                     -9.24 dB         -9.49 dB         -10.73 dB        at most -7 dB, -9 dB budget
+mu, lowest over paths and states (``sp``)         1.108            1.108            1.110            at least 1.05
+Fmin error (``extract``)                          0.022 dB         0.038 dB         0.000 dB         at most 0.3 dB
+Gamma_opt error (``extract``)                     0.016            0.018            0.016            at most 0.15
+RMS Fmin error, 0.05 dB scatter (``extract``)     0.037 dB         0.044 dB         0.030 dB         at most 0.1 dB
+RMS Gamma_opt error, 0.05 dB scatter              0.054            0.068            0.042            at most 0.15, 0.1 stretch
 honest readings refused, 0.05 dB scatter          0%               0%               0.25%            at most 1%
-hull margin of Gamma_opt (``extract``)            **0.046**        0.051            0.078            at least 0.05
-Rn error without scatter (``extract``)            21.7%            **24.3%**        19.7%            at most 22% off typical
-buffer term, highest state (``extract``)          0.0037           0.0041           0.0025           at most 0.01
-transient gain, normal mode (``whole``)           22.56 dB         22.83 dB         22.40 dB         at least 14 dB
-transient gain, test mode (``whole``)             24.86 dB         24.89 dB         24.83 dB         at least 14 dB
+hull margin of Gamma_opt (``extract``)            0.058            0.063            0.057            at least 0.05
+Rn error without scatter (``extract``)            21.1%            **23.9%**        19.9%            at most 22% off typical
+buffer term, highest state (``extract``)          0.0038           0.0038           0.0031           at most 0.01
+transient gain, normal mode (``whole``)           22.22 dB         22.38 dB         22.21 dB         at least 14 dB
+transient gain, test mode (``whole``)             21.41 dB         21.45 dB         21.79 dB         at least 14 dB
 STATE code errors (``whole``)                     0                0                0                0
-ripple, stretch (``ac``)                          0.35 dB          0.57 dB          0.58 dB          at most 1 dB
-supply power in normal mode (``power``)           6.89 mW          6.68 mW          8.31 mW          8.5 mW, at tt only
+ripple, stretch (``ac``)                          0.49 dB          0.74 dB          0.51 dB          at most 1 dB
+supply power in normal mode (``power``)           6.64 mW          6.57 mW          7.87 mW          8.5 mW, at tt only
 ================================================  ===============  ===============  ===============  ==============================
 
-No block stopped working at a crossing, and every locked row is met at all three. Two of the project's own rows for the test mode are missed, and both stand in ``signoff/pending``.
+No block stopped working at a crossing, and every locked row is met at all three. One of the project's own rows for the test mode is missed, and it stands in ``signoff/pending``.
 
-The hull margin at ff_hot_low is 0.046 against 0.05. Fast transistors at 85 C and 1.08 V move Gamma_opt towards the edge of the hull that the RC arm's state draws, while fast passives move the states the other way. The extraction itself holds there, with 0.038 dB of RMS Fmin error under 0.05 dB of scatter and no refused reading, so we have not moved the states for it. A later bank would place Gamma_opt nearer the middle of the hull at this crossing.
+The hull margin at ff_hot_low read 0.046 against 0.05 on an earlier circuit and now reads 0.058. Gamma_opt and the states moved with the core's single M1 array and wider wiring and the redrawn bank, and the margin is now least at ff_wcs (0.057). S11 at ff_hot_low is -9.24 dB, 0.24 dB inside the project's -9 dB budget.
 
-The Rn error at ss_bcs is 24.3% against 22%. The fast passives of this crossing shift every MIM together, which scales every state's offset from the through state and reads as Rn (1 + d)^2, and the slow transistors at 85 C add their own share. No bank avoids the first part. The datasheet gives Rn with this bound.
+The Rn error at ss_bcs is 23.9% against 22%. The fast passives of this crossing shift every MIM together, which scales every state's offset from the through state and reads as Rn (1 + d)^2, and the slow transistors at 85 C add their own share. No bank avoids the first part. The datasheet gives Rn with this bound.

@@ -64,13 +64,13 @@ The crossings between these corners (fast and hot at low supply, and transistors
 Results
 -------
 
-Every figure below comes from one commit. The analog rows come from ``signoff sim signoff/blans.toml ac noise sp power extract iip3 model --corner tt,ss_hot,ss_cold,ff_cold -j 5 --out build/datasheet`` after ``make layout``, which took 20 minutes on five cores, and the ``settle`` and ``whole`` rows from the same command with those benches alone, in ``build/datasheet_settle`` and ``build/datasheet_whole`` (16 and 5 minutes on two cores), after ``make rtl``. We call these the datasheet run. The logic and flow rows come from ``signoff sim signoff/blans.toml logic flow --corner tt``. The run simulates the core and the bank from their extracted layouts and the other blocks as schematics, and each row is judged at the corners that it names. The first 22 rows are the specification's (``signoff/blans.limits.toml``) and the rest are the project's own (``signoff/blans.toml``). A row marked "tt only" is judged at tt alone. The datasheet run drew 10 mismatch samples at every corner, since ``signoff sim`` draws them at every corner that it is given.
+Every figure below comes from commit 17d14ad. Later commits change only documents, comments, the planted faults, the tester's tables ``tables/rc`` and the ``noise`` bench, whose rows come from a run of their own as described below, so its figures stand for them. The analog rows come from ``signoff sim signoff/blans.toml ac noise sp power extract iip3 model --corner tt,ss_hot,ss_cold,ff_cold -j 5 --out build/datasheet`` after ``make layout``, which took 20 minutes on five cores, and the ``settle`` and ``whole`` rows from the same command with those benches alone, in ``build/datasheet_settle`` and ``build/datasheet_whole`` (16 and 5 minutes on two cores), after ``make rtl``. We call these the datasheet run. The logic and flow rows come from ``signoff sim signoff/blans.toml logic flow --corner tt``. The ``noise`` rows come from a later run of that bench alone at the four corners (``build/noise_open``), after it gained a normal-mode reading with TESTOUT open beside the one at 50 ohm. That reading raises the NF by at most 0.0035 dB. The run simulates the core and the bank from their extracted layouts and the other blocks as schematics, and each row is judged at the corners that it names. The first 22 rows are the specification's (``signoff/blans.limits.toml``) and the rest are the project's own (``signoff/blans.toml``). A row marked "tt only" is judged at tt alone. The datasheet run drew 10 mismatch samples at every corner, since ``signoff sim`` draws them at every corner that it is given.
 
 =============================  =====================================================================================  ================  ====================  ============================
 row                            figure (bench)                                                                         limit             tt                    worst
 =============================  =====================================================================================  ================  ====================  ============================
 ``gain``                       gain to RFOUT, lowest in the band (``ac``)                                             at least 14 dB    22.13 dB              21.21 dB at ss_hot
-``nf``                         NF at 2.44 GHz, through state, normal and test mode (``noise``)                        at most 5.0 dB    2.703 dB              3.283 dB at ss_hot
+``nf``                         NF at 2.44 GHz, normal mode and test-mode through state (``noise``)                    at most 5.0 dB    2.703 dB              3.284 dB at ss_hot
 ``s11``                        S11, highest in the band (``sp``)                                                      at most -7 dB     -10.12 dB             -9.840 dB at ff_cold
 ``mu``                         mu from 0.1 to 10 GHz, lowest over the modes, states, paths and terminations (``sp``)  at least 1        1.116                 1.076 at ff_cold
 ``power``                      supply power in normal mode (``power``)                                                at most 8.5 mW    7.216 mW              tt only
@@ -104,7 +104,7 @@ row                            figure (bench)                                   
 ``tables_match``               largest Gamma_s difference of the bank from the tables, at tt (``extract``)            at most 0.002     0                     tt only
 ``buffer_term_tt``             buffer term in F at the core plane, highest state, at tt (``extract``)                 at most 0.005     0.0032                tt only
 ``buffer_term``                the same, at every corner                                                              at most 0.01      0.0032                0.0072 at ss_hot
-``nf_budget``                  NF as above, with the project's margin (``noise``)                                     at most 3.8 dB    2.703 dB              3.283 dB at ss_hot
+``nf_budget``                  NF as above, with the project's margin (``noise``)                                     at most 3.8 dB    2.703 dB              3.284 dB at ss_hot
 ``s11_budget``                 S11 as above, with the project's margin (``sp``)                                       at most -9 dB     -10.12 dB             -9.840 dB at ff_cold
 ``gain_budget``                gain as above, with the project's margin (``ac``)                                      at least 18 dB    22.13 dB              21.21 dB at ss_hot
 ``model_own_nf``               the model's own NF, through state, normal and test mode (``model``)                    at most 5.0 dB    2.699 dB              3.279 dB at ss_hot
@@ -125,12 +125,12 @@ row                            figure (bench)                                   
 ``model_gain_between``         worst gain error between the model's frequencies (``model``)                           at most 0.5 dB    0.053 dB              0.053 dB at ss_cold
 =============================  =====================================================================================  ================  ====================  ============================
 
-Every row is met, and the clean-clone CI run of the same commit (``.ci/run``, ``signoff run signoff/blans.toml``) gave the same figure in each of its 185 values. The lowest mu belongs to the path from RFIN to TESTOUT at ff_cold with RFOUT at the mixer alone. Supply power is judged at tt only, and the same bench gives 7.88 mW at ff_cold. Most of the mismatch rows' worst figure is the corner's own error without mismatch (0.072 dB in Fmin and 0.065 in Gamma_opt at ss_hot).
+Every row is met, and the clean-clone CI run recorded in the README (``.ci/run``, ``signoff run signoff/blans.toml``) gave the same figure in each of its 185 values. The lowest mu belongs to the path from RFIN to TESTOUT at ff_cold with RFOUT at the mixer alone. Supply power is judged at tt only, and the same bench gives 7.88 mW at ff_cold. Most of the mismatch rows' worst figure is the corner's own error without mismatch (0.072 dB in Fmin and 0.065 in Gamma_opt at ss_hot).
 
 Wire resistance
 ~~~~~~~~~~~~~~~
 
-CI extracts capacitance only. ``make rc-record`` runs both drawn blocks and the whole amplifier with wire resistance as well, outside CI (``doc/layout.rst``). On this commit it reads an NF of 2.993 dB at tt and 3.618 dB at ss_hot in place of 2.703 and 3.283 dB, so the part should be expected about 0.3 dB above the rows above. The through path from the RFIN pad to the core plane holds 0.138 ohm, and the bank's through-state gain reads -0.252 dB at tt and -0.272 dB at ss_hot. The tester's tables, ``tables/rc``, come from this extraction. With them every extraction row holds on the RC-extracted amplifier except the hull margin at ss_cold, 0.048 against the project's 0.05, which stands in ``signoff/pending``.
+CI extracts capacitance only. ``make rc-record`` runs both drawn blocks and the whole amplifier with wire resistance as well, outside CI (``doc/layout.rst``). On commit 17d14ad it reads an NF of 2.993 dB at tt and 3.618 dB at ss_hot in place of 2.703 and 3.283 dB, so the part should be expected about 0.3 dB above the rows above. The through path from the RFIN pad to the core plane holds 0.138 ohm, and the bank's through-state gain reads -0.252 dB at tt and -0.272 dB at ss_hot. The tester's tables, ``tables/rc``, come from this extraction. With them every extraction row holds on the RC-extracted amplifier except the hull margin at ss_cold, 0.048 against the project's 0.05, which stands in ``signoff/pending``.
 
 Test mode
 ---------
@@ -248,20 +248,22 @@ ff_cold  1.995 / 1.973  13.15 / 11.27  16.88 / 16.61  18.47 / 20.20  0.454 at -1
 Layout rules
 ------------
 
-Besides the kit's DRC deck, we measure two of the kit's rules on both drawn blocks in our own code (``layout/measure_rules.py``, described in ``doc/layout.rst``). LU.b asks that every part of an N+ area outside a well lies within 20 um of a substrate tie. The wide-line rules ask for 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um. ``make rules`` on the layouts of ``make layout`` printed the figures below and ended in ``rule measurement: pass``.
+Besides the kit's DRC deck, we measure two of the kit's rules on both drawn blocks in our own code (``layout/measure_rules.py``, described in ``doc/layout.rst``). LU.b asks that every part of an N+ area outside a well lies within 20 um of a substrate tie. The wide-line rules ask for 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um. ``make rules`` on the layouts of ``make layout`` at the commit of the datasheet run printed the figures below and ended in ``rule measurement: pass``.
 
 ==========================  ===============================  ===============================
 rule                        lna_core                         bank
 ==========================  ===============================  ===============================
-LU.b (at most 20 um)        6.250 um at (11.220, 9.540)      6.240 um at (249.140, 28.999)
-M1.e (at least 0.22 um)     0.360 um at (0.530, 9.540)       none within 0.44 um
-M2.e (at least 0.24 um)     0.250 um at (26.645, 17.935)     none within 0.48 um
-M3.e to M5.e (0.24 um)      none within 0.48 um              none within 0.48 um
-M1.f to M5.f (0.6 um)       none within 1.2 um, or no line   none within 1.2 um, or no line
+LU.b (at most 20 um)        10.868 um at (11.217, 17.520)    6.240 um at (120.200, 35.999)
+M1.e (at least 0.22 um)     0.360 um at (0.530, 17.520)      none within 0.44 um
+M2.e (at least 0.24 um)     0.280 um at (1.100, 17.520)      none within 0.48 um
+M3.e and M4.e (0.24 um)     0.280 um at (1.100, 16.985)      none within 0.48 um
+M5.e (at least 0.24 um)     none within 0.48 um              none within 0.48 um
+M1.f to M5.f (0.6 um)       none within 1.2 um, or no line   0.800 um beside Metal4 at
+                                                             (116.200, 33.600), else none
 TM2.bR (at least 5 um)      none within 10 um                none within 10 um
 ==========================  ===============================  ===============================
 
-Coordinates are in um in the block's own cell. The tightest space is 0.250 um beside a wide Metal2 line in the core, 0.01 um above the rule.
+Coordinates are in um in the block's own cell. The tightest space is 0.280 um beside wide Metal2 to Metal4 lines in the core, 0.04 um above the rule.
 
 Plots
 -----

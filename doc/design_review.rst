@@ -78,7 +78,7 @@ The plan of BLANS was read against the specification by reviewers who had no par
      - the test mode fails on a production tester
      - The through state is placed 0.15 to 0.25 from Gamma_opt on its inductive side, Gamma_opt lies at least 0.05 inside the hull of the six states at every corner, and the residual bound follows the tester's stated scatter.
      - Project rows on ``extract`` at every corner: RMS errors and the refused share under 0.05 dB of seeded scatter, and the hull margin.
-     - Met at the four corners on the extracted core and bank. The worst RMS errors are 0.071 dB in Fmin and 0.080 in Gamma_opt, 0.25% of honest readings are refused, and the hull margin is 0.052 or more. With wire resistance the margin falls to 0.048 at ss_cold (finding 29). At the crossings the margin falls to 0.046 at ff_hot_low, listed as ``crossing_hull_margin``.
+     - Met at the four corners on the extracted core and bank. The worst RMS errors are 0.071 dB in Fmin and 0.080 in Gamma_opt, 0.25% of honest readings are refused, and the hull margin is 0.052 or more. With wire resistance the margin falls to 0.048 at ss_cold (finding 29). At the crossings it is 0.057 or more (``make crossings``, ``doc/crossings.rst``).
    * - 12
      - Lossless arms behind Cdc reach only a wedge of full angle 2 atan(aG/(1 + aB)) from the through state, 18.5 degrees at 7.26 pF, and shunt capacitance behind the 1 nH bondwire never raises the source resistance above about 55 ohm while Ropt was 59 ohm.
      - the hull and scatter rows can't be met by moving Gamma_opt alone
@@ -102,7 +102,7 @@ The plan of BLANS was read against the specification by reviewers who had no par
      - a budget no bank can meet
      - Rn is held to 5% at tt and 22% at the passive corners, is not used to choose the states, and the datasheet gives the bound.
      - ``extract`` prints Rn against the grid at every corner, with project rows.
-     - Met at the four corners, 0.1% at tt and 14.3% at worst (ff_cold). At the crossing ss_bcs it is 24.3%, listed as ``crossing_rn_error``.
+     - Met at the four corners, 0.1% at tt and 14.3% at worst (ff_cold). At the crossing ss_bcs it is 23.9% (``make crossings``), listed as ``crossing_rn_error``.
    * - 16
      - mu on the RFIN-to-TESTOUT path was 1.0045 at ff_cold at 100 MHz, where TESTOUT was nearly lossless. The transient gain in ``whole`` and ``settle`` read 0.4 to 0.9 dB under ``ac`` because their steps grew to 1 ns.
      - a binding row at risk after extraction, and a bench error
@@ -110,10 +110,10 @@ The plan of BLANS was read against the specification by reviewers who had no par
      - ``sp`` on the extracted circuit with a project row at 1.05; ``whole`` and ``settle`` against ``ac`` at tt.
      - Met. mu is 1.076 or more, and at tt ``whole`` reads 22.455 dB in normal mode against 22.447 and 22.465 dB from ``ac`` with TESTOUT open and at 50 ohm. ``settle`` reads 0.033 dB at worst (ff_cold).
    * - 17
-     - The ``sp`` bench judged the path from RFIN to TESTOUT with a 50 ohm port on RFOUT, which swamped the tank. With RFOUT at the 250 fF mixer alone, mu of that path was 0.941 at 2.51 GHz at ff_cold and under 1 from 2.37 to 2.51 GHz in every state. The follower's drain current moved VDD through the 1 nH supply lead and reached the tank through Ld.
+     - The ``sp`` bench judged the path from RFIN to TESTOUT with a 50 ohm port on RFOUT, which swamped the tank. With RFOUT at the 250 fF mixer alone, mu of that path was 0.941 at 2.51 GHz at ff_cold and under 1 from 2.37 to 2.51 GHz in every state. The follower's drain current moved VDD through the 1 nH supply bondwire and reached the tank through Ld.
      - binding row missed
      - Every port is terminated as the chip uses it, and the follower's drain takes its own supply through 12 ohm of rppd with 80 pF of MIM.
-     - ``sp`` at every corner with RFOUT at the mixer alone on the paths that do not end there, TESTOUT at 50 ohm in test mode and both open and at 50 ohm in normal mode, against the project's row of 1.05; ``ac`` in normal mode with TESTOUT open and at 50 ohm.
+     - ``sp`` at every corner with RFOUT at the mixer alone on the paths that do not end there, TESTOUT at 50 ohm in test mode and both open and at 50 ohm in normal mode, against the project's row of 1.05; ``ac`` and ``noise`` in normal mode with TESTOUT open and at 50 ohm.
      - Met. The lowest mu over every path, state and termination is 1.076 (ff_cold), and S11 is -9.84 dB or lower at the four corners (the datasheet run). The note "Test path unstable on the mixer load" in ``doc/failures.rst`` has the attempts and the follower's headroom.
    * - 18
      - The model's figures came from whole-chip runs in the fixture that judged it, and its compared source was one of the points its noise parameters were fitted to, so its NF agreement read 0.00000 at every corner. At 2.36 GHz it was off by up to 0.114 dB in NF and 0.96 dB in gain.

@@ -6,7 +6,7 @@ Each failure that we met while designing BLANS, with its cause and the fix. Figu
 Supply resonance in the core
 ----------------------------
 
-An undamped 10 pF supply decoupling capacitor in the core resonated with the 1 nH supply lead near 1.5 GHz. VDD swung 20.8 dB above the available input voltage and the gain peaked at 1.51 GHz, out of band. The cause was a high-Q LC formed by the decoupling and the package. We split the decoupling into two 10 pF branches, each with 14 ohm of rppd in series, which rings at 1.1 GHz with a Q near 1.
+An undamped 10 pF supply decoupling capacitor in the core resonated with the 1 nH supply bondwire near 1.5 GHz. VDD swung 20.8 dB above the available input voltage and the gain peaked at 1.51 GHz, out of band. The cause was a high-Q LC formed by the decoupling and the package. We split the decoupling into two 10 pF branches, each with 14 ohm of rppd in series, which rings at 1.1 GHz with a Q near 1.
 
 Gate resistance of the RF transistor model
 ------------------------------------------
@@ -86,7 +86,7 @@ With the test buffer in place the tank saw about 240 fF more than the 150 fF tha
 Trapezoidal ringing when the buffer turns off
 ---------------------------------------------
 
-With trapezoidal integration the ``whole`` bench stopped at ff_cold with "timestep too small" on the supply lead, just as TEST_EN fell and the buffer's 14 mA stopped through the 1 nH package. Trapezoidal steps do not damp the ringing of such a step. The ``whole`` bench uses Gear integration again. Gear reads the gain at tt 0.3 to 0.5 dB lower than trapezoidal steps (19.65 against 20.12 dB in normal mode), which the 14 dB row can bear. The ``settle`` bench has no such step and keeps trapezoidal steps.
+With trapezoidal integration the ``whole`` bench stopped at ff_cold with "timestep too small" on the supply bondwire, just as TEST_EN fell and the buffer's 14 mA stopped through the 1 nH package. Trapezoidal steps do not damp the ringing of such a step. The ``whole`` bench uses Gear integration again. Gear reads the gain at tt 0.3 to 0.5 dB lower than trapezoidal steps (19.65 against 20.12 dB in normal mode), which the 14 dB row can bear. The ``settle`` bench has no such step and keeps trapezoidal steps.
 
 Transient gain below the ac bench
 ---------------------------------
@@ -381,14 +381,14 @@ The rule script passed a 0.5 um Metal1 line whose edge carried 5 nm jogs every 0
 Model gain in test mode, composed from the blocks
 -------------------------------------------------
 
-The first model composed from block runs, the core's two-port at the core plane cascaded with each state's input network and with the buffer's two-port, agreed with the whole transistor circuit on NF within 0.006 dB, but read the gain to RFOUT and TESTOUT 1.9 to 2.8 dB low in every test state at tt, while normal mode agreed within 0.14 dB (``signoff sim signoff/blans.toml model --corner tt``, extracted core and bank). The transistor fixture with the supply lead shortened from 1 nH to 1 pH gave 25.19 dB from the pad in the test-mode through state in place of 27.19 dB, against 24.61 dB from the model, so the cause was the buffer's drain current. It returns through the shared 1 nH lead and Ld into the tank, and two two-ports joined at RFOUT alone cannot hold that loop. The core and the buffer are now measured as three-ports, with the supply behind the lead as the third port, and joined at RFOUT and at the supply by their admittance matrices. The gains then agree within 0.015 dB at the model's three frequencies and 0.063 dB between them at the four corners. The noise parameters still come from the cascade, since the loop moves them by far less.
+The first model composed from block runs, the core's two-port at the core plane cascaded with each state's input network and with the buffer's two-port, agreed with the whole transistor circuit on NF within 0.006 dB, but read the gain to RFOUT and TESTOUT 1.9 to 2.8 dB low in every test state at tt, while normal mode agreed within 0.14 dB (``signoff sim signoff/blans.toml model --corner tt``, extracted core and bank). The transistor fixture with the supply bondwire shortened from 1 nH to 1 pH gave 25.19 dB from the pad in the test-mode through state in place of 27.19 dB, against 24.61 dB from the model, so the cause was the buffer's drain current. It returns through the shared 1 nH bondwire and Ld into the tank, and two two-ports joined at RFOUT alone cannot hold that loop. The core and the buffer are now measured as three-ports, with the supply behind the bondwire as the third port, and joined at RFOUT and at the supply by their admittance matrices. The gains then agree within 0.015 dB at the model's three frequencies and 0.063 dB between them at the four corners. The noise parameters still come from the cascade, since the loop moves them by far less.
 
 Test path unstable on the mixer load
 ------------------------------------
 
-The ``sp`` bench judged the path from RFIN to TESTOUT with a 50 ohm port on RFOUT, which swamped the tank. With RFOUT at the 250 fF mixer alone, mu of that path was 0.941 at 2.51 GHz at ff_cold, and S11 in normal mode was -9.49 dB there. The follower drew its 14 to 30 mA from VDD, so its drain current moved VDD through the 1 nH supply lead and reached RFOUT through Ld. The same feedback lowered RFOUT's conductance in test mode (2.95 mS against 4.11 mS in normal mode at tt on the previous circuit), which is why the test-mode through state read 2.7 dB more gain from the pad than normal mode. The off follower itself cost normal mode only 0.04 mS with TESTOUT open and 0.23 mS with TESTOUT at 50 ohm.
+The ``sp`` bench judged the path from RFIN to TESTOUT with a 50 ohm port on RFOUT, which swamped the tank. With RFOUT at the 250 fF mixer alone, mu of that path was 0.941 at 2.51 GHz at ff_cold, and S11 in normal mode was -9.49 dB there. The follower drew its 14 to 30 mA from VDD, so its drain current moved VDD through the 1 nH supply bondwire and reached RFOUT through Ld. The same feedback lowered RFOUT's conductance in test mode (2.95 mS against 4.11 mS in normal mode at tt on the previous circuit), which is why the test-mode through state read 2.7 dB more gain from the pad than normal mode. The off follower itself cost normal mode only 0.04 mS with TESTOUT open and 0.23 mS with TESTOUT at 50 ohm.
 
-The ``sp`` bench now terminates every port as the chip uses it. S11 and the path to TESTOUT are judged with RFOUT at the mixer alone, the path to RFOUT with TESTOUT at 50 ohm in test mode, and both open and at 50 ohm in normal mode. The ``ac`` bench runs normal mode with TESTOUT open and at 50 ohm. The follower's drain takes its own supply through 12 ohm of rppd with 80 pF of MIM, and in normal mode a 240 um PMOS ties the follower's source to that supply, so that its gate is a capacitance of 367 fF to AC ground. Ld went from 4.1 to 3.8 nH to centre the tank again, which puts the gain's peak at 2.42 GHz at ss_hot, 2.445 GHz at tt and 2.47 GHz at ff_cold.
+The ``sp`` bench now terminates every port as the chip uses it. S11 and the path to TESTOUT are judged with RFOUT at the mixer alone, the path to RFOUT with TESTOUT at 50 ohm in test mode, and both open and at 50 ohm in normal mode. The ``ac`` and ``noise`` benches run normal mode with TESTOUT open and at 50 ohm. With TESTOUT open the NF rises by at most 0.0035 dB (``signoff sim signoff/blans.toml noise`` at the four corners, in ``build/noise_open``). The follower's drain takes its own supply through 12 ohm of rppd with 80 pF of MIM, and in normal mode a 240 um PMOS ties the follower's source to that supply, so that its gate is a capacitance of 367 fF to AC ground. Ld went from 4.1 to 3.8 nH to centre the tank again, which puts the gain's peak at 2.42 GHz at ss_hot, 2.445 GHz at tt and 2.47 GHz at ff_cold.
 
 The figures below come from ``signoff sim signoff/blans.toml BENCH`` at the four corners, with the core and bank extracted and the other blocks as schematics.
 
@@ -404,7 +404,7 @@ NF at 2.44 GHz, normal and test mode (``noise``)       2.62 dB   3.20 dB   2.34 
 buffer term, highest state (``extract``)               0.0044    0.0107    0.0054     0.0021
 =====================================================  ========  ========  =========  ========
 
-The lowest mu belongs to the path from RFIN to TESTOUT near 2.24 GHz at ff_cold. Behind the filter it is set by the follower's output, which reflects 0.93 of the tester's wave there, and not by the supply (a 1 pH supply lead raises it only to 1.066). Normal mode and test mode now read the same gain within 0.1 dB, so there was no gain to spend on a lower core current, and supply power at tt stays at 7.22 mW.
+The lowest mu belongs to the path from RFIN to TESTOUT near 2.24 GHz at ff_cold. Behind the filter it is set by the follower's output, which reflects 0.93 of the tester's wave there, and not by the supply (a 1 pH supply bondwire raises it only to 1.066). Normal mode and test mode now read the same gain within 0.1 dB, so there was no gain to spend on a lower core current, and supply power at tt stays at 7.22 mW.
 
 The buffer term at ss_hot rose from 0.0076 to 0.0107 against the project's 0.01, because the test-mode gain to RFOUT no longer carries the supply's feedback. We tried five changes, each with ``.noise`` of the whole circuit in test mode on the schematic of the buffer, at ss_hot unless stated (the changes are given on the term before the typical table's available gain, 0.0126 for state 3 on this circuit). A series resistor of 3 ohm at the output raised mu at ff_cold to 1.20 but raised the term at tt by 83% (55% at 2 ohm). A sink of 14, 20 or 24 ohm moved the term by less than 2%. A follower of 420 or 490 um with Ld retuned lowered it by 9 to 12% but took mu at ff_cold to 1.044 and 1.031. Ld of 3.7 nH lowered it by 10%, and 160 pF on the follower's supply with Ld of 3.75 nH by 7%, but they pushed the ripple at ff_cold to 1.02 and 0.83 dB, and the second leaves the term at 0.0100, while ten mismatch samples at ss_hot spread the present term from 0.0103 to 0.0110. The row stands in the pending list. The tables still hold the buffer term of the previous circuit (0.0026 to 0.0028 at tt, against 0.0036 to 0.0044 now) until they are made again, and every extraction row holds with them at the four corners.
 

@@ -3,7 +3,7 @@ Model
 
 ``model/blans.va`` is a Verilog-A model of the whole of BLANS over the band. It has the pins of the top cell ``blans`` in ``cells/blans.sp``, so it drops into ``benches/fixture.inc`` in place of the transistors. For normal mode and for each of the six test states it holds the input admittance at RFIN, the voltage gains to RFOUT and TESTOUT, the four noise parameters at RFIN and the buffer's own noise at TESTOUT, each at 2.36, 2.44 and 2.5 GHz, and it interpolates between them.
 
-The ``model`` bench composes these figures from runs of the blocks at the corner it runs at. These are the core's two-port and noise parameters at the core plane, each state's input network from the RFIN pad to the core plane, and the test buffer. The core and the buffer are also joined as three-ports at RFOUT and at the supply behind its 1 nH lead. The bench then runs the model and the whole transistor circuit in the same fixture and compares the two. The drawn core and bank enter the block runs and the transistor circuit as their extracted layouts, so the model is built from the same netlist that it is judged against, but never from a run of the whole chip.
+The ``model`` bench composes these figures from runs of the blocks at the corner it runs at. These are the core's two-port and noise parameters at the core plane, each state's input network from the RFIN pad to the core plane, and the test buffer. The core and the buffer are also joined as three-ports at RFOUT and at the supply behind its 1 nH bondwire. The bench then runs the model and the whole transistor circuit in the same fixture and compares the two. The drawn core and bank enter the block runs and the transistor circuit as their extracted layouts, so the model is built from the same netlist that it is judged against, but never from a run of the whole chip.
 
 Operation
 ---------
@@ -170,7 +170,7 @@ block          what the bench takes from its run
 core           ``noise_grid.circuit``, the core with its coils and bias and the mixer's 250 fF on RFOUT, fed
                by the ideal supply through 1 nH and 0.2 ohm. The 7 by 7 source grid of the ``extract`` bench
                at the core plane gives Fmin, Rn, Gopt and Bopt, and 1 A into the core plane, RFOUT and the
-               supply behind the lead in turn gives a 3 by 3 impedance matrix. Its two-port is the plane and
+               supply behind the bondwire in turn gives a 3 by 3 impedance matrix. Its two-port is the plane and
                RFOUT with no current into the supply port, as in the grid.
 network        each state's ``input_network`` from ``cells/blans.sp`` (the RFIN pad, the bank with that arm
                on, and the 15 fF of wire at the plane), 2 by 2 impedance matrix from the pad to the plane.
@@ -198,7 +198,7 @@ Every block is run over 2.36 to 2.5 GHz in 20 MHz steps, one ngspice session eac
 
 The buffer's noise is thus the part of TESTOUT's noise that the path to RFOUT leaves out, taken for a 50 ohm source at RFIN and placed at TESTOUT as a density of its own.
 
-The gains and the input admittance come from the three-port join. The buffer's drain current returns through the supply lead and Ld into the tank, and two two-ports joined at RFOUT alone cannot hold that loop (see "Model gain in test mode, composed from the blocks" in ``doc/failures.rst``). The bench therefore inverts each block's 3 by 3 impedance matrix and adds the admittance matrices on the four nodes plane, RFOUT, supply and TESTOUT.
+The gains and the input admittance come from the three-port join. The buffer's drain current returns through the supply bondwire and Ld into the tank, and two two-ports joined at RFOUT alone cannot hold that loop (see "Model gain in test mode, composed from the blocks" in ``doc/failures.rst``). The bench therefore inverts each block's 3 by 3 impedance matrix and adds the admittance matrices on the four nodes plane, RFOUT, supply and TESTOUT.
 
 .. code-block:: text
 

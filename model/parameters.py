@@ -165,7 +165,7 @@ def compose(network, core, buffer, temp_k, supply=None):
 
     supply, when given, holds the admittance matrices of the core and the buffer on (input, output, supply).
     The gains and the input admittance then come from the two joined at RFOUT and at the supply, because the
-    buffer's drain current returns through the core's supply lead and Ld into the tank. The noise still comes
+    buffer's drain current returns through the core's supply bondwire and Ld into the tank. The noise still comes
     from the cascade, whose loss of that loop moves the noise parameters by far less than the gains.
     """
     bank = passive(network, temp_k)

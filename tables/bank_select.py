@@ -317,8 +317,8 @@ def buffer_deck(header, zs_list, extracted=(), extracted_folder=noise_grid.EXTRA
     lines = ["* buffer term at the core plane", header, cells_text(extracted=extracted, extracted_folder=extracted_folder),
              (ROOT / "cells/blans.sp").read_text()]
     lines.append(f"""Vsupply supply 0 {{vdd}}
-Lsupply supply supply_lead 1n
-Rsupply supply_lead vdd 0.2 noisy=0
+Lsupply supply supply_bondwire 1n
+Rsupply supply_bondwire vdd 0.2 noisy=0
 Ibias 0 ibias 100u
 Rbias ibias 0 1meg noisy=0
 Vtest test_en 0 {{vdd}}
