@@ -25,13 +25,16 @@ logic:
 
 layout: $(LAYOUTS)
 
+# The kit's PCell library writes preprocessed modules under fixed names in the temp folder and removes them,
+# so klayout runs that share it, as the fault builds do, can delete each other's. Each run gets its own.
 build/layout/%.gds: layout/%.py layout/drawing.py
 	mkdir -p build/layout
-	$(KLAYOUT) -r $< -rd output=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $< -rd output=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # committed pictures of the layouts
 pictures: layout
-	for gds in $(LAYOUTS); do $(KLAYOUT) -r layout/picture.py -rd gds=$$gds -rd png=doc/$$(basename $$gds .gds).png || exit 1; done
+	for gds in $(LAYOUTS); do tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/picture.py -rd gds=$$gds \
+		-rd png=doc/$$(basename $$gds .gds).png; status=$$?; rm -rf $$tmp; [ $$status -eq 0 ] || exit 1; done
 
 # our own measurement of LU.b and the wide-line space rules
 rules: layout

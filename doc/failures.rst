@@ -482,3 +482,8 @@ With the tester's tables made from the RC extraction, ``make rc-record`` holds e
 We drew two other banks on a branch and ran each through ``signoff run signoff/bank.toml`` (DRC, LVS and the bank's rows, all passed) and ``make rc-record``. ``pad_large`` of ``tables/bank_select.txt``, which scored best among the candidates that keep the placement rules, read a margin of 0.046 at ss_cold with wire resistance. A nearer set, Cdc of 3.70 pF with pad arms of 11, 16 and 36 units and their switches scaled with them, read 0.084, 0.062, 0.053 and 0.056 at tt, ss_hot, ss_cold and ff_cold with wire resistance and met the whole record. But on the capacitance-only circuit that CI runs its margin read 0.0485 at ff_cold (``signoff sim signoff/blans.toml extract`` at the four corners), so CI would miss a row that it meets today. Its through state also sat 0.126 from Gamma_opt, under the plan's 0.15, and its through-state gain with wire resistance was -0.299 dB at ss_hot against the bank row's -0.3 dB. A smaller Cdc helps ss_cold and costs ff_cold, and a larger third arm costs the through gain, so no near set kept both circuits over 0.05. Four switch rows in the third arm also made the VSS strap's Metal4 35 um tall, which needs slits (Slt.c.M4), and that bank split it over the second row with bridges.
 
 The committed bank stays, and the record's miss stands in ``signoff/pending`` as ``rc_record_extract``. The selection script scores every candidate but the drawn one from its schematic with wire-load estimates, and the drawn banks sat about 0.025 nearer Gamma_opt than their estimates. A set that holds both circuits needs estimates that match the RC extraction, and it comes with the ESD work, which moves every state again.
+
+Layout builds that shared the temp folder
+-----------------------------------------
+
+A clean-clone CI run of commit 4ee07a8 ended in SIGNOFF FAIL for ``blans``. Two fault entries whose patch changes the core, ``feed_resistor`` and ``feed_resistor_nf``, failed in their build with ``FileNotFoundError`` for ``/tmp/bondpad_code_pre.py`` and ``/tmp/rfcmim_code_pre.py``. The kit's PCell library (``sg13g2_pycell_lib/__init__.py``) writes each preprocessed PCell module under a fixed name in the temp folder, loads it and deletes it, so the fault builds, which run ``make layout`` in parallel, removed each other's files. The run before it on the same circuit had passed, so the failure depends on timing. Six parallel klayout runs of ``layout/lna_core.py`` by hand did not repeat it. ``make layout`` and ``make pictures`` now give each klayout run a temp folder of its own through ``TMPDIR``, which the library reads through Python's ``tempfile``.
