@@ -125,7 +125,7 @@ row                            figure (bench)                                   
 ``model_gain_between``         worst gain error between the model's frequencies (``model``)                           at most 0.5 dB    0.053 dB              0.053 dB at ss_cold
 =============================  =====================================================================================  ================  ====================  ============================
 
-Every row is met, and the clean-clone CI run recorded in the README (``.ci/run``, ``signoff run signoff/blans.toml``) gave the same figure in each of its 185 values. The lowest mu belongs to the path from RFIN to TESTOUT at ff_cold with RFOUT at the mixer alone. Supply power is judged at tt only, and the same bench gives 7.88 mW at ff_cold. Most of the mismatch rows' worst figure is the corner's own error without mismatch (0.072 dB in Fmin and 0.065 in Gamma_opt at ss_hot).
+Every row is met, and the clean-clone CI run recorded in the README (``.ci/run``, ``signoff run signoff/blans.toml``) gave the same figure in each of the 364 values that it judged. The lowest mu belongs to the path from RFIN to TESTOUT at ff_cold with RFOUT at the mixer alone. Supply power is judged at tt only, and the same bench gives 7.88 mW at ff_cold. Most of the mismatch rows' worst figure is the corner's own error without mismatch (0.072 dB in Fmin and 0.065 in Gamma_opt at ss_hot).
 
 Wire resistance
 ~~~~~~~~~~~~~~~
