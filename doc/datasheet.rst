@@ -46,6 +46,7 @@ band                           2.36 to 2.5 GHz
 source                         50 ohm through a bondwire of 1 nH and 0.1 ohm
 load on RFOUT                  250 fF (mixer input)
 load on TESTOUT                50 ohm (tester), in test mode
+ground return (VSS)            ideal in every bench
 =============================  ===========================================================
 
 The benches feed VDD through 1 nH and 0.2 ohm, IBIAS from a 100 uA source with 1 Mohm in parallel, and the logic inputs through 50 ohm with 200 ps edges. The rows are judged at four corners of these ranges.

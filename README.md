@@ -34,7 +34,7 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, with the 
 | `extractor/` | the noise-parameter extractor (Python package and command line) |
 | `tables/` | the extractor's tables of the bank at typical and its bounds, from the capacitance-only extraction for CI and from the RC extraction in `tables/rc/` for a tester, with the scripts that make them and choose the bank |
 
-The core and the bank are drawn (`layout/`), and `signoff/blans.toml` simulates both from their extracted layouts, with capacitance only. The top level is not drawn, so the pad (100 fF to VSS) and the wires between the blocks and the coils (a `cparasitic` of 10 to 30 fF each) stay estimates in `cells/blans.sp`. The bench supplies VDD through 1 nH and 0.2 ohm, IBIAS from a 100 uA source with 1 Mohm in parallel, logic inputs through 50 ohm with 200 ps edges, and RFIN through a bondwire of 1 nH and 0.1 ohm.
+The core and the bank are drawn (`layout/`), and `signoff/blans.toml` simulates both from their extracted layouts, with capacitance only. The top level is not drawn, so the pad (100 fF to VSS) and the wires between the blocks and the coils (a `cparasitic` of 10 to 30 fF each) stay estimates in `cells/blans.sp`. The bench supplies VDD through 1 nH and 0.2 ohm, IBIAS from a 100 uA source with 1 Mohm in parallel, logic inputs through 50 ohm with 200 ps edges, and RFIN through a bondwire of 1 nH and 0.1 ohm. VSS is an ideal ground in every bench. Inductance in the ground return adds to Ls and lowers mu, and one bondwire of 1 nH in VSS takes mu below 1.
 
 ## Ports
 
@@ -71,7 +71,7 @@ The part's wires have resistance as well as capacitance, and the tables must hol
 - a fit residual above its bound;
 - any result that is not finite and positive, F at the core plane below 1, or C/B - Bopt^2 not positive.
 
-The reading window comes from slow and fast runs at -20 and 85 C and at both supplies (`tables/make_tables.py`), widened by 0.15 dB for the spread between parts and by 3.1 times the stated scatter. `tables/make_tables.py` puts it on the state whose window keeps misread input furthest outside. That is the RC arm's state 5, the lossiest, because a reading of 2 dB typed as linear F lies only 0.4 dB below itself, while one of 4.4 dB lies 1.6 dB below. Linear F typed as dB, or dB read as linear F, lands at least 1.0 dB outside it. The residual bound is the worst corner residual with the typical tables plus the stated scatter's share at a chi-square quantile with two degrees of freedom for six readings. Each of these two refusals turns away under 0.2% of honest parts. Any affine map of F fits the model exactly, so the residual alone cannot catch linear F typed as dB, and the window does.
+The reading window comes from slow and fast runs at -20 and 85 C and at both supplies (`tables/make_tables.py`), widened by 0.15 dB for the spread between parts and by 3.1 times the stated scatter. `tables/make_tables.py` puts it on the state whose window keeps misread input furthest outside. That is the RC arm's state 5, the lossiest, because a reading of 2 dB typed as linear F lies only 0.4 dB below itself, while one of 4.4 dB lies 1.6 dB below. Linear F typed as dB, or dB read as linear F, lands at least 1.0 dB outside it. The residual bound is the worst corner residual with the typical tables plus the stated scatter's share at a chi-square quantile with two degrees of freedom for six readings. Each of these two refusals turns away under 0.2% of honest parts at the four corners and at the crossings of `doc/crossings.rst`, where MIM and rppd move together. Where they move apart, as with MIM at wcs and rppd at bcs, state 5 reads at the top of its window or above it, so honest parts are refused, and with a stated scatter of 0.02 dB even a reading without scatter is. Any affine map of F fits the model exactly, so the residual alone cannot catch linear F typed as dB, and the window does.
 
 ## Results
 
