@@ -487,3 +487,8 @@ Layout builds that shared the temp folder
 -----------------------------------------
 
 A clean-clone CI run of commit 4ee07a8 ended in SIGNOFF FAIL for ``blans``. Two fault entries whose patch changes the core, ``feed_resistor`` and ``feed_resistor_nf``, failed in their build with ``FileNotFoundError`` for ``/tmp/bondpad_code_pre.py`` and ``/tmp/rfcmim_code_pre.py``. The kit's PCell library (``sg13g2_pycell_lib/__init__.py``) writes each preprocessed PCell module under a fixed name in the temp folder, loads it and deletes it, so the fault builds, which run ``make layout`` in parallel, removed each other's files. The run before it on the same circuit had passed, so the failure depends on timing. Six parallel klayout runs of ``layout/lna_core.py`` by hand did not repeat it. ``make layout`` and ``make pictures`` now give each klayout run a temp folder of its own through ``TMPDIR``, which the library reads through Python's ``tempfile``.
+
+Settling bench timed out on a slower host
+-----------------------------------------
+
+A clean-clone CI run of commit a23faac, which changed documents only, ended in SIGNOFF FAIL for ``blans``, because the ``settle`` bench had not finished within its 10 minutes at any of the four corners. The circuit and bench were those of commit 4d8d975, whose CI run had passed. This host runs ngspice about 2.3 times slower. ``signoff sim signoff/blans.toml whole --corner tt -j 1`` took 202 s here against 88 s in the record above, and the same command for ``settle`` stopped at its time-out, while the bench's deck run by hand to its end took 7 minutes 40 seconds with two threads and read the same gain error, 0.024 dB. A time-out that a bench meets on one host and misses on another makes CI's verdict depend on the host. The ``settle`` bench now has 30 minutes, about twice its slowest corner (371 s at ss_cold in the record above) scaled to this host. No row or figure changed.
